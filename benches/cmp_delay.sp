@@ -1,0 +1,85 @@
+cmp_delay: flash comparator decision time at 1 mV overdrive, 0.8 V common mode
+* guimon_flash with its inputs as in the converter: hold from vin through 10 kOhm and the
+* sampler (floating while the flash fires, coarse comparator on it too), the ladder on the
+* string through the tap multiplexer (window 7, the top segment). The reference is raised so
+* that the top fine tap f7 sits at 0.8 V: vref = 0.8 V x 0.8 / 0.7875.
+* Three frames of 500 ns: sample at 100 ns, fire the flash 250 ns later for 31 ns, then track.
+* Frame 1 sets q7 low (10 mV under f7), frame 2 puts the held input 1 mV over f7 (q7 rises),
+* frame 3 1 mV under it (q7 falls). The overdrive is held to 1 mV against the tap measured just
+* before each firing edge: three passes, each correcting the source by the last one's error.
+* Figure: tdec_ns, the slower of the two decisions, from fclk at mid-supply to q7 at mid-supply.
+.param vdd=1.8 vref=0.8
+.param vrefb={vref*0.8/0.7875}
+.param v2=0.801 v3=0.799
+vdd vdd 0 {vdd}
+vr vrs 0 {vrefb}
+rr vrs vref 10
+* input: through 10 kOhm; the level changes during tracking
+vin vins 0 pwl(0 0.79 500n 0.79 510n {v2} 1000n {v2} 1010n {v3})
+rin vins vin 10k
+* digital drives: 0.3 ns edges through 100 Ohm
+vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 381n 0 381.3n {vdd} 600n {vdd} 600.3n 0 881n 0 881.3n {vdd} 1100n {vdd} 1100.3n 0 1381n 0 1381.3n {vdd})
+rsmp smps smp 100
+vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 381n {vdd} 381.3n 0 600n 0 600.3n {vdd} 881n {vdd} 881.3n 0 1100n 0 1100.3n {vdd} 1381n {vdd} 1381.3n 0)
+rsmpb smpbs smp_b 100
+vfclk fclks 0 pwl(0 {vdd} 350n {vdd} 350.3n 0 381n 0 381.3n {vdd} 850n {vdd} 850.3n 0 881n 0 881.3n {vdd} 1350n {vdd} 1350.3n 0 1381n 0 1381.3n {vdd})
+rfclk fclks fclk 100
+vcclk cclk 0 {vdd}
+vrng rngs 0 {vdd}
+rrng rngs range_hi 100
+vsel1 sels1 0 {vdd}
+rsel1 sels1 selon 100
+vsel0 offs 0 0
+rsel0 offs seloff 100
+xsmp vin hold smp smp_b vdd 0 guimon_sampler
+xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
+xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon vlo vhi vdd 0 guimon_tapmux
+xcc hold vlo cclk qc vdd 0 guimon_cmp
+xfl hold vlo vhi fclk q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
+* each output loaded by the next stage's input
+xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
+xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
+xl3 q3 0 0 vdd vdd l3 sky130_fd_sc_hd__inv_1
+xl4 q4 0 0 vdd vdd l4 sky130_fd_sc_hd__inv_1
+xl5 q5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
+xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
+xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
+xlc qc 0 0 vdd vdd lc sky130_fd_sc_hd__inv_1
+.control
+set num_threads=1
+save v(hold) v(xfl.f7) v(q7) v(fclk) v(smp) v(vdd)
+let vhalf = 0
+let nv2 = 0.801
+let nv3 = 0.799
+let pass = 0
+while pass < 3
+  tran 1n 1420n
+  meas tran h2 find v(hold) at=849n
+  meas tran f2 find v(xfl.f7) at=849n
+  meas tran h3 find v(hold) at=1349n
+  meas tran f3 find v(xfl.f7) at=1349n
+  let e2 = h2 - f2 - 1m
+  let e3 = h3 - f3 + 1m
+  if pass < 2
+    let nv2 = nv2 - e2
+    let nv3 = nv3 - e3
+    alterparam v2 = $&nv2
+    alterparam v3 = $&nv3
+    reset
+  end
+  let pass = pass + 1
+end
+let vhalf = 0.5*v(vdd)[0]
+meas tran tck2 when v(fclk)=$&vhalf td=840n fall=1
+meas tran tq2 when v(q7)=$&vhalf td=840n rise=1
+meas tran tck3 when v(fclk)=$&vhalf td=1340n fall=1
+meas tran tq3 when v(q7)=$&vhalf td=1340n fall=1
+let trise = tq2 - tck2
+let tfall = tq3 - tck3
+let od_rise_mv = (h2 - f2)*1e3
+let od_fall_mv = (f3 - h3)*1e3
+let tdec_ns = 1e9*max(trise, tfall)
+print od_rise_mv od_fall_mv
+print tdec_ns
+.endc
+.end

@@ -1,0 +1,6 @@
+conv05: guimon_adc in the 0.5 V range on the twelve levels scaled by 0.5 / 0.8
+* The body, its timing and conditions: conv_frame.inc. Figures: max_err_lsb and the codes
+* (guimon.conv_post), kick_mv (guimon.kick), power_uw (here).
+.param fsv=0.5 rngv=0
+.include conv_frame.inc
+.end

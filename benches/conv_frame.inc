@@ -1,0 +1,61 @@
+* conv_frame.inc: the conversion bench body shared by conv08 and conv05 (their decks set fsv and
+* rngv and include this). guimon_adc converts thirteen levels, one frame each, after the frame
+* that follows reset (never marked valid). Each level is switched at the start of tracking
+* (the flash has fired and the sampler has closed), so it settles through 10 kOhm for the whole
+* 215 ns before its sampling edge. Order (0.8 V range, scaled by fsv / 0.8): 0.00625, 0.79375,
+* 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697, 0.38125, 0.58125, 0.397, 0.403:
+* full-scale steps up and down first, then large alternating steps.
+* Timing: clk rises at 10 ns + k x 62.5 ns; rst_n is released at 80 ns; the frame after reset
+* samples at 385 ns, the k-th level (k = 0..12) at 885 ns + k x 500 ns.
+* Conditions: reference from vref through 10 Ohm; clock and digital inputs with 0.3 ns edges
+* through 100 Ohm; each digital output loaded by a sky130_fd_sc_hd__inv_1.
+* Records: conv.txt (codes, valid, range_q) and kick.txt (each comparator's isolated inputs and
+* clocks), read by the bench's post scripts. Figure here: power_uw, the mean of
+* vdd i(vdd) + vref i(vref) over the twelve whole frames from the first valid sample.
+.include ../spice/guimon_adc.spice
+.param vdd=1.8 vref=0.8
+.param kfs={fsv/0.8}
+vdd vdd 0 {vdd}
+vr vrs 0 {vref}
+rr vrs vref 10
+vclk clks 0 pulse(0 {vdd} 10n 0.3n 0.3n 30.95n 62.5n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 80n 0 80.3n {vdd})
+rrst rsts rst_n 100
+vrng rngs 0 {rngv*vdd}
+rrng rngs range_hi 100
+vin vins 0 pwl(0 {0.4*kfs} 670n {0.4*kfs} 671n {0.00625*kfs}
++ 1170n {0.00625*kfs} 1171n {0.79375*kfs} 1670n {0.79375*kfs} 1671n {0.00625*kfs}
++ 2170n {0.00625*kfs} 2171n {0.06875*kfs} 2670n {0.06875*kfs} 2671n {0.74375*kfs}
++ 3170n {0.74375*kfs} 3171n {0.16875*kfs} 3670n {0.16875*kfs} 3671n {0.703*kfs}
++ 4170n {0.703*kfs} 4171n {0.28125*kfs} 4670n {0.28125*kfs} 4671n {0.697*kfs}
++ 5170n {0.697*kfs} 5171n {0.38125*kfs} 5670n {0.38125*kfs} 5671n {0.58125*kfs}
++ 6170n {0.58125*kfs} 6171n {0.397*kfs} 6670n {0.397*kfs} 6671n {0.403*kfs})
+rin vins vin 10k
+xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
+xl0 code0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
+xl1 code1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
+xl2 code2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
+xl3 code3 0 0 vdd vdd l3 sky130_fd_sc_hd__inv_1
+xl4 code4 0 0 vdd vdd l4 sky130_fd_sc_hd__inv_1
+xl5 code5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
+xlv valid 0 0 vdd vdd lv sky130_fd_sc_hd__inv_1
+xlr range_q 0 0 vdd vdd lr sky130_fd_sc_hd__inv_1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(range_q) i(vdd) i(vr) v(vdd) v(vref)
++ v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in)
++ v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in)
++ v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in)
++ v(xdut.xfl.xc5.ip) v(xdut.xfl.xc5.in) v(xdut.xfl.xc6.ip) v(xdut.xfl.xc6.in)
++ v(xdut.xfl.xc7.ip) v(xdut.xfl.xc7.in)
+tran 1n 7300n 0 1n
+let pw = -(v(vdd)*i(vdd) + v(vref)*i(vr))
+meas tran pavg avg pw from=885n to=6885n
+let power_uw = pavg*1e6
+print power_uw
+wrdata conv.txt v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(range_q)
+wrdata kick.txt v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in) v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in) v(xdut.xfl.xc5.ip) v(xdut.xfl.xc5.in) v(xdut.xfl.xc6.ip) v(xdut.xfl.xc6.in) v(xdut.xfl.xc7.ip) v(xdut.xfl.xc7.in)
+.endc

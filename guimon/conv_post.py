@@ -1,0 +1,132 @@
+"""Post-process a Guimon conversion bench record.
+
+    python3 -m guimon.conv_post --range 0.8|0.5 --file PATH [--order ...] [--count N]
+
+The record is an ngspice wrdata file written with `set wr_singlescale` and
+`set wr_vecnames`:
+
+    wrdata PATH v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(range_q)
+
+i.e. a header line of names, then time and the eight values on each line. The
+k-th valid pulse's code (sampled in the middle of the pulse) is paired with the
+k-th level of the order; the levels are given in the 0.8 V range and scaled to
+the range converted. Printed, one `name = number` a line:
+
+    max_err_lsb = worst |code - ideal| over the levels, in LSB
+    worst_k     = the position in the order of that worst level
+    code_<k>    = the code of the k-th level, k = 0 .. N-1
+
+Fails (exit 1, message on stderr) if the record is missing, garbled or
+truncated, a bit or range_q is undecided, fewer valid codes than levels were
+found (or more, unless --allow-extra), or range_q disagrees with --range.
+range_q high means the 0.8 V range, as range_hi does (--range-q-high changes that).
+"""
+
+import argparse
+import sys
+
+from guimon import levels as lv
+from guimon.measure import (RecordError, code_errors, figure_line, read_wrdata, sample_codes,
+                            worst)
+
+DEFAULT_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
+DEFAULT_VALID = "v(valid)"
+DEFAULT_RANGE_Q = "v(range_q)"
+
+
+def parse_order(text):
+    if text == "bench":
+        return lv.BENCH_ORDER_08
+    if text == "levels":
+        return lv.LEVELS_08
+    try:
+        vals = tuple(float(x) for x in text.split(",") if x.strip())
+    except ValueError:
+        raise argparse.ArgumentTypeError("order must be 'bench', 'levels' or volts separated by commas")
+    if not vals:
+        raise argparse.ArgumentTypeError("empty order")
+    for v in vals:
+        if not 0 <= v <= lv.REFERENCE_FULL_SCALE:
+            raise argparse.ArgumentTypeError("level %g V outside the 0.8 V range" % v)
+    return vals
+
+
+def build_parser():
+    ap = argparse.ArgumentParser(prog="python3 -m guimon.conv_post",
+                                 description="codes and worst error of a conversion bench record")
+    ap.add_argument("--range", dest="full_scale", required=True, type=float, choices=lv.FULL_SCALES,
+                    help="full scale converted, V")
+    ap.add_argument("--file", required=True, help="the bench's wrdata record")
+    ap.add_argument("--order", type=parse_order, default=lv.BENCH_ORDER_08,
+                    help="levels in conversion order, in the 0.8 V range: 'bench' (default, "
+                         "the thirteen frames), 'levels' (the twelve ascending) or volts, "
+                         "comma separated")
+    ap.add_argument("--count", type=int, default=None,
+                    help="use the first COUNT levels of the order (default: all)")
+    ap.add_argument("--vdd", type=float, default=1.8, help="logic supply of the record, V (default 1.8)")
+    ap.add_argument("--bits", default=",".join(DEFAULT_BITS),
+                    help="code bit vectors, MSB first, comma separated")
+    ap.add_argument("--valid", default=DEFAULT_VALID, help="valid vector")
+    ap.add_argument("--range-q", default=DEFAULT_RANGE_Q,
+                    help="range flag vector, or 'none' where the record has none")
+    ap.add_argument("--range-q-high", type=float, default=0.8, choices=lv.FULL_SCALES,
+                    help="the range that range_q high stands for (default 0.8)")
+    ap.add_argument("--end-time", type=float, default=None,
+                    help="the record must reach this time, s (a shorter one is truncated)")
+    ap.add_argument("--allow-extra", action="store_true",
+                    help="ignore valid codes after the last level instead of failing")
+    return ap
+
+
+def run(args):
+    order = tuple(args.order)
+    if args.count is not None:
+        if not 1 <= args.count <= len(order):
+            raise RecordError("--count %d: the order has %d levels" % (args.count, len(order)))
+        order = order[:args.count]
+    fs = args.full_scale
+    vin = lv.scale(order, fs)
+    bits = [b.strip() for b in args.bits.split(",") if b.strip()]
+    names = bits + [args.valid]
+    extra = []
+    if args.range_q.lower() != "none":
+        names.append(args.range_q)
+        extra.append(args.range_q)
+    waves = read_wrdata(args.file, names, end_time=args.end_time, header="require")
+    found = sample_codes(waves, args.vdd, bits, args.valid, extra=extra)
+    if len(found) < len(order):
+        raise RecordError("%d valid codes in %s, %d levels expected" % (len(found), args.file, len(order)))
+    if len(found) > len(order) and not args.allow_extra:
+        raise RecordError("%d valid codes in %s, only %d levels (use --allow-extra to ignore the rest)"
+                          % (len(found), args.file, len(order)))
+    found = found[:len(order)]
+    if extra:
+        want_high = (fs == args.range_q_high)
+        for k, (t, _, ex) in enumerate(found):
+            q = ex[args.range_q]
+            if 0.25 * args.vdd < q < 0.75 * args.vdd:
+                raise RecordError("range_q undecided (%.3f V) at %.6g s" % (q, t))
+            if (q > args.vdd / 2) != want_high:
+                raise RecordError("range_q is %s at %.6g s but the record is checked for the %g V range"
+                                  % ("high" if q > args.vdd / 2 else "low", t, fs))
+    codes = [c for _, c, _ in found]
+    errs = code_errors(codes, vin, fs)
+    k_worst, e_worst = worst(errs)
+    lines = [figure_line("max_err_lsb", e_worst), figure_line("worst_k", k_worst)]
+    lines += [figure_line("code_%d" % k, c) for k, c in enumerate(codes)]
+    return lines
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        lines = run(args)
+    except RecordError as e:
+        print("conv_post: %s" % e, file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+# rtl/rtl.mk: synthesis of guimon_ctrl to the kit's sky130_fd_sc_hd cells and
+# its transistor-level SPICE subcircuit. Included from the top Makefile; paths
+# count from the repository root.
+#
+#   make rtl         build/rtl/guimon_ctrl.v      Yosys netlist of kit cells
+#                    build/rtl/guimon_ctrl.json   the same, for the netlister
+#                    build/rtl/guimon_ctrl.spice  .subckt guimon_ctrl ... vdd vss
+#                    build/rtl/stat.txt           cell count and area
+#   make rtl-clean   removes build/rtl
+#
+# Needs yosys (read_slang built in), python3 and PDK_ROOT (sky130A).
+
+RTL_BUILD     := build/rtl
+RTL_KIT_SPICE  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL_YOSYS     ?= yosys
+RTL_PYTHON    ?= python3
+
+.PHONY: rtl rtl-clean
+
+rtl: $(RTL_BUILD)/guimon_ctrl.spice $(RTL_BUILD)/guimon_ctrl.v
+
+# Yosys's abc hangs where TERM is unset and TMPDIR is long: TMPDIR=/tmp.
+$(RTL_BUILD)/guimon_ctrl.v $(RTL_BUILD)/guimon_ctrl.json &: rtl/guimon_ctrl.sv rtl/synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "rtl: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp OUT=$(RTL_BUILD) $(RTL_YOSYS) -q -l $(RTL_BUILD)/yosys.log -c rtl/synth.tcl
+
+$(RTL_BUILD)/guimon_ctrl.spice: $(RTL_BUILD)/guimon_ctrl.json rtl/netlist_spice.py
+	@test -f "$(RTL_KIT_SPICE)" || { echo "rtl: no $(RTL_KIT_SPICE)" >&2; exit 1; }
+	$(RTL_PYTHON) rtl/netlist_spice.py $(RTL_BUILD)/guimon_ctrl.json $(RTL_KIT_SPICE) $@ \
+	  > $(RTL_BUILD)/netlist.txt
+	@grep -E '^(cells|transistors) = ' $(RTL_BUILD)/netlist.txt
+
+rtl-clean:
+	rm -rf $(RTL_BUILD)

@@ -1,0 +1,99 @@
+* guimon_cmp: PMOS-input StrongARM comparator with isolated inputs and an SR output latch.
+* Evaluates while clk is low, resets while clk is high; q = (inp > inn) from the last evaluation,
+* held through reset. The same cell serves as the coarse comparator and as each flash comparator.
+*
+* Kickback: at every decision both inputs float on matched capacitance. On clk falling, the
+* isolation gates (iso/isob) open both input switches first; the tail turns on one gate delay
+* later (rst falls after the four-inverter delay ckd). The kick of the input pair then lands on
+* ca and cb, common mode, and not on the shared hold node or the resistive tap. On clk rising the
+* tail turns off and the clamp pulls the common source to vss at once; the switches close after
+* the delay, when the input pair is back in its reset state, so the charge it took returns.
+* The common source is clamped in reset so that moving taps do not couple through an idle
+* comparator into hold. The n-well of the pair sits on vdd, not on the common source: with the
+* well on the source, the clamped source drives the gate-to-well capacitance through
+* accumulation and depletion and the gate charge changes by about 150 fC for W L = 50 um2
+* (0 to 1.1 V on the source), against about 10 fC with the well on vdd. At 0.8 V common mode
+* the source sits near vdd, so the well on vdd costs little body effect where headroom is short.
+*
+* Junction areas: single-finger devices ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um;
+* multi-finger devices take the shared-diffusion estimate written beside them.
+* Wire loads: estimates for a compact layout, 2 fF on each internal node, 5 fF on each input.
+.subckt guimon_cmp inp inn clk q vdd vss
+* --- timing: ckd is clk delayed by four inverters (about 0.2 ns at tt)
+xd1 clk c1 vdd vss guimon_cmp_inv
+xd2 c1 c2 vdd vss guimon_cmp_inv
+xd3 c2 c3 vdd vss guimon_cmp_inv
+xd4 c3 ckd vdd vss guimon_cmp_inv
+* rst = clk | ckd: rises with clk, falls after ckd (the tail turns on after the inputs are isolated)
+xg1 clk ckd rstb vdd vss guimon_cmp_nor2
+xg2 rstb rst vdd vss guimon_cmp_inv
+* iso = clk & ckd: the switches open with clk and close after ckd
+xg3 clk ckd isob vdd vss guimon_cmp_nand2
+xg4 isob iso vdd vss guimon_cmp_inv
+* --- input isolation: minimum lvt transmission gates (charge injection ~0.3 fC a side,
+* matched on both sides); Ron of a few kOhm x 0.3 pF settles in ~2 ns
+xsp1 inp iso ip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt nfet: lowest injection
+xsp2 inp isob ip vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt pfet (L >= 0.35): passes 0.8 V at ss
+xsn1 inn iso in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp1
+xsn2 inn isob in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp2
+* matched capacitors: 0.25 pF each keeps the common-mode kick near 0.2 V at 1 ns, and the
+* eight comparators' hold-side load near 2.5 pF for tracking in 219 ns through 10 kOhm
+xca ip vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xcb, top plate on the gate
+xcb in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xca
+* --- tail and clamp
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 4 um: 4.1 ns at 1 mV at ss cold; 2 um gains 12 % on latch offset but misses 5 ns
+xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
+* --- input pair: W L = 80 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.72 mV.
+* With the latch's share (below) the design sigma is 2.2 mV, against the 2.5 mV row.
+* Eight fingers of 5 um: junctions from the shared-diffusion estimate (0.3 um inner strips).
+xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ offset: W L = 80 um2; lvt for headroom at 0.8 V, ss cold
+xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ twin of xm1
+* --- regenerative latch. Input-referred share of a threshold step (simulated, tt, 0.4 V):
+* xm3 0.22, xm5 0.016. xm3/xm4 at 12 um: sqrt(2) x 5.86 mV um / sqrt(1.8 um2) x 0.22 = 1.3 mV.
+* Longer L on xm3/xm4 raises their share (0.8 at L = 1 um): it slows the pfet latch.
+xm3 on op dp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ 12 um: latch share of offset 1.3 mV
+xm4 op on dn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ twin of xm3
+xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ share 0.016: 0.14 mV; 2 um for the regeneration
+xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xm5
+* --- reset switches (to vss while rst is high)
+xr1 dp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min: discharges ~20 fF in <1 ns
+xr2 dn rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xr1
+xr3 op rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
+xr4 on rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xr3
+* --- output: matched inverters, then a NAND SR latch that holds q through reset (op = on = 0).
+* The inverters keep the latch's state off op and on: a NOR latch driven straight from op and on
+* loads the side whose gate output swings with its Miller capacitance, which made the
+* comparator favour its previous decision by about 1 mV.
+xo1 op opb vdd vss guimon_cmp_inv
+xo2 on onb vdd vss guimon_cmp_inv
+xs1 opb qb q vdd vss guimon_cmp_nand2
+xs2 onb q qb vdd vss guimon_cmp_nand2
+* --- estimated wire loads
+cw1 ip vss 5f
+cw2 in vss 5f
+cw3 cs vss 2f
+cw4 dp vss 2f
+cw5 dn vss 2f
+cw6 op vss 2f
+cw7 on vss 2f
+.ends guimon_cmp
+
+* minimum inverter of the comparator's own timing
+.subckt guimon_cmp_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x the nfet for equal edges
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+.ends guimon_cmp_inv
+
+.subckt guimon_cmp_nor2 a b y vdd vss
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ two in series: 3x the nfet
+xp2 y b m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xp1
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+.ends guimon_cmp_nor2
+
+.subckt guimon_cmp_nand2 a b y vdd vss
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's pfet
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xp1
+xn1 y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series: 2x minimum
+xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xn1
+.ends guimon_cmp_nand2

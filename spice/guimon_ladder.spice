@@ -1,0 +1,25 @@
+* guimon_ladder: the fine ladder, 8 equal res_high_po segments hung between the window limits
+* vlo and vhi; taps f1..f7 feed the flash comparators' inn.
+* Segment: res_high_po w = 1 um, l = 23.4 um, 7.98 kOhm at tt (simulated), so the ladder is
+* 63.8 kOhm = 64 string segments of 1.0 kOhm: hung across one string segment it shifts that
+* segment's taps by V_fs / (8 x 65) = 0.12 LSB, a term the model carries.
+* Mismatch: 2.06 % um / sqrt(23.4 um2) = 0.43 % a segment, 0.05 mV at a fine tap.
+* Settling: with 0.26 pF on each tap the slowest mode is about 64 k x 1.8 pF / pi^2 = 12 ns.
+* Body terminal on vss (the substrate under the poly). Wire loads: 3 fF a tap (estimate).
+.subckt guimon_ladder vlo vhi f1 f2 f3 f4 f5 f6 f7 vss
+xr1 vlo f1 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ 8 kOhm: 64 string segments in all
+xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr3 f2 f3 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr4 f3 f4 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr5 f4 f5 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr6 f5 f6 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr7 f6 f7 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+xr8 f7 vhi vss sky130_fd_pr__res_high_po w=1 l=23.4 $ as xr1
+cw1 f1 vss 3f
+cw2 f2 vss 3f
+cw3 f3 vss 3f
+cw4 f4 vss 3f
+cw5 f5 vss 3f
+cw6 f6 vss 3f
+cw7 f7 vss 3f
+.ends guimon_ladder

@@ -1,0 +1,49 @@
+* guimon_string: the reference string. 8 equal res_high_po segments from t8 down to t0 = vss,
+* under a series resistor Rs = 0.6 x (8 R) from vref to t8, made of the same unit; an lvt
+* transmission gate across Rs, on when range_hi = 1, gives the 0.8 V range (t8 = vref); off,
+* t8 = vref x 8 / 12.8 = 0.5 V for the 0.5 V range.
+* Unit: res_high_po w = 2 um, l = 4.9 um, 0.996 kOhm at tt (simulated): 8 kOhm string, 100 uA
+* and 80 uW from the 0.8 V reference in the 0.8 V range. Mismatch 2.06 % um / sqrt(9.8 um2)
+* = 0.66 % a unit, about 0.07 LSB sigma at the middle tap.
+* Range switch: 10 Ohm source + Ron must stay under 0.25 LSB at full scale, 31 Ohm with the
+* 8 kOhm string; lvt nfet and pfet of 140 um give about 15 Ohm at 0.8 V, tt.
+* Wire loads: 5 fF a tap (estimate). Junction areas: 0.29 um x W per finger edge.
+.subckt guimon_string vref range_hi t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
+* eight segments
+xr1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit: 1 kOhm, the string's R
+xr2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+* Rs = 4.8 units: four in series, then one unit in parallel with four in series (0.8 unit)
+xs1 vref s1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs2 s1 s2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs3 s2 s3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs4 s3 s4 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs5 s4 t8 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit, in parallel with xs6..xs9
+xs6 s4 p1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs7 p1 p2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs8 p2 p3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs9 p3 t8 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+* range switch across Rs and its gate driver
+xin range_hi range_b vdd vss guimon_string_inv
+xsn vref range_hi t8 vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=20 ad=21 as=23 pd=170 ps=186 $ 20 fingers of 7 um: ~15 Ohm with xsp
+xsp vref range_b t8 vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 nf=20 ad=21 as=23 pd=170 ps=186 $ as xsn: halves Ron near 0.8 V
+cw1 t1 vss 5f
+cw2 t2 vss 5f
+cw3 t3 vss 5f
+cw4 t4 vss 5f
+cw5 t5 vss 5f
+cw6 t6 vss 5f
+cw7 t7 vss 5f
+cw8 t8 vss 5f
+.ends guimon_string
+
+* range switch pfet gate driver: 0.2 pF of gate in ~1 ns
+.subckt guimon_string_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives ~0.2 pF of gate
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+.ends guimon_string_inv
