@@ -9,9 +9,13 @@
 * samples at 385 ns, the k-th level (k = 0..12) at 885 ns + k x 500 ns.
 * Conditions: reference from vref through 10 Ohm; clock and digital inputs with 0.3 ns edges
 * through 100 Ohm; each digital output loaded by a sky130_fd_sc_hd__inv_1.
-* Records: conv.txt (codes, valid, range_q) and kick.txt (each comparator's isolated inputs and
-* clocks), read by the bench's post scripts. Figure here: power_uw, the mean of
-* vdd i(vdd) + vref i(vref) over the twelve whole frames from the first valid sample.
+* The logic runs as RTL in d_cosim behind kit-cell drivers (spice/guimon_ctrl_cosim.spice).
+* Records: conv.txt (codes, valid, range_q), kick.txt (each comparator's isolated inputs and
+* clocks) and logic_in.txt (the comparator outputs), read by the bench's post scripts.
+* Figure here: analog_power_uw, the mean of vdd i(vdd) + vref i(vref) over the twelve whole
+* frames from the first valid sample: every analog block, the logic's output drivers and the
+* output loads. guimon.logic_power adds the logic's own, from its transistors, for power_uw.
+.include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
 .param kfs={fsv/0.8}
@@ -46,6 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(range_q) i(vdd) i(vr) v(vdd) v(vref)
++ v(xdut.cmp_c) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
 + v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in)
 + v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in)
 + v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in)
@@ -54,8 +59,9 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(range_q) i
 tran 1n 7300n 0 1n
 let pw = -(v(vdd)*i(vdd) + v(vref)*i(vr))
 meas tran pavg avg pw from=885n to=6885n
-let power_uw = pavg*1e6
-print power_uw
+let analog_power_uw = pavg*1e6
+print analog_power_uw
+wrdata logic_in.txt v(xdut.cmp_c) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
 wrdata conv.txt v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(range_q)
 wrdata kick.txt v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in) v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in) v(xdut.xfl.xc5.ip) v(xdut.xfl.xc5.in) v(xdut.xfl.xc6.ip) v(xdut.xfl.xc6.in) v(xdut.xfl.xc7.ip) v(xdut.xfl.xc7.in)
 .endc

@@ -33,3 +33,11 @@ $(RTL_BUILD)/guimon_ctrl.spice: $(RTL_BUILD)/guimon_ctrl.json rtl/netlist_spice.
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)
+
+# The same RTL compiled for ngspice's d_cosim (Icarus), for the converter's transient benches.
+.PHONY: rtl-cosim
+rtl: $(RTL_BUILD)/guimon_ctrl.vvp
+rtl-cosim: $(RTL_BUILD)/guimon_ctrl.vvp
+$(RTL_BUILD)/guimon_ctrl.vvp: rtl/guimon_ctrl.sv
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s guimon_ctrl -o $@ rtl/guimon_ctrl.sv

@@ -571,7 +571,11 @@ def main(argv=None):
                     help="ngspice runs at a time (one thread each)")
     ap.add_argument("--work", help="scratch folder for decks and logs (default: a new one under /tmp)")
     ap.add_argument("--keep", action="store_true", help="keep the scratch folder")
+    ap.add_argument("--out", help="folder for the tables (default: sizing/tables)")
     args = ap.parse_args(argv)
+    global TABLES
+    if args.out:
+        TABLES = args.out
 
     try:
         root = pdk_root()

@@ -4,9 +4,11 @@
 * reads 3 more bits; guimon_ctrl (SystemVerilog, synthesised to sky130_fd_sc_hd) sequences the
 * frame of eight 16 MHz cycles and writes code[5:0] with valid and range_q.
 * range_hi = 1: 0 to 0.8 V (vref); range_hi = 0: 0 to 0.5 V.
+* The bench includes guimon_ctrl: spice/guimon_ctrl_cosim.spice (RTL in d_cosim behind kit-cell
+* drivers) for the converter's transients, build/rtl/guimon_ctrl.spice (kit-cell transistors) for
+* the logic's power.
 * Wire loads: estimates for the floorplan of the architecture's area budget (0.02 mm2):
 * 20 fF on hold, vlo and vhi, 10 fF on each string tap and select, 15 fF on each clock.
-.include ../build/rtl/guimon_ctrl.spice
 .subckt guimon_adc vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd vss
 xsmp vin hold smp smp_b vdd vss guimon_sampler
 xstr vref range_sw vss t1 t2 t3 t4 t5 t6 t7 t8 vdd vss guimon_string

@@ -41,10 +41,11 @@ xsn2 inn isob in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122
 xca ip vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xcb, top plate on the gate
 xcb in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xca
 * --- tail and clamp
-xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 4 um: 4.1 ns at 1 mV at ss cold; 2 um gains 12 % on latch offset but misses 5 ns
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.5 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
-* --- input pair: W L = 80 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.72 mV.
-* With the latch's share (below) the design sigma is 2.2 mV, against the 2.5 mV row.
+* --- input pair: W L = 80 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.72 mV
+* by the kit's matching constant (1.05 mV when only the pair mismatches, 30 samples, in the
+* standalone comparator bench). With the latch's share (below) the design sigma is 2.2 mV.
 * Eight fingers of 5 um: junctions from the shared-diffusion estimate (0.3 um inner strips).
 xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ offset: W L = 80 um2; lvt for headroom at 0.8 V, ss cold
 xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ twin of xm1
@@ -56,8 +57,13 @@ xm4 op on dn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 p
 xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ share 0.016: 0.14 mV; 2 um for the regeneration
 xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xm5
 * --- reset switches (to vss while rst is high)
-xr1 dp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min: discharges ~20 fF in <1 ns
-xr2 dn rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xr1
+* dp and dn: the pair's channel forms partly from its drains when the tail turns on and pulls
+* them ~0.7 V under vss, where these switches conduct in reverse until the nodes recover; their
+* mismatch then reaches the input. At minimum size they gave 4.6 mV of the offset sigma (30
+* samples, docs/notes/cmp_offset.md); at W L = 1 um2 the whole comparator gives 1.7 mV
+* (cmp_offset, tt); W L = 4 um2 gave 1.6 mV but slowed the decision at ss cold past 5 ns.
+xr1 dp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W L = 1 um2: matched reverse conduction
+xr2 dn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xr1
 xr3 op rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
 xr4 on rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xr3
 * --- output: matched inverters, then a NAND SR latch that holds q through reset (op = on = 0).

@@ -1,0 +1,74 @@
+"""Hold-node droop over a conversion, from the hold bench's record.
+
+    python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--vdd V]
+
+The record (wrdata with wr_singlescale and wr_vecnames) holds v(xdut.hold), v(xdut.smp) and
+the comparator clocks v(xdut.cclk) and v(xdut.fclk). A frame starts where smp falls (the
+sampling edge). Its reference is the hold node REF_DELAY after that edge; the droop of the
+frame is the largest |hold - reference| read READ_EARLY before each of its comparator
+evaluation edges, the falling edges of cclk (three coarse decisions) and fclk (the flash) that
+follow the sampling edge by less than FRAME. The first `skip` frames (the one after reset) are
+not judged. Printed, `name = number`:
+
+    droop_mv      the largest droop over the judged frames, in mV
+    droop_<k>_mv  the droop of judged frame k
+Fails if a frame lacks its three coarse and one flash edge, or fewer frames than asked are found.
+"""
+
+import argparse
+import sys
+
+from guimon.kick import falling_edges, value_at
+from guimon.measure import RecordError, figure_line, read_wrdata
+
+REF_DELAY = 1e-9
+READ_EARLY = 0.2e-9
+FRAME = 300e-9
+NAMES = ("v(xdut.hold)", "v(xdut.smp)", "v(xdut.cclk)", "v(xdut.fclk)")
+
+
+def frame_droops(waves, vdd, skip, frames):
+    t = waves["time"]
+    hold, smp, cclk, fclk = (waves[n] for n in NAMES)
+    starts = falling_edges(t, smp, vdd / 2)[skip:]
+    if len(starts) < frames:
+        raise RecordError("%d sampling edges after the %d skipped, %d frames asked" % (len(starts), skip, frames))
+    coarse_all = falling_edges(t, cclk, vdd / 2)
+    flash_all = falling_edges(t, fclk, vdd / 2)
+    droops = []
+    for k, ts in enumerate(starts[:frames]):
+        coarse = [e for e in coarse_all if ts < e < ts + FRAME]
+        flash = [e for e in flash_all if ts < e < ts + FRAME]
+        if len(coarse) != 3 or len(flash) != 1:
+            raise RecordError("frame %d (sampled at %.6g s): %d coarse and %d flash edges, 3 and 1 expected"
+                              % (k, ts, len(coarse), len(flash)))
+        ref = value_at(t, hold, ts + REF_DELAY)
+        droops.append(max(abs(value_at(t, hold, e - READ_EARLY) - ref) for e in coarse + flash))
+    return droops
+
+
+def build_parser():
+    ap = argparse.ArgumentParser(prog="python3 -m guimon.droop", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--file", required=True, help="the hold bench's record")
+    ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")
+    ap.add_argument("--frames", type=int, default=4, help="frames judged (default 4)")
+    ap.add_argument("--vdd", type=float, default=1.8, help="supply of the record, V (default 1.8)")
+    return ap
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        waves = read_wrdata(args.file, NAMES, header="require")
+        droops = frame_droops(waves, args.vdd, args.skip, args.frames)
+    except RecordError as e:
+        print("droop: %s" % e, file=sys.stderr)
+        return 1
+    print(figure_line("droop_mv", 1e3 * max(droops)))
+    for k, d in enumerate(droops):
+        print(figure_line("droop_%d_mv" % k, 1e3 * d))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

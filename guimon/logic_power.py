@@ -1,0 +1,130 @@
+"""The logic's own power, from its kit-cell transistors, for a conversion bench run.
+
+    python3 -m guimon.logic_power --dir RUN_DIR [--vdd V] [--range-hi 1|0]
+
+The conversion benches simulate the logic as RTL in d_cosim (its output drivers and loads as
+transistors), so their analog_power_uw lacks the power of the logic itself. This runs the logic
+alone as the synthesised netlist of sky130_fd_sc_hd cells (build/rtl/guimon_ctrl.spice), in the
+same corner's models (the model lines that head RUN_DIR/run.sp), with the bench's clock, reset
+and range pin, and the comparator outputs of that very run replayed from RUN_DIR/logic_in.txt.
+Its outputs are left unloaded: the bench's own drivers already carry the loads, so the logic's
+port buffers count twice, a small excess on the safe side. Averaged over the first two valid
+frames (885 to 1885 ns). Printed, `name = number`:
+
+    logic_power_uw   the logic's mean power from vdd, in uW
+    power_uw         analog_power_uw of RUN_DIR/run.log plus logic_power_uw
+Fails if a file is missing, ngspice fails, or a figure is absent.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+from guimon.measure import RecordError, figure_line, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INPUTS = ("cmp_c", "q1", "q2", "q3", "q4", "q5", "q6", "q7")
+OUTPUTS = ("smp smp_b sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 sel_hi1 sel_hi2 "
+           "sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk range_sw code0 code1 code2 code3 "
+           "code4 code5 valid range_q").split()
+WINDOW = (885e-9, 1885e-9)
+STOP = 1900e-9
+EDGE = 0.3e-9
+
+
+def model_header(run_sp):
+    """The corner's model and parameter lines of a sign-off run deck, up to its cells."""
+    try:
+        lines = open(run_sp).read().splitlines()
+    except OSError as e:
+        raise RecordError("%s: %s" % (run_sp, e))
+    head = []
+    for line in lines:
+        if line.strip().lower().startswith(".include cells.spice"):
+            return head
+        if not line.lower().startswith(".option"):
+            head.append(line)
+    raise RecordError("%s: no '.include cells.spice' line ends the model header" % run_sp)
+
+
+def digital_pwl(t, v, vdd, stop):
+    """A PWL of the wave thresholded at vdd/2, with EDGE-long transitions, up to stop."""
+    level = v > vdd / 2
+    pts = [(0.0, vdd if level[0] else 0.0)]
+    for i in range(1, len(t)):
+        if t[i] > stop:
+            break
+        if level[i] != level[i - 1]:
+            tc = t[i - 1] + (t[i] - t[i - 1]) * (vdd / 2 - v[i - 1]) / (v[i] - v[i - 1])
+            tc = max(tc, pts[-1][0] + 1e-12)
+            pts.append((tc, vdd if level[i - 1] else 0.0))
+            pts.append((tc + EDGE, vdd if level[i] else 0.0))
+    return " ".join("%.6g %.6g" % p for p in pts)
+
+
+def analog_power(run_log):
+    try:
+        text = open(run_log).read()
+    except OSError as e:
+        raise RecordError("%s: %s" % (run_log, e))
+    found = re.findall(r"^analog_power_uw\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise RecordError("%s: no analog_power_uw" % run_log)
+    return float(found[-1])
+
+
+def deck(header, vdd, range_hi, waves):
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not os.path.isfile(kit):
+        raise RecordError("no kit cell netlist at %s (PDK_ROOT)" % kit)
+    netlist = os.path.join(ROOT, "build/rtl/guimon_ctrl.spice")
+    if not os.path.isfile(netlist):
+        raise RecordError("no %s: run make rtl" % netlist)
+    t = waves["time"]
+    lines = ["* guimon logic power: guimon_ctrl as kit-cell transistors, inputs replayed"] + header + [
+        ".include %s" % kit, ".include %s" % netlist,
+        "vdd vdd 0 %g" % vdd,
+        "vclk clks 0 pulse(0 %g 10n 0.3n 0.3n 30.95n 62.5n)" % vdd, "rclk clks clk 100",
+        "vrst rsts 0 pwl(0 0 80n 0 80.3n %g)" % vdd, "rrst rsts rst_n 100",
+        "vrng range_hi 0 %g" % (vdd if range_hi else 0.0)]
+    for name in INPUTS:
+        lines.append("v%s %s 0 pwl(%s)" % (name, name, digital_pwl(t, waves["v(xdut.%s)" % name], vdd, STOP)))
+    lines.append("xctl clk rst_n range_hi %s %s vdd 0 guimon_ctrl" % (" ".join(INPUTS), " ".join("o_" + n for n in OUTPUTS)))
+    lines += [".control", "set num_threads=1", "save i(vdd) v(vdd)", "tran 1n %g 0 2n" % STOP,
+              "let pw = -v(vdd)*i(vdd)",
+              "meas tran pavg avg pw from=%g to=%g" % WINDOW,
+              "let logic_power_uw = pavg*1e6", "print logic_power_uw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m guimon.logic_power", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--dir", required=True, help="the conversion bench's run folder ($SIGNOFF_DIR)")
+    ap.add_argument("--vdd", type=float, default=1.8)
+    ap.add_argument("--range-hi", type=int, choices=(0, 1), default=1)
+    args = ap.parse_args(argv)
+    try:
+        waves = read_wrdata(os.path.join(args.dir, "logic_in.txt"), ["v(xdut.%s)" % n for n in INPUTS],
+                            header="require", end_time=STOP)
+        text = deck(model_header(os.path.join(args.dir, "run.sp")), args.vdd, args.range_hi, waves)
+        path = os.path.join(args.dir, "logic_power.sp")
+        open(path, "w").write(text)
+        done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=args.dir, capture_output=True, text=True)
+        open(os.path.join(args.dir, "logic_power.log"), "w").write(done.stdout + done.stderr)
+        found = re.findall(r"^logic_power_uw\s*=\s*(\S+)", done.stdout, re.M)
+        if done.returncode != 0 or not found or re.search(r"(?m)^Error", done.stdout):
+            raise RecordError("ngspice failed on %s (see logic_power.log)" % path)
+        logic = float(found[-1])
+        total = analog_power(os.path.join(args.dir, "run.log")) + logic
+    except RecordError as e:
+        print("logic_power: %s" % e, file=sys.stderr)
+        return 1
+    print(figure_line("logic_power_uw", logic))
+    print(figure_line("power_uw", total))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# The project's test command (make test): builds from source, runs pytest, then signoff run,
+# whole, on each configuration in signoff/, and prints signoff/pending and the duration.
+# Run from the repository root. Exits non-zero on any failure; SIGNOFF OPEN (everything that
+# failed is on the pending list) exits 0, and only SIGNOFF PASS is signed off.
+set -euo pipefail
+cd "$(dirname "${BASH_SOURCE[0]}")/.."
+start=$(date +%s)
+for tool in ngspice iverilog vvp yosys openroad signoff python3; do
+  command -v "$tool" >/dev/null || { echo "run_all: $tool not found" >&2; exit 1; }
+done
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+echo "== build: logic netlist"
+make rtl
+echo "== build: sizing tables, compared with the committed ones"
+python3 sizing/sweep.py --out build/sizing/tables
+diff -r -q sizing/tables build/sizing/tables
+
+echo "== pytest"
+python3 -m pytest -q tests
+
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  echo "== signoff run $config"
+  signoff run "$config"
+done
+
+echo "== signoff/pending"
+cat signoff/pending
+echo "== duration: $(( $(date +%s) - start )) s"
