@@ -14,8 +14,11 @@ all: rtl
 sizing:
 	$(MAKE) -C sizing tables sizes
 
+CONVERT_RUN = build/signoff/guimon.sim.conv08/spec/conv08/tt
+
 convert: rtl
-	signoff sim signoff/guimon.toml conv08 --corner tt
+	signoff sim signoff/guimon.toml conv08 --corner tt --samples 0
+	$(PYTHON) -m guimon.conv_post --range 0.8 --file $(CONVERT_RUN)/conv.txt --table
 
 test: rtl
 	bash tests/run_all.sh

@@ -3,7 +3,8 @@ cmp_delay: flash comparator decision time at 1 mV overdrive, 0.8 V common mode
 * sampler (floating while the flash fires, coarse comparator on it too), the ladder on the
 * string through the tap multiplexer (window 7, the top segment). The reference is raised so
 * that the top fine tap f7 sits at 0.8 V: vref = 0.8 V x 0.8 / 0.7875.
-* Three frames of 500 ns: sample at 100 ns, fire the flash 250 ns later for 31 ns, then track.
+* Three frames of 500 ns, timed as the converter's: sample at 100 ns, fire the flash 281.25 ns
+* later (phase 4's falling edge) for 31.25 ns, track from 312.5 ns (phase 5).
 * Frame 1 sets q7 low (10 mV under f7), frame 2 puts the held input 1 mV over f7 (q7 rises),
 * frame 3 1 mV under it (q7 falls). The overdrive is held to 1 mV against the tap measured just
 * before each firing edge: three passes, each correcting the source by the last one's error.
@@ -15,15 +16,18 @@ vdd vdd 0 {vdd}
 vr vrs 0 {vrefb}
 rr vrs vref 10
 * input: through 10 kOhm; the level changes during tracking
-vin vins 0 pwl(0 0.79 500n 0.79 510n {v2} 1000n {v2} 1010n {v3})
+vin vins 0 pwl(0 0.79 415n 0.79 425n {v2} 915n {v2} 925n {v3})
 rin vins vin 10k
 * digital drives: 0.3 ns edges through 100 Ohm
-vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 381n 0 381.3n {vdd} 600n {vdd} 600.3n 0 881n 0 881.3n {vdd} 1100n {vdd} 1100.3n 0 1381n 0 1381.3n {vdd})
+vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.30n 0 412.5n 0 412.80n {vdd} 600n {vdd} 600.30n 0 912.5n 0 912.80n {vdd} 1100n {vdd} 1100.30n 0 1412.5n 0 1412.80n {vdd})
 rsmp smps smp 100
-vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 381n {vdd} 381.3n 0 600n 0 600.3n {vdd} 881n {vdd} 881.3n 0 1100n 0 1100.3n {vdd} 1381n {vdd} 1381.3n 0)
+vsmpb smpbs 0 pwl(0 0 100n 0 100.30n {vdd} 412.5n {vdd} 412.80n 0 600n 0 600.30n {vdd} 912.5n {vdd} 912.80n 0 1100n 0 1100.30n {vdd} 1412.5n {vdd} 1412.80n 0)
 rsmpb smpbs smp_b 100
-vfclk fclks 0 pwl(0 {vdd} 350n {vdd} 350.3n 0 381n 0 381.3n {vdd} 850n {vdd} 850.3n 0 881n 0 881.3n {vdd} 1350n {vdd} 1350.3n 0 1381n 0 1381.3n {vdd})
+vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd} 881.25n {vdd} 881.55n 0 912.5n 0 912.80n {vdd} 1381.25n {vdd} 1381.55n 0 1412.5n 0 1412.80n {vdd})
 rfclk fclks fclk 100
+* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter
+vfwin fwins 0 pwl(0 0 287.5n 0 287.80n {vdd} 412.5n {vdd} 412.80n 0 787.5n 0 787.80n {vdd} 912.5n {vdd} 912.80n 0 1287.5n 0 1287.80n {vdd} 1412.5n {vdd} 1412.80n 0)
+rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
 vrng rngs 0 {vdd}
 rrng rngs range_hi 100
@@ -34,8 +38,8 @@ rsel0 offs seloff 100
 xsmp vin hold smp smp_b vdd 0 guimon_sampler
 xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
 xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon vlo vhi vdd 0 guimon_tapmux
-xcc hold vlo cclk qc vdd 0 guimon_cmp
-xfl hold vlo vhi fclk q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
+xcc hold vlo cclk vdd qc vdd 0 guimon_cmp
+xfl hold vlo vhi fclk fwin q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
 * each output loaded by the next stage's input
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
@@ -53,11 +57,11 @@ let nv2 = 0.801
 let nv3 = 0.799
 let pass = 0
 while pass < 3
-  tran 1n 1420n
-  meas tran h2 find v(hold) at=849n
-  meas tran f2 find v(xfl.f7) at=849n
-  meas tran h3 find v(hold) at=1349n
-  meas tran f3 find v(xfl.f7) at=1349n
+  tran 1n 1430n
+  meas tran h2 find v(hold) at=880n
+  meas tran f2 find v(xfl.f7) at=880n
+  meas tran h3 find v(hold) at=1380n
+  meas tran f3 find v(xfl.f7) at=1380n
   let e2 = h2 - f2 - 1m
   let e3 = h3 - f3 + 1m
   if pass < 2
@@ -70,10 +74,10 @@ while pass < 3
   let pass = pass + 1
 end
 let vhalf = 0.5*v(vdd)[0]
-meas tran tck2 when v(fclk)=$&vhalf td=840n fall=1
-meas tran tq2 when v(q7)=$&vhalf td=840n rise=1
-meas tran tck3 when v(fclk)=$&vhalf td=1340n fall=1
-meas tran tq3 when v(q7)=$&vhalf td=1340n fall=1
+meas tran tck2 when v(fclk)=$&vhalf td=870n fall=1
+meas tran tq2 when v(q7)=$&vhalf td=870n rise=1
+meas tran tck3 when v(fclk)=$&vhalf td=1370n fall=1
+meas tran tq3 when v(q7)=$&vhalf td=1370n fall=1
 let trise = tq2 - tck2
 let tfall = tq3 - tck3
 let od_rise_mv = (h2 - f2)*1e3

@@ -3,7 +3,8 @@ cmp_offset: flash comparator input offset at 0.4 V common mode, untrimmed
 * sampler, floating while the flash fires, with the coarse comparator on it too; the ladder on
 * the string through the tap multiplexer, window 3. The reference is raised so that the middle
 * fine tap f4 of window 3 sits at 0.4 V: vref = 0.4 V / (3.5 / 8).
-* One frame a trial: sample at 100 ns, fire the flash 250 ns later. Twelve trials bisect the
+* One frame a trial, timed as the converter's: sample at 100 ns, fire the flash 281.25 ns later
+* (phase 4's falling edge), its tap-side switches on from phase 3. Twelve trials bisect the
 * held input against f4 (both read just before the firing edge) between -20 and +20 mV.
 * Figure: offset_mv, the difference hold - f4 at which comparator 4 trips (mid-bracket).
 .param vdd=1.8 vref=0.8
@@ -16,12 +17,15 @@ rr vrs vref 10
 vin vins 0 {0.4+vx}
 rin vins vin 10k
 * digital drives: 0.3 ns edges through 100 Ohm
-vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 381n 0 381.3n {vdd})
+vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 412.5n 0 412.8n {vdd})
 rsmp smps smp 100
-vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 381n {vdd} 381.3n 0)
+vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 412.5n {vdd} 412.8n 0)
 rsmpb smpbs smp_b 100
-vfclk fclks 0 pwl(0 {vdd} 350n {vdd} 350.3n 0 381n 0 381.3n {vdd})
+vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd})
 rfclk fclks fclk 100
+* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter
+vfwin fwins 0 pwl(0 0 287.5n 0 287.8n {vdd} 412.5n {vdd} 412.8n 0)
+rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
 vrng rngs 0 {vdd}
 rrng rngs range_hi 100
@@ -32,8 +36,8 @@ rsel0 offs seloff 100
 xsmp vin hold smp smp_b vdd 0 guimon_sampler
 xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
 xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff vlo vhi vdd 0 guimon_tapmux
-xcc hold vlo cclk qc vdd 0 guimon_cmp
-xfl hold vlo vhi fclk q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
+xcc hold vlo cclk vdd qc vdd 0 guimon_cmp
+xfl hold vlo vhi fclk fwin q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
 * each output loaded by the next stage's input
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
@@ -55,10 +59,10 @@ while k < 12
   let x = (lo + hi)/2
   alterparam vx = $&x
   reset
-  tran 1n 400n
-  meas tran hq find v(hold) at=349n
-  meas tran fq find v(xfl.f4) at=349n
-  meas tran qq find v(q4) at=395n
+  tran 1n 420n
+  meas tran hq find v(hold) at=380n
+  meas tran fq find v(xfl.f4) at=380n
+  meas tran qq find v(q4) at=410n
   let vhalf = 0.5*v(vdd)[0]
   let d = hq - fq
   if qq > vhalf

@@ -1,8 +1,8 @@
 * conv_frame.inc: the conversion bench body shared by conv08 and conv05 (their decks set fsv and
 * rngv and include this). guimon_adc converts thirteen levels, one frame each, after the frame
-* that follows reset (never marked valid). Each level is switched at the start of tracking
-* (the flash has fired and the sampler has closed), so it settles through 10 kOhm for the whole
-* 215 ns before its sampling edge. Order (0.8 V range, scaled by fsv / 0.8): 0.00625, 0.79375,
+* that follows reset (never marked valid). Each level is switched 4 ns after the flash has
+* fired, while the sampler is still open, so it settles through 10 kOhm for the whole 187.5 ns
+* of tracking (phases 5 to 7) before its sampling edge. Order (0.8 V range, scaled by fsv / 0.8): 0.00625, 0.79375,
 * 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697, 0.38125, 0.58125, 0.397, 0.403:
 * full-scale steps up and down first, then large alternating steps.
 * Timing: clk rises at 10 ns + k x 62.5 ns; rst_n is released at 80 ns; the frame after reset

@@ -1,8 +1,9 @@
 hold: hold-node droop of guimon_adc over a conversion, the source moved after sampling
 * guimon_adc in the 0.8 V range converts four frames after the frame that follows reset:
-* 0.00625 V, 0.79375 V, 0.38125 V and 0.38125 V. Each level is switched in at the start of
-* tracking; 2 ns after its sampling edge (just after the 1 ns reference reading) the source steps
-* to the far end of the range and stays there until the next tracking starts: 0.00625 V to
+* 0.00625 V, 0.79375 V, 0.38125 V and 0.38125 V. Each level is switched in just after the
+* previous flash has fired, before tracking starts; 2 ns after its sampling edge (just after the
+* 1 ns reference reading) the source steps to the far end of the range and stays there until
+* the next level: 0.00625 V to
 * 0.8 V, 0.79375 V to 0 V, and the middle level once to 0 V and once to 0.8 V. So the open
 * sampler holds the whole range across it, hot leakage included, while the comparators fire
 * and the window moves across the string.

@@ -26,7 +26,7 @@ import argparse
 import sys
 
 from guimon import levels as lv
-from guimon.measure import (RecordError, code_errors, figure_line, read_wrdata, sample_codes,
+from guimon.measure import (RecordError, code_errors, figure_line, ideal_code, read_wrdata, sample_codes,
                             worst)
 
 DEFAULT_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
@@ -75,6 +75,8 @@ def build_parser():
                     help="the record must reach this time, s (a shorter one is truncated)")
     ap.add_argument("--allow-extra", action="store_true",
                     help="ignore valid codes after the last level instead of failing")
+    ap.add_argument("--table", action="store_true",
+                    help="print a table of level, ideal code, code and error instead of figures")
     return ap
 
 
@@ -111,6 +113,11 @@ def run(args):
                                   % ("high" if q > args.vdd / 2 else "low", t, fs))
     codes = [c for _, c, _ in found]
     errs = code_errors(codes, vin, fs)
+    if args.table:
+        rows = ["level_V   ideal  code  error_LSB"]
+        rows += ["%-9.6g %5d %5d %+6d" % (v, ideal_code(v, fs), c, c - ideal_code(v, fs))
+                 for v, c in zip(vin, codes)]
+        return rows
     k_worst, e_worst = worst(errs)
     lines = [figure_line("max_err_lsb", e_worst), figure_line("worst_k", k_worst)]
     lines += [figure_line("code_%d" % k, c) for k, c in enumerate(codes)]

@@ -26,9 +26,7 @@ from guimon.measure import RecordError, figure_line, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INPUTS = ("cmp_c", "q1", "q2", "q3", "q4", "q5", "q6", "q7")
-OUTPUTS = ("smp smp_b sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 sel_hi1 sel_hi2 "
-           "sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk range_sw code0 code1 code2 code3 "
-           "code4 code5 valid range_q").split()
+DRIVEN = ("clk", "rst_n", "range_hi") + INPUTS
 WINDOW = (885e-9, 1885e-9)
 STOP = 1900e-9
 EDGE = 0.3e-9
@@ -75,6 +73,15 @@ def analog_power(run_log):
     return float(found[-1])
 
 
+def ports(netlist):
+    """The port list of .subckt guimon_ctrl in the netlist."""
+    for line in open(netlist):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "guimon_ctrl":
+            return words[2:]
+    raise RecordError("%s: no .subckt guimon_ctrl" % netlist)
+
+
 def deck(header, vdd, range_hi, waves):
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     if not os.path.isfile(kit):
@@ -91,7 +98,11 @@ def deck(header, vdd, range_hi, waves):
         "vrng range_hi 0 %g" % (vdd if range_hi else 0.0)]
     for name in INPUTS:
         lines.append("v%s %s 0 pwl(%s)" % (name, name, digital_pwl(t, waves["v(xdut.%s)" % name], vdd, STOP)))
-    lines.append("xctl clk rst_n range_hi %s %s vdd 0 guimon_ctrl" % (" ".join(INPUTS), " ".join("o_" + n for n in OUTPUTS)))
+    pins = ports(netlist)
+    if pins[-2:] != ["vdd", "vss"] or any(name not in pins for name in DRIVEN):
+        raise RecordError("%s: guimon_ctrl's ports are not the ones expected: %s" % (netlist, " ".join(pins)))
+    nodes = [("0" if p == "vss" else p if p in DRIVEN or p == "vdd" else "o_" + p) for p in pins]
+    lines.append("xctl %s guimon_ctrl" % " ".join(nodes))
     lines += [".control", "set num_threads=1", "save i(vdd) v(vdd)", "tran 1n %g 0 2n" % STOP,
               "let pw = -v(vdd)*i(vdd)",
               "meas tran pavg avg pw from=%g to=%g" % WINDOW,

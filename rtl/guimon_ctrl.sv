@@ -8,14 +8,23 @@
 //   phase 1  rising edge: b2 <= cmp_c; window t/t+1, t = {b2,1,0}; coarse fires.
 //   phase 2  rising edge: b1 <= cmp_c; window t/t+1, t = {b2,b1,1}; coarse fires.
 //   phase 3  rising edge: b0 <= cmp_c; window c/c+1, c = {b2,b1,b0}.
-//   phase 4  rising edge: the flash fires (fclk low in the high half);
-//            falling edge: the sampler closes (smp rises, tracking starts).
-//   phase 5  rising edge: code <= {c, fine}; range_q, valid for this cycle;
+//   phase 4  falling edge: the flash fires (fclk low in the low half), 94 ns after
+//            the window's last move.
+//   phase 5  rising edge: the sampler closes (smp rises): 187.5 ns of tracking;
+//            code <= {c, fine}; range_q, valid for this cycle;
 //            range_sw <= synchronised range_hi; window back to 4/5.
 //   phase 6, 7: tracking, window 4/5.
 //
 // The comparators evaluate while their clock is low and hold their output
 // through reset, so each bit is captured at the edge that resets them.
+//
+// fwin lets the flash comparators' tap-side switches close: in the low halves of
+// phases 0..2 (after the coarse comparator has isolated its inputs, so that
+// recharging the ladder's capacitors cannot disturb its decision) and through
+// phases 3 and 4. At each rising edge of phases 1..3 fwin is low, so the window
+// moves with no capacitor on the ladder and vlo settles fast for the next coarse
+// decision; the flash's capacitors follow each trial window and start phase 3
+// within one segment of the final one.
 //
 // Reset (rst_n) asserts asynchronously and releases synchronously through a
 // two-flop synchroniser. It holds the frame in the state of phase 5: sampler
@@ -49,6 +58,7 @@ module guimon_ctrl (
     output logic sel_hi5, sel_hi6, sel_hi7, sel_hi8,   // one-hot: vhi = tap k
     output logic cclk,        // coarse comparator clock: low = evaluate
     output logic fclk,        // flash comparator clock: low = evaluate
+    output logic fwin,        // flash taps on: low halves of phases 0..2, phases 3 and 4
     output logic range_sw,    // range switch of the string
     output logic code0, code1, code2, code3, code4, code5,  // code0 = LSB
     output logic valid,       // high for the one cycle of phase 5 of a good frame
@@ -106,38 +116,42 @@ module guimon_ctrl (
   // en_coarse: posedge register, high through phases 0..2. cclk is low only
   // in the low halves of those phases; en_coarse changes while clk is high,
   // where the gate is blocked.
-  // en_flash: negedge register, high from the falling edge of phase 3 to that
-  // of phase 4. fclk is low only in the high half of phase 4; en_flash
-  // changes while clk is low, where the gate is blocked.
+  // en_flash: posedge register, high through phase 4. fclk is low only in the
+  // low half of phase 4; en_flash changes while clk is high, where the gate is
+  // blocked.
   logic en_coarse, en_flash;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) en_coarse <= 1'b0;
     else             en_coarse <= (ph == 3'd7) | (ph == 3'd0) | (ph == 3'd1);
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) en_flash <= 1'b0;
     else             en_flash <= (ph == 3'd3);
 
   assign cclk = ~(~clk & en_coarse);
-  assign fclk = ~(clk & en_flash);
+  assign fclk = ~(~clk & en_flash);
+
+  // fwin: win_final is a posedge register, high through phases 3 and 4 (a decode
+  // of ph would glitch where ph steps from 3 to 4); ~cclk adds the low halves of
+  // phases 0..2. Each moves only while the other holds fwin.
+  logic win_final;
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) win_final <= 1'b0;
+    else             win_final <= (ph == 3'd2) | (ph == 3'd3);
+  assign fwin = win_final | ~cclk;
 
   // ---------------------------------------------------------------- sampler
-  // track_pos: posedge register, high in phases 5..7 (falls at the rising
-  // edge of phase 0: the sampling instant). track_neg: negedge register,
-  // high from the falling edge of phase 4 to that of phase 5 (tracking
-  // starts). The two overlap, so smp has no gap at the rising edge of phase 5.
-  logic track_pos, track_neg;
+  // track: posedge register, high in phases 5..7: rises at the rising edge of
+  // phase 5 (tracking starts; the flash fired 31 ns before) and falls at the
+  // rising edge of phase 0 (the sampling instant).
+  logic track;
 
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) track_pos <= 1'b1;
-    else             track_pos <= (ph == 3'd4) | (ph == 3'd5) | (ph == 3'd6);
+    if (!rst_sync_n) track <= 1'b1;
+    else             track <= (ph == 3'd4) | (ph == 3'd5) | (ph == 3'd6);
 
-  always_ff @(negedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) track_neg <= 1'b0;
-    else             track_neg <= (ph == 3'd4);
-
-  assign smp   = track_pos | track_neg;
+  assign smp   = track;
   assign smp_b = ~smp;
 
   // ---------------------------------------------------------------- fine code

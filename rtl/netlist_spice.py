@@ -27,11 +27,11 @@ PORTS = (
     "clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7 smp smp_b "
     "sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 "
     "sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 "
-    "cclk fclk range_sw code0 code1 code2 code3 code4 code5 valid range_q"
+    "cclk fclk fwin range_sw code0 code1 code2 code3 code4 code5 valid range_q"
 ).split()
 
 # Outputs that drive analog switches: each must end in a cell of drive >= 2.
-ANALOG_DRIVES = ["smp", "smp_b", "cclk", "fclk", "range_sw"] + \
+ANALOG_DRIVES = ["smp", "smp_b", "cclk", "fclk", "fwin", "range_sw"] + \
     [f"sel_lo{k}" for k in range(8)] + [f"sel_hi{k}" for k in range(1, 9)]
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}

@@ -29,7 +29,7 @@ opt_clean
 # comparator clocks, the sampler's pair, the window selects (sel_hi(k+1) is
 # the same net as sel_lo(k) inside) and the range switch.
 iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X \
-  w:smp w:smp_b w:cclk w:fclk w:range_sw w:sel_lo* w:sel_hi*
+  w:smp w:smp_b w:cclk w:fclk w:fwin w:range_sw w:sel_lo* w:sel_hi*
 opt_clean -purge
 
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

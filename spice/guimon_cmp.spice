@@ -1,6 +1,10 @@
 * guimon_cmp: PMOS-input StrongARM comparator with isolated inputs and an SR output latch.
 * Evaluates while clk is low, resets while clk is high; q = (inp > inn) from the last evaluation,
 * held through reset. The same cell serves as the coarse comparator and as each flash comparator.
+* ton = 1 lets the inn-side switch close in reset (the coarse comparator ties it to vdd); the
+* flash takes it from fwin, so its tap-side capacitors stay off the ladder while the SAR moves the
+* window (they would load vlo: 13 mV short of the tap 31 ns after a two-segment move in the
+* 0.5 V range, docs/notes/vlo_settling.md) and settle on the final window in phases 3 and 4.
 *
 * Kickback: at every decision both inputs float on matched capacitance. On clk falling, the
 * isolation gates (iso/isob) open both input switches first; the tail turns on one gate delay
@@ -18,7 +22,7 @@
 * Junction areas: single-finger devices ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um;
 * multi-finger devices take the shared-diffusion estimate written beside them.
 * Wire loads: estimates for a compact layout, 2 fF on each internal node, 5 fF on each input.
-.subckt guimon_cmp inp inn clk q vdd vss
+.subckt guimon_cmp inp inn clk ton q vdd vss
 * --- timing: ckd is clk delayed by four inverters (about 0.2 ns at tt)
 xd1 clk c1 vdd vss guimon_cmp_inv
 xd2 c1 c2 vdd vss guimon_cmp_inv
@@ -27,19 +31,23 @@ xd4 c3 ckd vdd vss guimon_cmp_inv
 * rst = clk | ckd: rises with clk, falls after ckd (the tail turns on after the inputs are isolated)
 xg1 clk ckd rstb vdd vss guimon_cmp_nor2
 xg2 rstb rst vdd vss guimon_cmp_inv
-* iso = clk & ckd: the switches open with clk and close after ckd
-xg3 clk ckd isob vdd vss guimon_cmp_nand2
+* iso = clk & ckd: the switches open with clk and close after ckd; the inn side also needs ton.
+* Both sides through the same gate (a three-input NAND) so that they open together.
+xg3 clk ckd vdd isob vdd vss guimon_cmp_nand3
 xg4 isob iso vdd vss guimon_cmp_inv
+xg7 clk ckd ton isotb vdd vss guimon_cmp_nand3
+xg8 isotb isot vdd vss guimon_cmp_inv
 * --- input isolation: minimum lvt transmission gates (charge injection ~0.3 fC a side,
 * matched on both sides); Ron of a few kOhm x 0.3 pF settles in ~2 ns
 xsp1 inp iso ip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt nfet: lowest injection
 xsp2 inp isob ip vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt pfet (L >= 0.35): passes 0.8 V at ss
-xsn1 inn iso in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp1
-xsn2 inn isob in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp2
-* matched capacitors: 0.25 pF each keeps the common-mode kick near 0.2 V at 1 ns, and the
-* eight comparators' hold-side load near 2.5 pF for tracking in 219 ns through 10 kOhm
-xca ip vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xcb, top plate on the gate
-xcb in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF: matched to xca
+xsn1 inn isot in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp1
+xsn2 inn isotb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp2
+* matched capacitors, 0.16 pF each: the eight comparators' hold-side load stays near 1.7 pF for
+* tracking in 219 ns through 10 kOhm, and the seven on the ladder settle in the 62.5 ns before
+* the flash fires; the common-mode kick is then a few hundred mV, common to both inputs
+xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xcb, top plate on the gate
+xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xca
 * --- tail and clamp
 xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.5 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
@@ -96,6 +104,15 @@ xp2 y b m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 .ends guimon_cmp_nor2
+
+.subckt guimon_cmp_nand3 a b c y vdd vss
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's pfet
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xp1
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xp1
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series: 3x minimum
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xn1
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xn1
+.ends guimon_cmp_nand3
 
 .subckt guimon_cmp_nand2 a b y vdd vss
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's pfet

@@ -25,7 +25,7 @@ Vhi  tie1 0 {vdd}
 Xctrl clk rst_n tie1 tie1 tie1 tie1 tie1 tie1 tie1 tie1 tie1
 + smp smp_b sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
 + sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8
-+ cclk fclk range_sw code0 code1 code2 code3 code4 code5 valid range_q vdd vss guimon_ctrl
++ cclk fclk fwin range_sw code0 code1 code2 code3 code4 code5 valid range_q vdd vss guimon_ctrl
 
 * Loads, estimates of the analog side: the sampler's pair, switch gates,
 * one comparator clock (coarse) and seven (flash), the range switch.

@@ -115,10 +115,10 @@ module guimon_analog_model #(
   real t_cclk = -1.0e9, t_fclk = -1.0e9, t_smp = -1.0e9;
   always @(negedge cclk) check_edge("cclk fall", t_clk_fall, t_cclk);
   always @(posedge cclk) check_edge("cclk rise", t_clk_rise, t_cclk);
-  always @(negedge fclk) check_edge("fclk fall", t_clk_rise, t_fclk);
-  always @(posedge fclk) check_edge("fclk rise", t_clk_fall, t_fclk);
+  always @(negedge fclk) check_edge("fclk fall", t_clk_fall, t_fclk);
+  always @(posedge fclk) check_edge("fclk rise", t_clk_rise, t_fclk);
   always @(negedge smp)  check_edge("smp fall",  t_clk_rise, t_smp);
-  always @(posedge smp)  check_edge("smp rise",  t_clk_fall, t_smp);
+  always @(posedge smp)  check_edge("smp rise",  t_clk_rise, t_smp);
 
   // ---- common checks at a decision
   task automatic check_decision(input string who, output real vlo, output real vhi);

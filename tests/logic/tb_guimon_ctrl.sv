@@ -45,7 +45,7 @@ module tb_guimon_ctrl;
 
   logic       cmp_c;
   logic [7:1] q;
-  logic       smp, smp_b, cclk, fclk, range_sw, valid, range_q;
+  logic       smp, smp_b, cclk, fclk, fwin, range_sw, valid, range_q;
   logic [7:0] sel_lo;
   logic [8:1] sel_hi;
   logic [5:0] code;
@@ -58,7 +58,7 @@ module tb_guimon_ctrl;
       .sel_lo4(sel_lo[4]), .sel_lo5(sel_lo[5]), .sel_lo6(sel_lo[6]), .sel_lo7(sel_lo[7]),
       .sel_hi1(sel_hi[1]), .sel_hi2(sel_hi[2]), .sel_hi3(sel_hi[3]), .sel_hi4(sel_hi[4]),
       .sel_hi5(sel_hi[5]), .sel_hi6(sel_hi[6]), .sel_hi7(sel_hi[7]), .sel_hi8(sel_hi[8]),
-      .cclk(cclk), .fclk(fclk), .range_sw(range_sw),
+      .cclk(cclk), .fclk(fclk), .fwin(fwin), .range_sw(range_sw),
       .code0(code[0]), .code1(code[1]), .code2(code[2]),
       .code3(code[3]), .code4(code[4]), .code5(code[5]),
       .valid(valid), .range_q(range_q));
@@ -165,13 +165,14 @@ module tb_guimon_ctrl;
   task automatic check_outputs(input bit low_half);
     int   p, lo, c;
     bit   h;
-    logic e_smp, e_cclk, e_fclk, e_rsw, e_valid;
+    logic e_smp, e_cclk, e_fclk, e_fwin, e_rsw, e_valid;
     p = ph_ref;
     h = held;
     c = f_code >> 3;
-    e_smp   = h || p >= 5 || (p == 4 && low_half);
+    e_smp   = h || p >= 5;
     e_cclk  = !(!h && p <= 2 && low_half);
-    e_fclk  = !(!h && p == 4 && !low_half);
+    e_fclk  = !(!h && p == 4 && low_half);
+    e_fwin  = !h && (p == 3 || p == 4 || (p <= 2 && low_half));
     e_rsw   = h ? range_hi : rreg_ref;
     e_valid = !h && p == 5 && exp_valid;
     if (h || p >= 5 || p == 0) lo = 4;
@@ -183,6 +184,7 @@ module tb_guimon_ctrl;
     if (smp_b !== !e_smp)  fail($sformatf("phase %0d%s: smp_b = %b", p, low_half ? "L" : "H", smp_b));
     if (cclk !== e_cclk)   fail($sformatf("phase %0d%s: cclk = %b, expected %b", p, low_half ? "L" : "H", cclk, e_cclk));
     if (fclk !== e_fclk)   fail($sformatf("phase %0d%s: fclk = %b, expected %b", p, low_half ? "L" : "H", fclk, e_fclk));
+    if (fwin !== e_fwin)   fail($sformatf("phase %0d%s: fwin = %b, expected %b", p, low_half ? "L" : "H", fwin, e_fwin));
     if (sel_lo !== 8'(1 << lo))
       fail($sformatf("phase %0d%s: sel_lo = %b, expected tap %0d", p, low_half ? "L" : "H", sel_lo, lo));
     if ({sel_hi, 1'b0} !== 9'(1 << (lo + 1)))

@@ -1,7 +1,7 @@
 // tb_guimon_reset: unknown output bits of guimon_ctrl after reset, in Icarus.
 //
 // Every register starts unknown (x), as at power-up in simulation; rst_n is
-// undriven (x) for the first 5 ns, then asserted while clk runs. The 28
+// undriven (x) for the first 5 ns, then asserted while clk runs. The 29
 // output bits are read 0.5 ns after each assertion of reset and at four points
 // of every cycle (3, 18, 34 and 50 ns after the rising edge):
 //   - 16 cycles while the power-up reset holds, 24 cycles after its release;
@@ -22,7 +22,7 @@ module tb_guimon_reset;
 
   logic       cmp_c;
   logic [7:1] q;
-  logic       smp, smp_b, cclk, fclk, range_sw, valid, range_q;
+  logic       smp, smp_b, cclk, fclk, fwin, range_sw, valid, range_q;
   logic [7:0] sel_lo;
   logic [8:1] sel_hi;
   logic [5:0] code;
@@ -35,7 +35,7 @@ module tb_guimon_reset;
       .sel_lo4(sel_lo[4]), .sel_lo5(sel_lo[5]), .sel_lo6(sel_lo[6]), .sel_lo7(sel_lo[7]),
       .sel_hi1(sel_hi[1]), .sel_hi2(sel_hi[2]), .sel_hi3(sel_hi[3]), .sel_hi4(sel_hi[4]),
       .sel_hi5(sel_hi[5]), .sel_hi6(sel_hi[6]), .sel_hi7(sel_hi[7]), .sel_hi8(sel_hi[8]),
-      .cclk(cclk), .fclk(fclk), .range_sw(range_sw),
+      .cclk(cclk), .fclk(fclk), .fwin(fwin), .range_sw(range_sw),
       .code0(code[0]), .code1(code[1]), .code2(code[2]),
       .code3(code[3]), .code4(code[4]), .code5(code[5]),
       .valid(valid), .range_q(range_q));
@@ -53,13 +53,13 @@ module tb_guimon_reset;
     if (cycles > MAX_CYCLES) $fatal(1, "bench time-out after %0d cycles", cycles);
   end
 
-  wire [27:0] outs = {smp, smp_b, sel_lo, sel_hi, cclk, fclk, range_sw, code, valid, range_q};
+  wire [28:0] outs = {smp, smp_b, sel_lo, sel_hi, cclk, fclk, fwin, range_sw, code, valid, range_q};
 
   int unknown = 0, reads = 0;
 
   task automatic read_outputs(input string when);
     int n = 0;
-    for (int i = 0; i < 28; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n++;
+    for (int i = 0; i < 29; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n++;
     reads++;
     unknown += n;
     if (n != 0) $display("# %0d unknown output bits at %0.3f ns (%s): %b", n, $realtime, when, outs);
@@ -94,7 +94,7 @@ module tb_guimon_reset;
     read_cycles(16, "after release");
 
     if (reads < 200) $fatal(1, "bench made %0d reads only", reads);
-    $display("# %0d reads of 28 output bits", reads);
+    $display("# %0d reads of 29 output bits", reads);
     $display("unknown_after_reset = %0d", unknown);
     $finish;
   end
