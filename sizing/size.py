@@ -38,9 +38,14 @@ PAIR_L_CANDIDATES = (0.5, 1.0, 2.0, 4.0)
 VTH_PER_DOUBLING_MAX_MV = 20.0   # pair L: shortest L whose Vth moves less than this when L doubles
 FINGER_W_MAX = 5.0         # um, widest finger
 FINGER_W_STEP = 0.05       # um, finger width grid
-LATCH_N_W = 8.0            # um, latch nfet_01v8 width assumed for the latch term
+LATCH_N_W = 2.0            # um, latch nfet_01v8 width assumed for the latch term (as built)
 LATCH_N_L = 0.15           # um, latch L (0.5 um latches do not regenerate in time at ss, -40 C)
 LATCH_CL = 5e-15           # F, extra load per latch node for the decision-time estimate
+LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its input pair, as
+                           # simulated (cmp_offset, 30 samples: 1.67 mV in all, the pair's alone
+                           # 1.05 mV in the standalone bench: sqrt(1.67^2 - 1.05^2);
+                           # docs/notes/cmp_offset.md). None: the estimate below (pre-gain x
+                           # latch nfet), which misses the pfet latch and the reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
@@ -61,14 +66,14 @@ RES_L_STEP = 0.01          # um, resistor length grid
 
 # hold node and tracking
 R_SOURCE = 10e3            # ohm, the bench's source resistance
-T_TRACK = 219e-9           # s, tracking window
+T_TRACK = 187.5e-9         # s, tracking window (phases 5 to 7)
 N_TAU = 6.0                # time constants within the window
 C_PAR_HOLD = 0.1e-12       # F, wiring and switch junctions on the hold node
 HOLD_GATE_CGG = "op"       # gate load per comparator on the hold node: "op" = Cgg at the ss
                            # evaluation point (in tracking the comparator is in reset and its
                            # common source floats, so the gate sees less than the full oxide);
                            # "max" = the largest Cgg over |Vgs| 0..1.8 V (bound)
-HOLD_LOAD_PER_CMP = None   # F; None: the pair's gate as above; a number: the comparator's own
+HOLD_LOAD_PER_CMP = 0.18e-12  # F: the isolated input, 0.16 pF MIM and its gate (as built); None: the pair's gate
                            # input network (e.g. an isolation switch and a matched capacitor)
 HOLD_C_STEP = 10e-15       # F, hold capacitor rounded down to this
 T_NOISE_K = 300.15         # K, for kT/C
@@ -315,7 +320,7 @@ def size_all(rep):
         av = op[c]["gm_id"] * vthn
         terms[c] = (math.sqrt(2) * sig_n / av, av, vthn)
     cw = max(terms, key=lambda c: terms[c][0])
-    latch_term = terms[cw][0]
+    latch_term = terms[cw][0] if LATCH_TERM_MV is None else LATCH_TERM_MV
     rep.put(S, "latch nfet sigma(Vth)", "%.2f mV per device" % sig_n,
             "kit A_VT nfet_01v8 %.3f mV um x the model's geometry factor %.3f, W/L = %g/%g um"
             % (kit["avt_nfet"] * 1e3, nfet_geom_factor(LATCH_N_W, LATCH_N_L), LATCH_N_W, LATCH_N_L))
@@ -323,7 +328,8 @@ def size_all(rep):
             "integration gain (gm/ID of the pair) x Vth of the latch nfet: %.1f/V x %.3f V at ss"
             % (op["ss"]["gm_id"], terms["ss"][2]))
     rep.put(S, "latch term", "%.3f mV" % latch_term,
-            "sqrt(2) x latch sigma / pre-gain, worse of ss and tt (%s)" % cw)
+            ("sqrt(2) x latch sigma / pre-gain, worse of ss and tt (%s)" % cw) if LATCH_TERM_MV is None
+            else "simulated, LATCH_TERM_MV (the estimate would give %.3f mV)" % terms[cw][0])
     if latch_term >= SIGMA_TOTAL_MAX_MV:
         rep.fail("latch term %.3f mV leaves nothing for the pair" % latch_term)
         return out
@@ -651,7 +657,7 @@ def write_md(rep, path):
 
 BUDGET_NAMES = ("VDD_MIN", "VREF", "BITS", "N_CMP", "SIGMA_TOTAL_MAX_MV", "VCM_PAIR", "TAIL_DROP_V",
                 "VOV_MIN", "PAIR_L_CANDIDATES", "VTH_PER_DOUBLING_MAX_MV", "FINGER_W_MAX", "LATCH_N_W",
-                "LATCH_N_L", "LATCH_CL", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
+                "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
                 "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN",
                 "R_MISMATCH_MAX_LSB", "STRING_SHARE", "R_SOURCE", "T_TRACK", "N_TAU", "C_PAR_HOLD",
                 "HOLD_GATE_CGG", "HOLD_LOAD_PER_CMP")

@@ -4,7 +4,9 @@
 * ton = 1 lets the inn-side switch close in reset (the coarse comparator ties it to vdd); the
 * flash takes it from fwin, so its tap-side capacitors stay off the ladder while the SAR moves the
 * window (they would load vlo: 13 mV short of the tap 31 ns after a two-segment move in the
-* 0.5 V range, docs/notes/vlo_settling.md) and settle on the final window in phases 3 and 4.
+* 0.5 V range, docs/notes/vlo_settling.md): they follow each trial window in the low halves of
+* phases 0..2, once the coarse comparator has isolated its inputs, and settle on the final window
+* in phases 3 and 4.
 *
 * Kickback: at every decision both inputs float on matched capacitance. On clk falling, the
 * isolation gates (iso/isob) open both input switches first; the tail turns on one gate delay
@@ -43,8 +45,8 @@ xsp1 inp iso ip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 
 xsp2 inp isob ip vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt pfet (L >= 0.35): passes 0.8 V at ss
 xsn1 inn isot in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp1
 xsn2 inn isotb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp2
-* matched capacitors, 0.16 pF each: the eight comparators' hold-side load stays near 1.7 pF for
-* tracking in 219 ns through 10 kOhm, and the seven on the ladder settle in the 62.5 ns before
+* matched capacitors, 0.16 pF each: the eight comparators' hold-side load stays near 1.4 pF for
+* tracking in 187.5 ns through 10 kOhm, and the seven on the ladder settle in the 94 ns before
 * the flash fires; the common-mode kick is then a few hundred mV, common to both inputs
 xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xcb, top plate on the gate
 xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xca

@@ -4,7 +4,9 @@
 * 63.8 kOhm = 64 string segments of 1.0 kOhm: hung across one string segment it shifts that
 * segment's taps by V_fs / (8 x 65) = 0.12 LSB, a term the model carries.
 * Mismatch: 2.06 % um / sqrt(23.4 um2) = 0.43 % a segment, 0.05 mV at a fine tap.
-* Settling: with 0.26 pF on each tap the slowest mode is about 64 k x 1.8 pF / pi^2 = 12 ns.
+* Settling: the flash's tap-side capacitors (about 0.18 pF a tap) join the ladder only with fwin;
+* with them the slowest mode is about 64 k x 1.3 pF / pi^2 = 8 ns, plus the window ends' source
+* resistance, against the 94 ns from the window's last move to the flash.
 * Body terminal on vss (the substrate under the poly). Wire loads: 3 fF a tap (estimate).
 .subckt guimon_ladder vlo vhi f1 f2 f3 f4 f5 f6 f7 vss
 xr1 vlo f1 vss sky130_fd_pr__res_high_po w=1 l=23.4 $ 8 kOhm: 64 string segments in all

@@ -1,9 +1,10 @@
 * guimon_sampler: transmission-gate sampler onto a cap_mim_m3_1 hold capacitor.
 * Tracking while smp = 1 (smp_b = 0); the sampling instant is smp falling.
-* The comparators' isolated input capacitors (8 x 0.26 pF) hang on hold while they track, so
-* hold carries about 2.6 pF during tracking and at the sampling instant; the capacitor here adds
-* 0.5 pF and is what hold keeps while the flash is isolated.
-* Tracking: (10 kOhm + ~0.5 kOhm) x 3.2 pF = 34 ns; 219 ns is 6.5 tau, 1.2 mV of a 0.8 V step.
+* The comparators' isolated input capacitors (8 x 0.16 pF, with their gates about 0.18 pF each)
+* hang on hold while they track, so hold carries about 1.9 pF during tracking and at the sampling
+* instant; the capacitor here adds 0.5 pF and is what hold keeps while a comparator is isolated.
+* Tracking: (10 kOhm + ~0.5 kOhm) x 1.9 pF = 20 ns; 187.5 ns is 9 tau, well under 0.1 mV of a
+* 0.8 V step (estimate; conv08 steps 0.00625 to 0.79375 V and back).
 * Switch: lvt devices (the nfet passes 0.8 V at ss cold with ~0.3 V more overdrive than
 * nfet_01v8); the nfet carries the range, the pfet helps near 0.8 V.
 * Dummies: half-size devices on the hold side, driven by the opposite phase, take up the half

@@ -2,32 +2,33 @@
 * under a series resistor Rs = 0.6 x (8 R) from vref to t8, made of the same unit; an lvt
 * transmission gate across Rs, on when range_hi = 1, gives the 0.8 V range (t8 = vref); off,
 * t8 = vref x 8 / 12.8 = 0.5 V for the 0.5 V range.
-* Unit: res_high_po w = 2 um, l = 4.9 um, 0.996 kOhm at tt (simulated): 8 kOhm string, 100 uA
-* and 80 uW from the 0.8 V reference in the 0.8 V range. Mismatch 2.06 % um / sqrt(9.8 um2)
-* = 0.66 % a unit, about 0.07 LSB sigma at the middle tap.
+* Unit: res_high_po w = 2.85 um, l = 7.54 um, 1.0 kOhm at tt (sizing/size.py): 8 kOhm string,
+* 100 uA and 80 uW from the 0.8 V reference in the 0.8 V range. Mismatch, the kit's sheet term
+* (2.06 % um / sqrt(W L)) and contact-head term together: 0.58 % a unit, 0.066 LSB sigma at the
+* worst tap (sizing/sizes.md); narrower units lose to the heads (w = 1.41 um: 0.16 LSB).
 * Range switch: 10 Ohm source + Ron must stay under 0.25 LSB at full scale, 31 Ohm with the
 * 8 kOhm string; lvt nfet and pfet of 140 um give about 15 Ohm at 0.8 V, tt.
 * Wire loads: 5 fF a tap (estimate). Junction areas: 0.29 um x W per finger edge.
 .subckt guimon_string vref range_hi t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
 * eight segments
-xr1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit: 1 kOhm, the string's R
-xr2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xr8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xr1 t1 t0 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit: 1 kOhm, the string's R; 2.85 um wide against head mismatch
+xr2 t2 t1 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr3 t3 t2 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr4 t4 t3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr5 t5 t4 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr6 t6 t5 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr7 t7 t6 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xr8 t8 t7 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 * Rs = 4.8 units: four in series, then one unit in parallel with four in series (0.8 unit)
-xs1 vref s1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs2 s1 s2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs3 s2 s3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs4 s3 s4 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs5 s4 t8 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit, in parallel with xs6..xs9
-xs6 s4 p1 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs7 p1 p2 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs8 p2 p3 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
-xs9 p3 t8 vss sky130_fd_pr__res_high_po w=2 l=4.9 $ unit
+xs1 vref s1 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs2 s1 s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs3 s2 s3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs4 s3 s4 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs5 s4 t8 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit, in parallel with xs6..xs9
+xs6 s4 p1 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs7 p1 p2 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs8 p2 p3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
+xs9 p3 t8 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 * range switch across Rs and its gate driver
 xin range_hi range_b vdd vss guimon_string_inv
 xsn vref range_hi t8 vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=20 ad=21 as=23 pd=170 ps=186 $ 20 fingers of 7 um: ~15 Ohm with xsp

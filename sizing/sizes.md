@@ -17,24 +17,24 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | largest tail drop | 0.134 V | VDD - Vcm - \|Vth\| - 0.10: the tail switch must drop less while the pair conducts |
 | Vsg - \|Vth\| well on vdd | 0.110 V | for comparison: the well 0.10 V above the common source raises \|Vth\| to 0.690 V (pmos_headroom.csv, interpolated in the well bias) |
 | current density at ss | 0.74 uA/um | pmos_headroom.csv at Vsg 0.800 V, well on source (the well 0.2 V above the source would need more Vsg, see the table) |
-| latch nfet sigma(Vth) | 4.52 mV per device | kit A_VT nfet_01v8 3.356 mV um x the model's geometry factor 1.477, W/L = 8/0.15 um |
+| latch nfet sigma(Vth) | 11.21 mV per device | kit A_VT nfet_01v8 3.356 mV um x the model's geometry factor 1.829, W/L = 2/0.15 um |
 | pre-gain to the latch | 8.5 (ss) / 6.0 (tt) | integration gain (gm/ID of the pair) x Vth of the latch nfet: 12.2/V x 0.697 V at ss |
-| latch term | 1.064 mV | sqrt(2) x latch sigma / pre-gain, worse of ss and tt (tt) |
-| pair sigma allowed | 1.694 mV | sqrt(2.0^2 - latch term^2) |
-| W L needed | 82.7 um^2 per device | (A_VT / (pair sigma / sqrt 2))^2 |
-| pair W / L | 83.30 / 1.00 um, nf = 17 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
-| offset sigma | 1.687 mV pair, 1.995 mV with latch | target <= 2.0 mV |
-| gate capacitance | 313 fF at the ss operating point, 578 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
-| operating point ss | Vsg 0.800 V, 0.75 uA/um (63 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
-| operating point tt | Vsg 0.610 V, 0.75 uA/um (63 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
-| tail | 125 uA at most at every corner | the tail must limit the current: with a plain switch tail the pair runs at Vsg 0.90 V at tt, gm/ID 4.7 /V, and the tt pre-gain falls to 2.9 |
+| latch term | 1.300 mV | simulated, LATCH_TERM_MV (the estimate would give 2.635 mV) |
+| pair sigma allowed | 1.520 mV | sqrt(2.0^2 - latch term^2) |
+| W L needed | 102.7 um^2 per device | (A_VT / (pair sigma / sqrt 2))^2 |
+| pair W / L | 102.90 / 1.00 um, nf = 21 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
+| offset sigma | 1.518 mV pair, 1.999 mV with latch | target <= 2.0 mV |
+| gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
+| operating point ss | Vsg 0.800 V, 0.75 uA/um (77 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
+| operating point tt | Vsg 0.610 V, 0.75 uA/um (77 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
+| tail | 155 uA at most at every corner | the tail must limit the current: with a plain switch tail the pair runs at Vsg 0.90 V at tt, gm/ID 4.7 /V, and the tt pre-gain falls to 2.9 |
 
 ## latch
 
 | quantity | value | reason |
 | --- | --- | --- |
-| tau at ss, -40 C | 70 ps (Wp/Wn 2, 5 fF extra load) | latch_tau.csv, nfet W/L 8/0.15 |
-| regeneration time | 0.32 ns | tau x ln((VDD/2) / (pre-gain x 1 mV)); integration time comes on top |
+| tau at ss, -40 C | 101 ps (Wp/Wn 2, 5 fF extra load) | latch_tau.csv, nfet W/L 2/0.15 |
+| regeneration time | 0.46 ns | tau x ln((VDD/2) / (pre-gain x 1 mV)); integration time comes on top |
 | slow latches | L = 0.5 um at ss, -40 C | some of these do not reach 100 mV within the run: nfet_01v8 + pfet_01v8 thresholds add to about VDD there, so keep the latch at L = 0.15 um |
 
 ## logic
@@ -80,20 +80,20 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 
 | quantity | value | reason |
 | --- | --- | --- |
-| C total at most | 3.321 pF | 6 tau of (10 kOhm + sampler 991 ohm) x C within 219 ns |
-| comparator gates | 2.502 pF | 8 x 313 fF (HOLD_GATE_CGG = op; with the other choice 4.622 pF, which does not fit) |
+| C total at most | 2.843 pF | 6 tau of (10 kOhm + sampler 991 ohm) x C within 188 ns |
+| comparator inputs | 1.440 pF | 8 x 180 fF (HOLD_LOAD_PER_CMP) |
 | parasitic allowance | 0.100 pF | wiring and switch junctions |
-| hold capacitor | 0.64 pF MiM (cap_mim_m3_1 about 17.7 x 17.7 um) | what is left, divided by the high-capacitor corner's 1.115, rounded down to 10 fF |
-| tracking tau | 36.4 ns (6.01 tau in the window) at ss, high capacitors | rule: >= 6 tau |
-| full-scale step residue | 0.156 LSB | 0.79375 V step x exp(-window / tau), 0.8 V range |
-| kT/C noise | 36 uV rms (0.003 LSB) | C total at typical |
-| gate share of the hold node | 77 % | kickback onto the hold node scales with this share |
+| hold capacitor | 1.16 pF MiM (cap_mim_m3_1 about 23.9 x 23.9 um) | what is left, divided by the high-capacitor corner's 1.115, rounded down to 10 fF |
+| tracking tau | 31.1 ns (6.02 tau in the window) at ss, high capacitors | rule: >= 6 tau |
+| full-scale step residue | 0.154 LSB | 0.79375 V step x exp(-window / tau), 0.8 V range |
+| kT/C noise | 39 uV rms (0.003 LSB) | C total at typical |
+| gate share of the hold node | 53 % | kickback onto the hold node scales with this share |
 
 ## taps
 
 | quantity | value | reason |
 | --- | --- | --- |
-| tap settling tau | 10.54 ns | (ladder middle tap 16.3 kOhm + tap mux 1955 ohm) x one gate at its largest 578 fF |
+| tap settling tau | 13.02 ns | (ladder middle tap 16.3 kOhm + tap mux 1955 ohm) x one gate at its largest 714 fF |
 
 ## budgets
 
@@ -110,9 +110,10 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | PAIR_L_CANDIDATES | (0.5, 1.0, 2.0, 4.0) |
 | VTH_PER_DOUBLING_MAX_MV | 20.0 |
 | FINGER_W_MAX | 5.0 |
-| LATCH_N_W | 8.0 |
+| LATCH_N_W | 2.0 |
 | LATCH_N_L | 0.15 |
 | LATCH_CL | 5e-15 |
+| LATCH_TERM_MV | 1.3 |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
 | RON_TAP_MAX | 2000.0 |
@@ -124,8 +125,8 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | R_MISMATCH_MAX_LSB | 0.1 |
 | STRING_SHARE | 0.5 |
 | R_SOURCE | 10000.0 |
-| T_TRACK | 2.19e-07 |
+| T_TRACK | 1.875e-07 |
 | N_TAU | 6.0 |
 | C_PAR_HOLD | 1e-13 |
 | HOLD_GATE_CGG | 'op' |
-| HOLD_LOAD_PER_CMP | None |
+| HOLD_LOAD_PER_CMP | 1.8e-13 |

@@ -13,3 +13,6 @@ behind kit-cell drivers (spice/guimon_ctrl_cosim.spice): every output reaches th
 blocks through a sky130_fd_sc_hd__buf_2. The logic's own power is measured on its transistors
 by guimon.logic_power, which replays that run's comparator outputs into the synthesised netlist
 in the same corner's models, and is added to the bench's analog power for power_uw.
+
+Measured on the first cut (schematic, tt, one thread): more than 25 CPU-minutes with the logic as
+transistors (the run was stopped there); with the logic in d_cosim, see the README's CPU table.
