@@ -54,7 +54,7 @@ fi
 # run_bench NAME: compile tests/logic/NAME.sv with the RTL and the model, run it.
 run_bench() {
   local name="$1" base="$out/$tag$1"
-  iverilog -g2012 -Wall ${defs[@]+"${defs[@]}"} -o "$base.vvp" -s "$name" \
+  iverilog -g2012 -Wall -I tests/logic ${defs[@]+"${defs[@]}"} -o "$base.vvp" -s "$name" \
     "${dut[@]}" "$model" "tests/logic/$name.sv" >"$base.compile.log" 2>&1 || {
     cat "$base.compile.log" >&2
     echo "run_logic: $name did not compile" >&2

@@ -80,7 +80,20 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 One ngspice thread each, measured with `signoff sim` on this machine (8 cores, other runs
 sharing them); user CPU of the whole run, the kit's model load included.
 
-CPU_TABLE
+| bench | corner | CPU (one thread) | what runs |
+|---|---|---|---|
+| conv08 | tt | 248 s + 73 s | 13 frames + reset (7.3 us) with the logic in d_cosim; then guimon.logic_power's 1.9 us of the logic as 1406 transistors |
+| conv05 | tt | 236 s | the same frames in the 0.5 V range |
+| hold | tt | 84 s | 4 frames + reset (2.7 us) |
+| cmp_offset | tt | 79 s a sample (30 samples in the row) | 12 one-frame trials of the flash bisecting comparator 4's trip point |
+| cmp_delay | ss_cold | 45 s | 3 frames, three passes that set the overdrive |
+| logic | none | a few seconds | the two Icarus benches |
+| flow | none | about 2 min | the stock OpenROAD flow, 2 threads |
+
+Measured by re-running each run's deck from the whole sign-off run with /usr/bin/time (user +
+system). With the logic as 1406 kit-cell transistors, a conv08 run took over 25 CPU-minutes
+(stopped there): docs/notes/cosim.md. A whole `signoff run` took 10 min 46 s on 8 cores (79
+CPU-minutes).
 
 ## Layout of the repository
 
