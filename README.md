@@ -31,9 +31,9 @@ from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range
 
 ## Results
 
-All figures are **schematic** (no block is drawn or extracted yet), from one whole `signoff run
-signoff/guimon.toml` of the present sources (SIGNOFF FAIL only on the pending rows below, which
-CI's run reports as SIGNOFF OPEN), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and
+All figures are **schematic** (no block is drawn or extracted yet), from the whole `signoff run
+signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME (SIGNOFF OPEN: every
+failure is on the pending list; 824 s in all on 8 cores), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and
 C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 
 | row | limit | figure | corner | status |
@@ -41,8 +41,8 @@ C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 | conv08_levels: 0.8 V range, twelve levels (thirteen frames), worst \|code - ideal\| | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | met |
 | conv08_mismatch: the same, three fixed-seed mismatch samples | <= 1 LSB | 0, 0, 0 LSB | tt | met |
 | conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 0 LSB | tt | met |
-| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 122.4 uW (108.1 analog and drivers + 14.3 logic) | tt | met |
-| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 0.026 / 0.285 / 0.318 mV | tt / ss_cold / ff_hot | met |
+| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 122.0 uW (107.7 analog and drivers + 14.3 logic) | tt | met |
+| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 0.026 / 0.286 / 0.318 mV | tt / ss_cold / ff_hot | met |
 | cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 1.67 mV | tt | met (schematic; the flash is not drawn) |
 | cmp_offset_stretch | <= 1.5 mV | 1.67 mV | tt | missed (stretch, gates nothing) |
 | cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.77 ns | ss_cold | met (schematic) |
@@ -50,7 +50,7 @@ C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 | logic_bench, logic_bench_reach, logic_reset (Icarus) | 0 / >= 64 / 0 | 0 / 64 / 0 | one run | met |
 | flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 18.17 ns / 0.094 ns | slow and fast | met |
 
-Recorded, not rows (same runs): power 105.6 uW at ss_cold and 214.7 uW at ff_hot; kick_mv, the
+Recorded, not rows (same runs): power 105.1 uW at ss_cold and 214.2 uW at ff_hot; kick_mv, the
 largest change of a comparator's isolated differential input across its own turn-on among the
 decisions within 1 LSB of their trip point, 6.2 / 6.1 / 6.8 mV in the 0.8 V range (tt / ss_cold /
 ff_hot) and 4.2 mV in the 0.5 V range (tt): it scales with the input (about a quarter of it), so it
@@ -93,7 +93,7 @@ sharing them); user CPU of the whole run, the kit's model load included.
 Measured by re-running each run's deck from the whole sign-off run with /usr/bin/time (user +
 system). With the logic as 1406 kit-cell transistors, a conv08 run took over 25 CPU-minutes
 (stopped there): docs/notes/cosim.md. A whole `signoff run` took 10 min 46 s on 8 cores (79
-CPU-minutes).
+CPU-minutes); `.ci/run` in all, 824 s.
 
 ## Layout of the repository
 

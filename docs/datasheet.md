@@ -2,8 +2,8 @@
 
 6-bit, 2 MS/s coarse-fine monitor ADC, sky130A. Every figure below is **schematic**: the blocks
 are hand-written SPICE with junction areas and estimated wire loads, none is drawn or extracted.
-Unless a line says otherwise a figure comes from the whole `signoff run signoff/guimon.toml` of
-2026-12-24 (the run that the README's table quotes); "sim" marks a `signoff sim` run of one bench.
+Every figure comes from the whole `signoff run signoff/guimon.toml` that `.ci/run` made on
+2026-12-24 in a fresh clone (the run that the README's table quotes).
 
 ## Pins (guimon_adc)
 
@@ -53,7 +53,7 @@ model, which is not built yet (signoff/pending).
 
 | figure | value | where |
 |---|---|---|
-| hold droop before the comparator edges, source stepped to the far end after sampling | 0.026 / 0.285 / 0.318 mV | tt / ss_cold / ff_hot |
+| hold droop before the comparator edges, source stepped to the far end after sampling | 0.026 / 0.286 / 0.318 mV | tt / ss_cold / ff_hot |
 | tracking | 187.5 ns through 10 kOhm onto about 1.9 pF (hold 0.5 pF and eight 0.16 pF isolation capacitors with their gates) | estimate |
 
 ![droop](img/droop.png)
@@ -62,9 +62,9 @@ model, which is not built yet (signoff/pending).
 
 | corner | total | analog blocks, drivers and output loads | logic (its transistors) |
 |---|---|---|---|
-| tt | 122.4 uW | 108.1 uW | 14.3 uW |
-| ss_cold | 105.6 uW | 94.2 uW | 11.4 uW |
-| ff_hot | 214.7 uW | 194.6 uW | 20.1 uW |
+| tt | 122.0 uW | 107.7 uW | 14.3 uW |
+| ss_cold | 105.1 uW | 93.7 uW | 11.4 uW |
+| ff_hot | 214.2 uW | 194.1 uW | 20.1 uW |
 
 The converter's transients run the logic as RTL in d_cosim behind kit-cell drivers; its own
 power is a transistor run of the synthesised netlist with the same comparator outputs
