@@ -51,11 +51,12 @@ xsn2 inn isotb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.12
 xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xcb, top plate on the gate
 xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xca
 * --- tail and clamp
-xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.5 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.8 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns with 0.25 pF inputs
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
 * --- input pair: W L = 80 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.72 mV
-* by the kit's matching constant (1.05 mV when only the pair mismatches, 30 samples, in the
-* standalone comparator bench). With the latch's share (below) the design sigma is 2.2 mV.
+* by the kit's matching constant (1.05 mV with only the pair mismatched, in a development run of
+* the comparator alone, docs/notes/cmp_offset.md). The whole comparator measures 1.67 mV sigma
+* (cmp_offset, tt, 30 samples), against the 2.5 mV row.
 * Eight fingers of 5 um: junctions from the shared-diffusion estimate (0.3 um inner strips).
 xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ offset: W L = 80 um2; lvt for headroom at 0.8 V, ss cold
 xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ twin of xm1
