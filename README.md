@@ -33,8 +33,8 @@ from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range
 
 All figures are **schematic** (no block is drawn or extracted yet), from the whole `signoff run
 signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME (SIGNOFF OPEN: every
-failure is on the pending list; 824 s in all on 8 cores), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and
-C), ff_hot (ff, 1.9 V, 125 C, low R and C).
+failure is on the pending list; 824 s in all on 8 cores), one ngspice thread a run. Corners:
+tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
@@ -53,8 +53,9 @@ C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 Recorded, not rows (same runs): power 105.1 uW at ss_cold and 214.2 uW at ff_hot; kick_mv, the
 largest change of a comparator's isolated differential input across its own turn-on among the
 decisions within 1 LSB of their trip point, 6.2 / 6.1 / 6.8 mV in the 0.8 V range (tt / ss_cold /
-ff_hot) and 4.2 mV in the 0.5 V range (tt): it scales with the input (about a quarter of it), so it
-moves no trip point. Plots: [transfer](docs/img/transfer.png), [offset](docs/img/offset.png),
+ff_hot) and 4.2 mV in the 0.5 V range (tt). In development runs of the comparator alone the kick
+was a share of the input difference (a quarter to a half), and with no mismatch its trip point
+stayed within 0.04 mV of zero. Plots: [transfer](docs/img/transfer.png), [offset](docs/img/offset.png),
 [hold droop](docs/img/droop.png) (docs/plots.py); datasheet: [docs/datasheet.md](docs/datasheet.md).
 
 The rows still open, and everything of the specification not built yet, stand in
