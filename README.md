@@ -33,7 +33,8 @@ from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range
 
 All figures are **schematic** (no block is drawn or extracted yet), from the whole `signoff run
 signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME (SIGNOFF OPEN: every
-failure is on the pending list; 824 s in all on 8 cores), one ngspice thread a run. Corners:
+failure is on the pending list), one ngspice thread a run. `.ci/run` took 824 s and 1,820 s in
+two such runs on this 8-core machine, with the same figures. Corners:
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C).
 
 | row | limit | figure | corner | status |
@@ -94,7 +95,7 @@ sharing them); user CPU of the whole run, the kit's model load included.
 Measured by re-running each run's deck from the whole sign-off run with /usr/bin/time (user +
 system). With the logic as 1406 kit-cell transistors, a conv08 run took over 25 CPU-minutes
 (stopped there): docs/notes/cosim.md. A whole `signoff run` took 10 min 46 s on 8 cores (79
-CPU-minutes); `.ci/run` in all, 824 s.
+CPU-minutes); `.ci/run` in all, 824 s and 1,820 s in two runs.
 
 ## Layout of the repository
 
