@@ -20,7 +20,7 @@ convert: rtl
 	signoff sim signoff/guimon.toml conv08 --corner tt --samples 0
 	$(PYTHON) -m guimon.conv_post --range 0.8 --file $(CONVERT_RUN)/conv.txt --table
 
-test: rtl
+test:
 	bash tests/run_all.sh
 
 clean:

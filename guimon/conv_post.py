@@ -115,8 +115,8 @@ def run(args):
     errs = code_errors(codes, vin, fs)
     if args.table:
         rows = ["level_V   ideal  code  error_LSB"]
-        rows += ["%-9.6g %5d %5d %+6d" % (v, ideal_code(v, fs), c, c - ideal_code(v, fs))
-                 for v, c in zip(vin, codes)]
+        ideal = [ideal_code(v, fs) for v in vin]
+        rows += ["%-9.6g %5d %5d %+6d" % (v, i, c, c - i) for v, i, c in zip(vin, ideal, codes)]
         return rows
     k_worst, e_worst = worst(errs)
     lines = [figure_line("max_err_lsb", e_worst), figure_line("worst_k", k_worst)]

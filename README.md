@@ -69,7 +69,7 @@ The rows still open, and everything of the specification not built yet, stand in
 
 Both build what they need from source (`make rtl`: Yosys synthesis of the logic to
 sky130_fd_sc_hd and its transistor netlist, and the Icarus build for d_cosim). `.ci/run`
-installs what comes from a registry (pytest, numpy; make and patch from Debian where missing)
+installs what comes from a registry (pytest, numpy; make from Debian where missing)
 and calls `make test`.
 
 **signoff** is a tool the project needs: the project's sign-off (`signoff help`). It runs the
