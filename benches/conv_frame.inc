@@ -2,8 +2,8 @@
 * rngv and include this). guimon_adc converts thirteen levels, one frame each, after the frame
 * that follows reset (never marked valid). Each level is switched 4 ns after the flash has
 * fired, while the sampler is still open, so it settles through 10 kOhm for the whole 187.5 ns
-* of tracking (phases 5 to 7) before its sampling edge. Order (0.8 V range, scaled by fsv / 0.8): 0.00625, 0.79375,
-* 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697, 0.38125, 0.58125, 0.397, 0.403:
+* of tracking (phases 5 to 7) before its sampling edge. Order (0.8 V range, scaled by
+* fsv / 0.8): 0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697, 0.38125, 0.58125, 0.397, 0.403:
 * full-scale steps up and down first, then large alternating steps.
 * Timing: clk rises at 10 ns + k x 62.5 ns; rst_n is released at 80 ns; the frame after reset
 * samples at 385 ns, the k-th level (k = 0..12) at 885 ns + k x 500 ns.
