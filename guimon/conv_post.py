@@ -59,7 +59,7 @@ def build_parser():
     ap.add_argument("--file", required=True, help="the bench's wrdata record")
     ap.add_argument("--order", type=parse_order, default=lv.BENCH_ORDER_08,
                     help="levels in conversion order, in the 0.8 V range: 'bench' (default, "
-                         "the thirteen frames), 'levels' (the twelve ascending) or volts, "
+                         "the fifteen frames), 'levels' (the twelve ascending) or volts, "
                          "comma separated")
     ap.add_argument("--count", type=int, default=None,
                     help="use the first COUNT levels of the order (default: all)")

@@ -4,8 +4,10 @@ The twelve levels of the 0.8 V range sit half an LSB into a code (LSB = 12.5 mV)
 or 3 mV either side of a coarse edge (0.4 V and 0.7 V); the 0.5 V range uses
 the same levels scaled by 0.5/0.8, so the ideal codes are the same.
 
-The conversion benches convert thirteen frames in BENCH_ORDER_08: full-scale
-steps up and down, then large alternating steps (0.00625 V twice).
+The conversion benches convert fifteen frames in BENCH_ORDER_08: full-scale
+steps up and down, then large alternating steps. Each level 3 mV from a coarse
+edge follows a step of at least 0.4 V, so tracking is judged where it matters;
+0.397 V and 0.403 V take the full-scale ends (0.8 V and 0 V) before them.
 
 Run as `python3 -m guimon.levels [--range 0.8|0.5]` to print the levels.
 """
@@ -21,7 +23,7 @@ LEVELS_08 = (0.00625, 0.06875, 0.16875, 0.28125, 0.38125, 0.397, 0.403,
              0.58125, 0.697, 0.703, 0.74375, 0.79375)
 IDEAL_CODES = (0, 5, 13, 22, 30, 31, 32, 46, 55, 56, 59, 63)
 BENCH_ORDER_08 = (0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703,
-                  0.28125, 0.697, 0.38125, 0.58125, 0.397, 0.403)
+                  0.28125, 0.697, 0.38125, 0.58125, 0.8, 0.397, 0.0, 0.403)
 
 
 def _check_full_scale(full_scale):
@@ -44,7 +46,7 @@ def levels(full_scale=0.8):
 
 
 def bench_order(full_scale=0.8):
-    """The thirteen levels of the conversion benches in the order they are converted."""
+    """The fifteen levels of the conversion benches in the order they are converted."""
     return scale(BENCH_ORDER_08, full_scale)
 
 

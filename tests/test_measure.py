@@ -1,6 +1,6 @@
 """Known-answer tests of guimon.measure, guimon.levels and guimon.conv_post.
 
-Small made-up records live in tests/cases/; the thirteen-frame bench records
+Small made-up records live in tests/cases/; the fifteen-frame bench records
 are written by write_conv_record() into pytest's tmp_path at test time.
 """
 
@@ -91,10 +91,13 @@ def test_levels_scaled_for_the_half_volt_range():
 
 def test_bench_order():
     order = lv.bench_order(0.8)
-    assert len(order) == 13
+    assert len(order) == 15
     assert order[:3] == (0.00625, 0.79375, 0.00625)
-    assert sorted(set(order)) == sorted(lv.LEVELS_08)
-    assert lv.ideal_codes(0.8, lv.BENCH_ORDER_08) == (0, 63, 0, 5, 59, 13, 56, 22, 55, 30, 46, 31, 32)
+    assert sorted(set(order)) == sorted(lv.LEVELS_08 + (0.0, 0.8))
+    near_edge = [k for k, v in enumerate(order) if min(abs(v - 0.4), abs(v - 0.7)) < 0.004]
+    assert len(near_edge) == 4
+    assert all(abs(order[k] - order[k - 1]) >= 0.4 - 1e-12 for k in near_edge)
+    assert lv.ideal_codes(0.8, lv.BENCH_ORDER_08) == (0, 63, 0, 5, 59, 13, 56, 22, 55, 30, 46, 63, 31, 0, 32)
 
 
 # --- records ------------------------------------------------------------------------------
@@ -434,21 +437,21 @@ def test_conv_post_ideal_record(tmp_path, fs, rq):
     assert rc == 0, err
     fig = figures(out)
     assert fig["max_err_lsb"] == 0
-    assert [int(fig["code_%d" % k]) for k in range(13)] == codes
-    assert "code_13" not in fig
+    assert [int(fig["code_%d" % k]) for k in range(15)] == codes
+    assert "code_15" not in fig
     assert out.splitlines()[0] == "max_err_lsb = 0"
 
 
 def test_conv_post_one_code_off(tmp_path):
     codes = list(lv.ideal_codes(0.8, lv.BENCH_ORDER_08))
-    codes[11] += 1                          # 0.397 V read as 32 (a coarse-edge error)
+    codes[12] += 1                          # 0.397 V read as 32 (a coarse-edge error)
     p = write_conv_record(tmp_path / "conv.txt", codes)
     rc, out, err = conv_post("--range", "0.8", "--file", str(p))
     assert rc == 0, err
     fig = figures(out)
     assert fig["max_err_lsb"] == 1
-    assert fig["worst_k"] == 11
-    assert fig["code_11"] == 32
+    assert fig["worst_k"] == 12
+    assert fig["code_12"] == 32
 
 
 def test_conv_post_catches_reversed_bits(tmp_path):
@@ -460,7 +463,7 @@ def test_conv_post_catches_reversed_bits(tmp_path):
     expect = max(abs(reverse6(c) - c) for c in ideal)
     assert expect > 1
     assert fig["max_err_lsb"] == expect
-    assert [int(fig["code_%d" % k]) for k in range(13)] == [reverse6(c) for c in ideal]
+    assert [int(fig["code_%d" % k]) for k in range(15)] == [reverse6(c) for c in ideal]
 
 
 def test_conv_post_hand_made_cases():
@@ -503,10 +506,10 @@ def test_conv_post_range_mismatch_other_way():
 
 
 def test_conv_post_too_few_frames(tmp_path):
-    codes = list(lv.ideal_codes(0.8, lv.BENCH_ORDER_08))[:12]
+    codes = list(lv.ideal_codes(0.8, lv.BENCH_ORDER_08))[:14]
     p = write_conv_record(tmp_path / "conv.txt", codes)
     rc, out, err = conv_post("--range", "0.8", "--file", str(p))
-    assert rc == 1 and "12 valid codes" in err and out == ""
+    assert rc == 1 and "14 valid codes" in err and out == ""
 
 
 def test_conv_post_truncated_mid_bench(tmp_path):
