@@ -25,3 +25,26 @@ test:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of benches/crossings.toml; outside CI
+CROSSINGS = ff_hot_lowv ss_cold_highv tt_rc_high tt_rc_low
+CROSSING_BENCHES ?= cmp_delay hold taps
+
+.PHONY: crossings
+crossings: rtl
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed" ; \
+	    done ) & \
+	done; wait
+	grep -h -E '^[a-z0-9_]+ [a-z_]+: ' build/crossings/*.log
+
+# the converter at tt with the logic as its transistors; outside CI
+.PHONY: conv-gates
+conv-gates: rtl
+	mkdir -p build/gates
+	/usr/bin/time -v signoff sim benches/gates.toml conv_gates --corner tt --samples 0 \
+	  > build/gates/conv_gates.log 2>&1
+	grep -E 'conv_gates tt' build/gates/conv_gates.log

@@ -25,7 +25,8 @@ vsmpb smpbs 0 pwl(0 0 100n 0 100.30n {vdd} 412.5n {vdd} 412.80n 0 600n 0 600.30n
 rsmpb smpbs smp_b 100
 vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd} 881.25n {vdd} 881.55n 0 912.5n 0 912.80n {vdd} 1381.25n {vdd} 1381.55n 0 1412.5n 0 1412.80n {vdd})
 rfclk fclks fclk 100
-* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter
+* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter;
+* coarse_iso high: the coarse comparator is isolated through phases 3 and 4
 vfwin fwins 0 pwl(0 0 287.5n 0 287.80n {vdd} 412.5n {vdd} 412.80n 0 787.5n 0 787.80n {vdd} 912.5n {vdd} 912.80n 0 1287.5n 0 1287.80n {vdd} 1412.5n {vdd} 1412.80n 0)
 rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
@@ -38,8 +39,8 @@ rsel0 offs seloff 100
 xsmp vin hold smp smp_b vdd 0 guimon_sampler
 xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
 xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon vlo vhi vdd 0 guimon_tapmux
-xcc hold vlo cclk vdd qc vdd 0 guimon_cmp
-xfl hold vlo vhi fclk fwin q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
+xcc hold vlo cclk vdd qc qiso vdd 0 guimon_cmp
+xfl hold vlo vhi fclk fwin vdd q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
 * each output loaded by the next stage's input
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1

@@ -1,23 +1,20 @@
-* conv_frame.inc: the conversion bench body shared by conv08 and conv05 (their decks set fsv and
-* rngv and include this). guimon_adc converts fifteen levels, one frame each, after the frame
-* that follows reset (never marked valid). Each level is switched 4 ns after the flash has
+* conv_frame.inc: the conversion bench body shared by conv08, conv05 and skew (their decks set
+* fsv and rngv, include the logic and the source vins, and include this). guimon_adc converts
+* fifteen levels, one frame each, after the frame that follows reset (never marked valid). Each level is switched 4 ns after the flash has
 * fired, while the sampler is still open, so it settles through 10 kOhm for the whole 187.5 ns
-* of tracking (phases 5 to 7) before its sampling edge. Order (0.8 V range, scaled by
-* fsv / 0.8): 0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697,
-* 0.38125, 0.58125, 0.8, 0.397, 0, 0.403: full-scale steps up and down first, then large
-* alternating steps; each level 3 mV from a coarse edge follows a step of at least 0.4 V.
+* of tracking (phases 5 to 7) before its sampling edge.
 * Timing: clk rises at 10 ns + k x 62.5 ns; rst_n is released at 80 ns; the frame after reset
 * samples at 385 ns, the k-th level (k = 0..14) at 885 ns + k x 500 ns.
 * Conditions: reference from vref through 10 Ohm; clock and digital inputs with 0.3 ns edges
 * through 100 Ohm; each digital output loaded by a sky130_fd_sc_hd__inv_1.
 * The logic runs as RTL in d_cosim behind kit-cell drivers (spice/guimon_ctrl_cosim.spice).
+* The measures below read frames 1, 2, 12 and 14, so every deck's order has fifteen levels.
 * Records: conv.txt (codes, valid, range_q), kick.txt (each comparator's isolated inputs and
 * clocks) and logic_in.txt (the comparator outputs), read by the bench's post scripts.
 * Figures here: settle_mv, the largest tracking residual after a step of 0.4 V or more, and
 * analog_power_uw, the mean of vdd i(vdd) + vref i(vref) over the twelve whole
 * frames from the first valid sample: every analog block, the logic's output drivers and the
 * output loads. guimon.logic_power adds the logic's own, from its transistors, for power_uw.
-.include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
 .param kfs={fsv/0.8}
@@ -30,15 +27,6 @@ vrst rsts 0 pwl(0 0 80n 0 80.3n {vdd})
 rrst rsts rst_n 100
 vrng rngs 0 {rngv*vdd}
 rrng rngs range_hi 100
-vin vins 0 pwl(0 {0.4*kfs} 670n {0.4*kfs}
-+ 671n {0.00625*kfs} 1170n {0.00625*kfs} 1171n {0.79375*kfs} 1670n {0.79375*kfs}
-+ 1671n {0.00625*kfs} 2170n {0.00625*kfs} 2171n {0.06875*kfs} 2670n {0.06875*kfs}
-+ 2671n {0.74375*kfs} 3170n {0.74375*kfs} 3171n {0.16875*kfs} 3670n {0.16875*kfs}
-+ 3671n {0.703*kfs} 4170n {0.703*kfs} 4171n {0.28125*kfs} 4670n {0.28125*kfs}
-+ 4671n {0.697*kfs} 5170n {0.697*kfs} 5171n {0.38125*kfs} 5670n {0.38125*kfs}
-+ 5671n {0.58125*kfs} 6170n {0.58125*kfs} 6171n {0.8*kfs} 6670n {0.8*kfs}
-+ 6671n {0.397*kfs} 7170n {0.397*kfs} 7171n {0*kfs} 7670n {0*kfs}
-+ 7671n {0.403*kfs})
 rin vins vin 10k
 xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
 xl0 code0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1

@@ -7,7 +7,8 @@
 //            the coarse comparator evaluates in the low half (cclk low).
 //   phase 1  rising edge: b2 <= cmp_c; window t/t+1, t = {b2,1,0}; coarse fires.
 //   phase 2  rising edge: b1 <= cmp_c; window t/t+1, t = {b2,b1,1}; coarse fires.
-//   phase 3  rising edge: b0 <= cmp_c; window c/c+1, c = {b2,b1,b0}.
+//   phase 3  rising edge: b0 <= cmp_c; window c/c+1, c = {b2,b1,b0}; the
+//            coarse comparator stays isolated (cclk low) until phase 5.
 //   phase 4  falling edge: the flash fires (fclk low in the low half), 94 ns after
 //            the window's last move.
 //   phase 5  rising edge: the sampler closes (smp rises): 187.5 ns of tracking;
@@ -19,9 +20,10 @@
 // through reset, so each bit is captured at the edge that resets them.
 //
 // fwin lets the flash comparators' tap-side switches close: in the low halves of
-// phases 0..2 (after the coarse comparator has isolated its inputs, so that
-// recharging the ladder's capacitors cannot disturb its decision) and through
-// phases 3 and 4. At each rising edge of phases 1..3 fwin is low, so the window
+// phases 0..2 and through phases 3 and 4. The flash closes them only once the
+// coarse comparator has isolated its inputs (guimon_flash gates fwin with the
+// coarse comparator's own isolation), so recharging the ladder's capacitors
+// cannot disturb a coarse decision whatever the skew between fwin and cclk. At each rising edge of phases 1..3 fwin is low, so the window
 // moves with no capacitor on the ladder and vlo settles fast for the next coarse
 // decision; the flash's capacitors follow each trial window and start phase 3
 // within one segment of the final one.
@@ -56,7 +58,7 @@ module guimon_ctrl (
     output logic sel_lo4, sel_lo5, sel_lo6, sel_lo7,   // one-hot: vlo = tap k
     output logic sel_hi1, sel_hi2, sel_hi3, sel_hi4,
     output logic sel_hi5, sel_hi6, sel_hi7, sel_hi8,   // one-hot: vhi = tap k
-    output logic cclk,        // coarse comparator clock: low = evaluate
+    output logic cclk,        // coarse comparator clock: low = evaluate (and isolated)
     output logic fclk,        // flash comparator clock: low = evaluate
     output logic fwin,        // flash taps on: low halves of phases 0..2, phases 3 and 4
     output logic range_sw,    // range switch of the string
@@ -113,33 +115,42 @@ module guimon_ctrl (
     else             win <= 8'b1 << trial_nx;
 
   // ---------------------------------------------------------------- clocks
-  // en_coarse: posedge register, high through phases 0..2. cclk is low only
-  // in the low halves of those phases; en_coarse changes while clk is high,
-  // where the gate is blocked.
+  // en_coarse: posedge register, high through phases 0..2. cclk is low in the
+  // low halves of those phases; en_coarse changes while clk is high, where the
+  // gate is blocked.
+  // The coarse comparator then stays isolated from phase 2's falling edge to
+  // phase 5's rising edge, so that its isolation can gate the flash's tap-side
+  // switches (guimon_flash) through the whole time fwin is high: c_hold, a
+  // negedge register, covers phase 2's high half and phase 3's low half, and
+  // win_final phases 3 and 4. Each of the three moves only while another one
+  // holds cclk low, so cclk has no glitch.
   // en_flash: posedge register, high through phase 4. fclk is low only in the
   // low half of phase 4; en_flash changes while clk is high, where the gate is
   // blocked.
-  logic en_coarse, en_flash;
+  logic en_coarse, en_flash, c_hold, win_final;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) en_coarse <= 1'b0;
     else             en_coarse <= (ph == 3'd7) | (ph == 3'd0) | (ph == 3'd1);
 
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) c_hold <= 1'b0;
+    else             c_hold <= (ph == 3'd2);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) win_final <= 1'b0;
+    else             win_final <= (ph == 3'd2) | (ph == 3'd3);
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) en_flash <= 1'b0;
     else             en_flash <= (ph == 3'd3);
 
-  assign cclk = ~(~clk & en_coarse);
+  assign cclk = ~((~clk & en_coarse) | c_hold | win_final);
   assign fclk = ~(~clk & en_flash);
 
-  // fwin: win_final is a posedge register, high through phases 3 and 4 (a decode
-  // of ph would glitch where ph steps from 3 to 4); ~cclk adds the low halves of
-  // phases 0..2. Each moves only while the other holds fwin.
-  logic win_final;
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) win_final <= 1'b0;
-    else             win_final <= (ph == 3'd2) | (ph == 3'd3);
-  assign fwin = win_final | ~cclk;
+  // fwin: the low halves of phases 0..2 and phases 3 and 4. win_final is a
+  // posedge register (a decode of ph would glitch where ph steps from 3 to 4).
+  assign fwin = win_final | (~clk & en_coarse);
 
   // ---------------------------------------------------------------- sampler
   // track: posedge register, high in phases 5..7: rises at the rising edge of

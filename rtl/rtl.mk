@@ -41,3 +41,14 @@ rtl-cosim: $(RTL_BUILD)/guimon_ctrl.vvp
 $(RTL_BUILD)/guimon_ctrl.vvp: rtl/guimon_ctrl.sv
 	@mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -s guimon_ctrl -o $@ rtl/guimon_ctrl.sv
+
+# The skew bench's logic: the same RTL with every output but fwin 1 ns late, and its d_cosim
+# subcircuit, spice/guimon_ctrl_cosim.spice pointed at that build.
+rtl: $(RTL_BUILD)/guimon_ctrl_skew.vvp $(RTL_BUILD)/guimon_ctrl_cosim_skew.spice
+$(RTL_BUILD)/guimon_ctrl_skew.vvp: rtl/guimon_ctrl.sv benches/skew_ctrl.sv
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s guimon_ctrl_skew -o $@ rtl/guimon_ctrl.sv benches/skew_ctrl.sv
+$(RTL_BUILD)/guimon_ctrl_cosim_skew.spice: spice/guimon_ctrl_cosim.spice
+	@mkdir -p $(RTL_BUILD)
+	sed 's|build/rtl/guimon_ctrl.vvp|build/rtl/guimon_ctrl_skew.vvp|' $< > $@
+	grep -q guimon_ctrl_skew.vvp $@

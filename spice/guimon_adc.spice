@@ -14,8 +14,8 @@ xsmp vin hold smp smp_b vdd vss guimon_sampler
 xstr vref range_sw vss t1 t2 t3 t4 t5 t6 t7 t8 vdd vss guimon_string
 xmux vss t1 t2 t3 t4 t5 t6 t7 t8 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
 + sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 vlo vhi vdd vss guimon_tapmux
-xcc hold vlo cclk vdd cmp_c vdd vss guimon_cmp
-xfl hold vlo vhi fclk fwin q1 q2 q3 q4 q5 q6 q7 vdd vss guimon_flash
+xcc hold vlo cclk vdd cmp_c coarse_iso vdd vss guimon_cmp
+xfl hold vlo vhi fclk fwin coarse_iso q1 q2 q3 q4 q5 q6 q7 vdd vss guimon_flash
 xctl clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7 smp smp_b
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
 + sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk fwin range_sw
@@ -36,4 +36,5 @@ cw13 fclk vss 15f
 cw14 smp vss 15f
 cw15 smp_b vss 15f
 cw16 fwin vss 15f
+cw17 coarse_iso vss 15f
 .ends guimon_adc

@@ -2,7 +2,7 @@
 * Evaluates while clk is low, resets while clk is high; q = (inp > inn) from the last evaluation,
 * held through reset. The same cell serves as the coarse comparator and as each flash comparator.
 * ton = 1 lets the inn-side switch close in reset (the coarse comparator ties it to vdd); the
-* flash takes it from fwin, so its tap-side capacitors stay off the ladder while the SAR moves the
+* flash takes it from fwin gated by the coarse comparator's output isolated, so its tap-side capacitors stay off the ladder while the SAR moves the
 * window (they would load vlo: 13 mV short of the tap 31 ns after a two-segment move in the
 * 0.5 V range, docs/notes/vlo_settling.md): they follow each trial window in the low halves of
 * phases 0..2, once the coarse comparator has isolated its inputs, and settle on the final window
@@ -24,7 +24,7 @@
 * Junction areas: single-finger devices ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um;
 * multi-finger devices take the shared-diffusion estimate written beside them.
 * Wire loads: estimates for a compact layout, 2 fF on each internal node, 5 fF on each input.
-.subckt guimon_cmp inp inn clk ton q vdd vss
+.subckt guimon_cmp inp inn clk ton q isolated vdd vss
 * --- timing: ckd is clk delayed by four inverters (about 0.2 ns at tt)
 xd1 clk c1 vdd vss guimon_cmp_inv
 xd2 c1 c2 vdd vss guimon_cmp_inv
@@ -39,6 +39,11 @@ xg3 clk ckd vdd isob vdd vss guimon_cmp_nand3
 xg4 isob iso vdd vss guimon_cmp_inv
 xg7 clk ckd ton isotb vdd vss guimon_cmp_nand3
 xg8 isotb isot vdd vss guimon_cmp_inv
+* isolated: high once the inn-side switch gates have crossed mid-supply toward off. The coarse
+* comparator's gates the flash's tap-side switches (guimon_flash); xg10 loads iso as xg9 loads
+* isot, so that both sides open at the same instant.
+xg9 isot isolated vdd vss guimon_cmp_inv
+xg10 iso isop vdd vss guimon_cmp_inv
 * --- input isolation: minimum lvt transmission gates (charge injection ~0.3 fC a side,
 * matched on both sides); Ron of a few kOhm x 0.3 pF settles in ~2 ns
 xsp1 inp iso ip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt nfet: lowest injection

@@ -1,21 +1,25 @@
 * guimon_sampler: transmission-gate sampler onto a cap_mim_m3_1 hold capacitor.
 * Tracking while smp = 1 (smp_b = 0); the sampling instant is smp falling.
-* The comparators' isolated input capacitors (8 x 0.16 pF, with their gates about 0.18 pF each)
-* hang on hold while they track, so hold carries about 1.9 pF during tracking and at the sampling
-* instant; the capacitor here adds 0.5 pF and is what hold keeps while a comparator is isolated.
-* Tracking: (10 kOhm + ~0.5 kOhm) x 1.9 pF = 20 ns; 187.5 ns is 9 tau, well under 0.1 mV of a
-* 0.8 V step (estimate; conv08 steps 0.00625 to 0.79375 V and back).
+* Tracking: the comparators' isolated input capacitors (8 x 0.16 pF with the pair's gate in
+* reset, about 0.33 pF each) hang on hold while they track, so hold carries about 2.9 pF from
+* phase 5 to the sampling edge. At ss_cold the 0.5 pF capacitor and 4 um switches of the first
+* cut left 4.0 mV of a 0.7875 V step after the 187.5 ns of tracking (conv08 settle_mv,
+* schematic); with the capacitor cut to 0.2 pF and the switches widened to 12 um it is 2.2 mV.
+* Wider switches and a smaller capacitor settle further but blur the sampling edge and add
+* pedestal (docs/notes/tracking.md).
+* The capacitor is what hold keeps alone only in phase 4, after the flash has taken its sample,
+* so its size sets no error of a decision.
 * Switch: lvt devices (the nfet passes 0.8 V at ss cold with ~0.3 V more overdrive than
 * nfet_01v8); the nfet carries the range, the pfet helps near 0.8 V.
 * Dummies: half-size devices on the hold side, driven by the opposite phase, take up the half
 * of the channel charge that the main devices release onto hold.
 * Junction areas: 0.29 um x W.
 .subckt guimon_sampler vin hold smp smp_b vdd vss
-xn vin smp hold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron ~0.5 kOhm at 0.8 V, tt
-xp vin smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal width: injection of xn partly cancelled
-xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy: half of xn
-xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy: half of xp
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF: hold while the flash is isolated; kT/C 0.09 mV
+xn vin smp hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 12 um: Ron a few hundred ohm beside the 10 kOhm source near 0.8 V at ss cold
+xp vin smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ equal width: injection of xn partly cancelled
+xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xn
+xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xp
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.2 pF: hold in phase 4; with the comparators' caps at sampling kT/C 0.04 mV
 cw1 hold vss 10f
 cw2 vin vss 5f
 .ends guimon_sampler

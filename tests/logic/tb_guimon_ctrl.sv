@@ -138,7 +138,7 @@ module tb_guimon_ctrl;
     h = held;
     c = f_code >> 3;
     e_smp   = h || p >= 5;
-    e_cclk  = !(!h && p <= 2 && low_half);
+    e_cclk  = !(!h && ((p <= 2 && low_half) || p == 3 || p == 4));
     e_fclk  = !(!h && p == 4 && low_half);
     e_fwin  = !h && (p == 3 || p == 4 || (p <= 2 && low_half));
     e_rsw   = h ? range_hi : rreg_ref;
