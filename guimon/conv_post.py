@@ -15,15 +15,24 @@ the range converted. Printed, one `name = number` a line:
     max_err_lsb = worst |code - ideal| over the levels, in LSB
     worst_k     = the position in the order of that worst level
     code_<k>    = the code of the k-th level, k = 0 .. N-1
+    bubbles     = frames whose flash outputs were not a thermometer code (with --comparators)
 
 Fails (exit 1, message on stderr) if the record is missing, garbled or
 truncated, a bit or range_q is undecided, fewer valid codes than levels were
 found (or more, unless --allow-extra), or range_q disagrees with --range.
 range_q high means the 0.8 V range, as range_hi does (--range-q-high changes that).
+
+--comparators names the bench's record of the comparator outputs (logic_in.txt:
+cmp_c, then the flash outputs q1 .. q7, written as the codes are). It must span
+the code record. It fails the run when an output never crosses vdd/2 both ways
+from the first valid pulse on (a stuck comparator), or when a flash output is
+undecided at a valid pulse's middle, where the flash outputs are sampled.
 """
 
 import argparse
 import sys
+
+import numpy as np
 
 from guimon import levels as lv
 from guimon.measure import (RecordError, code_errors, figure_line, ideal_code, read_wrdata, sample_codes,
@@ -32,6 +41,7 @@ from guimon.measure import (RecordError, code_errors, figure_line, ideal_code, r
 DEFAULT_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 DEFAULT_VALID = "v(valid)"
 DEFAULT_RANGE_Q = "v(range_q)"
+COMPARATORS = ("v(xdut.cmp_c)",) + tuple("v(xdut.q%d)" % j for j in range(1, 8))
 
 
 def parse_order(text):
@@ -49,6 +59,42 @@ def parse_order(text):
         if not 0 <= v <= lv.REFERENCE_FULL_SCALE:
             raise argparse.ArgumentTypeError("level %g V outside the 0.8 V range" % v)
     return vals
+
+
+def short_name(vector):
+    return vector[vector.rfind(".") + 1:].rstrip(")")
+
+
+def check_comparators(path, times, vdd, end_time):
+    """Count the bubbled frames of the flash; fail on a stuck or undecided comparator."""
+    waves = read_wrdata(path, COMPARATORS, end_time=end_time, header="require")
+    t = waves["time"]
+
+    # stuck outputs
+    after = t >= times[0]
+    for name in COMPARATORS:
+        high = waves[name][after] > vdd / 2
+        steps = np.diff(high.astype(int))
+        if not (np.any(steps > 0) and np.any(steps < 0)):
+            if steps.any():
+                how = "crosses vdd/2 one way only"
+            else:
+                how = "stays %s" % ("high" if high[0] else "low")
+            raise RecordError("%s: %s never toggles from %.6g s on (%s)"
+                              % (path, short_name(name), times[0], how))
+
+    # flash pattern at each valid pulse
+    bubbles = 0
+    for time in times:
+        bits = []
+        for name in COMPARATORS[1:]:
+            v = float(np.interp(time, t, waves[name]))
+            if 0.25 * vdd < v < 0.75 * vdd:
+                raise RecordError("%s: %s undecided (%.3f V) at %.6g s" % (path, short_name(name), v, time))
+            bits.append(v > vdd / 2)
+        if any(upper and not lower for lower, upper in zip(bits, bits[1:])):
+            bubbles += 1
+    return bubbles
 
 
 def build_parser():
@@ -75,6 +121,9 @@ def build_parser():
                     help="the record must reach this time, s (a shorter one is truncated)")
     ap.add_argument("--allow-extra", action="store_true",
                     help="ignore valid codes after the last level instead of failing")
+    ap.add_argument("--comparators", default=None,
+                    help="the bench's record of the comparator outputs (cmp_c, q1 .. q7): fail on a "
+                         "stuck or undecided comparator and print the bubbled frames")
     ap.add_argument("--table", action="store_true",
                     help="print a table of level, ideal code, code and error instead of figures")
     return ap
@@ -111,6 +160,10 @@ def run(args):
             if (q > args.vdd / 2) != want_high:
                 raise RecordError("range_q is %s at %.6g s but the record is checked for the %g V range"
                                   % ("high" if q > args.vdd / 2 else "low", t, fs))
+    bubbles = None
+    if args.comparators:
+        bubbles = check_comparators(args.comparators, [t for t, _, _ in found], args.vdd,
+                                    end_time=waves["time"][-1])
     codes = [c for _, c, _ in found]
     errs = code_errors(codes, vin, fs)
     if args.table:
@@ -121,6 +174,8 @@ def run(args):
     k_worst, e_worst = worst(errs)
     lines = [figure_line("max_err_lsb", e_worst), figure_line("worst_k", k_worst)]
     lines += [figure_line("code_%d" % k, c) for k, c in enumerate(codes)]
+    if bubbles is not None:
+        lines.append(figure_line("bubbles", bubbles))
     return lines
 
 

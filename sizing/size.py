@@ -47,6 +47,11 @@ LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its 
                            # docs/notes/cmp_offset.md). None: the estimate below (pre-gain x
                            # latch nfet), which misses the pfet latch and the reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
+PAIR_W_BUILT = 40.0        # um, the input pair as built, which overrides the formula's size:
+PAIR_L_BUILT = 2.0         # um   cmp_offset (tt, 30 samples) gives the whole comparator
+PAIR_NF_BUILT = 8          #      1.67 mV sigma with it, the pair alone 1.05 mV in the standalone
+CMP_SIGMA_SIM_MV = 1.67    # mV   bench (docs/notes/cmp_offset.md), where the kit's A_VT formula
+PAIR_SIGMA_SIM_MV = 1.05   # mV   predicts 1.72 mV for the pair
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
@@ -63,6 +68,9 @@ LADDER_RATIO_MIN = 64      # ladder total >= this many string segments
 R_MISMATCH_MAX_LSB = 0.1   # sigma of the worst tap, string and ladder together (RSS)
 STRING_SHARE = 0.5         # share of that variance given to the string
 RES_L_STEP = 0.01          # um, resistor length grid
+RES_KIT_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # um, the drawn res_high_po widths of the kit
+LADDER_W = 1.41            # um, ladder unit width: 0.33 % mismatch a unit, where the narrowest
+                           # width (0.35 um) gives 1.53 %; None: the narrowest that meets the budget
 
 # hold node and tracking
 R_SOURCE = 10e3            # ohm, the bench's source resistance
@@ -353,10 +361,21 @@ def size_all(rep):
         rep.fail("offset sigma %.3f mV > %.1f mV" % (sig_tot, SIGMA_TOTAL_MAX_MV))
     cg_op = op["ss"]["cgg_w"] * W
     cg_max = max(op["ss"]["cgg_w_max"], op["tt"]["cgg_w_max"]) * W
+    rep.put(S, "pair W / L as built", "%.2f / %.2f um, nf = %d (%.2f um fingers)"
+            % (PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT, PAIR_W_BUILT / PAIR_NF_BUILT),
+            "PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the %.2f / %.2f um above"
+            % (W, L))
+    sig_built = math.sqrt(2) * avt / math.sqrt(PAIR_W_BUILT * PAIR_L_BUILT)
+    rep.put(S, "offset sigma as built", "%.2f mV pair, %.2f mV comparator (simulated)"
+            % (PAIR_SIGMA_SIM_MV, CMP_SIGMA_SIM_MV),
+            "cmp_offset, tt, 30 samples, and the pair alone in the standalone bench; the formula gives "
+            "%.3f mV for this pair; target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
+    if CMP_SIGMA_SIM_MV > SIGMA_TOTAL_MAX_MV:
+        rep.fail("simulated offset sigma %.2f mV > %.1f mV" % (CMP_SIGMA_SIM_MV, SIGMA_TOTAL_MAX_MV))
     rep.put(S, "gate capacitance", "%.0f fF at the ss operating point, %.0f fF at most"
             % (cg_op * 1e15, cg_max * 1e15),
-            "Cgg per um of W from mos_pfet_01v8_lvt.csv (L = %g, |Vds| 0.6 V) x W; the largest over "
-            "|Vgs| 0..1.8 V at tt and ss bounds the hold-node load" % L)
+            "Cgg per um of W from mos_pfet_01v8_lvt.csv (L = %g, |Vds| 0.6 V) x W of the formula's size; "
+            "the largest over |Vgs| 0..1.8 V at tt and ss bounds the hold-node load" % L)
     for c in ("ss", "tt"):
         rep.put(S, "operating point %s" % c,
                 "Vsg %.3f V, %.2f uA/um (%.0f uA per side), gm/ID %.1f /V, fT %.2f GHz"
@@ -366,7 +385,8 @@ def size_all(rep):
             "the tail must limit the current: with a plain switch tail the pair runs at Vsg %.2f V at tt, "
             "gm/ID %.1f /V, and the tt pre-gain falls to %.1f"
             % (vsg_avail["tt"], op["tt"]["gm_id_switch"], op["tt"]["gm_id_switch"] * terms["tt"][2]))
-    out.update(pair_w=W, pair_l=L, pair_nf=nf, pair_cg_max=cg_max, pair_cg_op=cg_op,
+    out.update(pair_w=PAIR_W_BUILT, pair_l=PAIR_L_BUILT, pair_nf=PAIR_NF_BUILT,
+               pair_formula=(W, L, nf), pair_cg_max=cg_max, pair_cg_op=cg_op,
                latch_term=latch_term, av_ss=terms["ss"][1])
 
     # latch regeneration and decision-time estimate
@@ -403,6 +423,9 @@ def size_all(rep):
     S = "string"
     res = [r for r in pas if r["device"].startswith("res_high_po_")]
     widths = sorted(set(num(r, "w") for r in res))
+    for w in widths:
+        if not any(abs(w - k) < 1e-9 for k in RES_KIT_WIDTHS):
+            raise InputError("passives.csv: res_high_po width %g um is not a kit width" % w)
 
     def res_fit(cond, w):
         rows = [r for r in res if r["condition"] == cond and abs(num(r, "w") - w) < 1e-9]
@@ -461,24 +484,40 @@ def size_all(rep):
     # ladder
     S = "ladder"
     r_lad_seg_min = k_lad * su["r"] / N_LAD
-    chosen = None
+    if LADDER_W is not None and not any(abs(LADDER_W - w) < 1e-9 for w in widths):
+        raise InputError("LADDER_W %g um is not a res_high_po width of passives.csv" % LADDER_W)
+    narrowest = None
+    candidates = {}
     for w in widths:
         u = unit(w, r_lad_seg_min)
         if u is None:
             continue
-        lsb_sig = 2 ** BITS / N_SEG * worst_tap_sigma(N_LAD, u["s"])   # spans one segment
-        u["tap_lsb"] = lsb_sig
-        if lsb_sig <= sig_ladder_max:
-            chosen = u
-            break
-    if chosen is None:
+        u["tap_lsb"] = 2 ** BITS / N_SEG * worst_tap_sigma(N_LAD, u["s"])   # spans one segment
+        candidates[w] = u
+        print("  ladder unit w %.2f: l %.2f um, R %.0f ohm, unit sigma %.2f %%, worst tap %.4f LSB"
+              % (w, u["l"], u["r"], u["s"] * 100, u["tap_lsb"]))
+        if narrowest is None and u["tap_lsb"] <= sig_ladder_max:
+            narrowest = u
+    if narrowest is None:
         rep.fail("no res_high_po width meets the ladder mismatch budget")
         return out
-    lu = chosen
+    lu = narrowest if LADDER_W is None else candidates.get(LADDER_W)
+    if lu is None:
+        rep.fail("ladder unit w %g um cannot give %.0f ohm" % (LADDER_W, r_lad_seg_min))
+        return out
     r_lad = N_LAD * lu["r"]
+    rule = "ladder total >= %d string segments, worst tap sigma <= %.3f LSB" % (k_lad, sig_ladder_max)
+    if LADDER_W is None:
+        why = "narrowest fixed width with %s" % rule
+    else:
+        why = ("LADDER_W; %s (the narrowest width that meets both is %.2f um, l = %.2f um)"
+               % (rule, narrowest["w"], narrowest["l"]))
     rep.put(S, "unit", "res_high_po_%s, l = %.2f um, %.0f ohm at tt" % (("%.2f" % lu["w"]).replace(".", "p"), lu["l"], lu["r"]),
-            "narrowest fixed width with ladder total >= %d string segments and worst tap sigma <= %.3f LSB"
-            % (k_lad, sig_ladder_max))
+            why)
+    rep.put(S, "unit mismatch", "%.2f %% (sheet term %.2f %%, head term included)" % (lu["s"] * 100, lu["s_sheet"] * 100),
+            "as for the string unit")
+    if lu["tap_lsb"] > sig_ladder_max:
+        rep.fail("ladder worst tap sigma %.4f LSB > %.3f LSB" % (lu["tap_lsb"], sig_ladder_max))
     rep.put(S, "ladder total", "%.1f kOhm (%.1f string segments)" % (r_lad / 1e3, r_lad / su["r"]),
             "%d units across the selected string segment" % N_LAD)
     rep.put(S, "worst tap sigma", "%.4f LSB" % lu["tap_lsb"],
@@ -657,8 +696,9 @@ def write_md(rep, path):
 
 BUDGET_NAMES = ("VDD_MIN", "VREF", "BITS", "N_CMP", "SIGMA_TOTAL_MAX_MV", "VCM_PAIR", "TAIL_DROP_V",
                 "VOV_MIN", "PAIR_L_CANDIDATES", "VTH_PER_DOUBLING_MAX_MV", "FINGER_W_MAX", "LATCH_N_W",
-                "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
-                "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN",
+                "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "PAIR_W_BUILT", "PAIR_L_BUILT",
+                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "PAIR_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
+                "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN", "LADDER_W",
                 "R_MISMATCH_MAX_LSB", "STRING_SHARE", "R_SOURCE", "T_TRACK", "N_TAU", "C_PAR_HOLD",
                 "HOLD_GATE_CGG", "HOLD_LOAD_PER_CMP")
 

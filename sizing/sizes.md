@@ -24,7 +24,9 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | W L needed | 102.7 um^2 per device | (A_VT / (pair sigma / sqrt 2))^2 |
 | pair W / L | 102.90 / 1.00 um, nf = 21 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
 | offset sigma | 1.518 mV pair, 1.999 mV with latch | target <= 2.0 mV |
-| gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
+| pair W / L as built | 40.00 / 2.00 um, nf = 8 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
+| offset sigma as built | 1.05 mV pair, 1.67 mV comparator (simulated) | cmp_offset, tt, 30 samples, and the pair alone in the standalone bench; the formula gives 1.722 mV for this pair; target <= 2.0 mV |
+| gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W of the formula's size; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
 | operating point ss | Vsg 0.800 V, 0.75 uA/um (77 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
 | operating point tt | Vsg 0.610 V, 0.75 uA/um (77 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
 | tail | 155 uA at most at every corner | the tail must limit the current: with a plain switch tail the pair runs at Vsg 0.90 V at tt, gm/ID 4.7 /V, and the tt pre-gain falls to 2.9 |
@@ -58,10 +60,11 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 
 | quantity | value | reason |
 | --- | --- | --- |
-| unit | res_high_po_0p35, l = 7.09 um, 8017 ohm at tt | narrowest fixed width with ladder total >= 64 string segments and worst tap sigma <= 0.071 LSB |
+| unit | res_high_po_1p41, l = 33.61 um, 8019 ohm at tt | LADDER_W; ladder total >= 64 string segments, worst tap sigma <= 0.071 LSB (the narrowest width that meets both is 0.35 um, l = 7.09 um) |
+| unit mismatch | 0.33 % (sheet term 0.29 %, head term included) | as for the string unit |
 | ladder total | 64.1 kOhm (64.0 string segments) | 8 units across the selected string segment |
-| worst tap sigma | 0.0216 LSB | 8 LSB (one segment) x s x sqrt(k (8 - k) / 8) / 8 at k = 4 |
-| string+ladder sigma | 0.069 LSB | RSS; budget 0.10 LSB |
+| worst tap sigma | 0.0046 LSB | 8 LSB (one segment) x s x sqrt(k (8 - k) / 8) / 8 at k = 4 |
+| string+ladder sigma | 0.066 LSB | RSS; budget 0.10 LSB |
 | ladder loading error | 0.108 LSB worst tap (systematic) | the shunted segment shrinks by 1/(1 + R_ladder/R_segment) |
 | reference power | 79.99 uW at tt | budget 80 uW |
 | reference power ll_hot | 88.8 uW (segment 903 ohm) | passives.csv, for information: the power row is judged at typical |
@@ -114,6 +117,11 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | LATCH_N_L | 0.15 |
 | LATCH_CL | 5e-15 |
 | LATCH_TERM_MV | 1.3 |
+| PAIR_W_BUILT | 40.0 |
+| PAIR_L_BUILT | 2.0 |
+| PAIR_NF_BUILT | 8 |
+| CMP_SIGMA_SIM_MV | 1.67 |
+| PAIR_SIGMA_SIM_MV | 1.05 |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
 | RON_TAP_MAX | 2000.0 |
@@ -122,6 +130,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | N_SEG | 8 |
 | N_LAD | 8 |
 | LADDER_RATIO_MIN | 64 |
+| LADDER_W | 1.41 |
 | R_MISMATCH_MAX_LSB | 0.1 |
 | STRING_SHARE | 0.5 |
 | R_SOURCE | 10000.0 |
