@@ -74,20 +74,34 @@ proc guimon_gate {en_net} {
     set net [get_nets -of_objects [guimon_pins_of $cell output]]
   }
   set ins [guimon_pins_of $cell input]
-  if {[llength $ins] != 2} { error "clock gate after $en_net: [get_full_name $cell] has [llength $ins] inputs" }
-  set ck [lindex $ins [expr {[get_full_name [lindex $ins 0]] eq [get_full_name $loads] ? 1 : 0}]]
-  # back from the clock pin to the clk port, counting inversions
+  if {[llength $ins] < 2 || [llength $ins] > 3} {
+    error "clock gate after $en_net: [get_full_name $cell] has [llength $ins] inputs"
+  }
+  # cclk's gate has a third input, the hold of the coarse comparator's isolation
+  # (c_hold | win_final): the clock pin is the input that leads back to clk
+  foreach ck $ins {
+    if {[get_full_name $ck] eq [get_full_name $loads]} { continue }
+    set inv [guimon_clock_inversions $ck]
+    if {$inv >= 0} { return [list $ck $loads $inv] }
+  }
+  error "clock gate after $en_net: no input of [get_full_name $cell] leads back to clk"
+}
+# Inversions from the clk port to a pin through buffers and inverters, or -1.
+proc guimon_clock_inversions {pin} {
   set inv 0
-  set net [get_nets -of_objects $ck]
+  set net [get_nets -of_objects $pin]
   for {set i 0} {$i < 16} {incr i} {
-    if {[llength [get_ports -quiet -of_objects $net]] > 0} { return [list $ck $loads $inv] }
+    if {[llength [get_ports -quiet -of_objects $net]] > 0} {
+      if {[get_full_name [get_ports -of_objects $net]] eq "clk"} { return $inv }
+      return -1
+    }
     set drv [get_cells -of_objects [guimon_pins_of $net output]]
     if {[guimon_is_inverter $drv]} { set inv [expr {1 - $inv}] } elseif {![guimon_is_buffer $drv]} {
-      error "clock gate after $en_net: its clock pin is driven by [get_full_name $drv]"
+      return -1
     }
     set net [get_nets -of_objects [guimon_pins_of $drv input]]
   }
-  error "clock gate after $en_net: no path back to clk"
+  return -1
 }
 foreach {en blocked_by_high} {en_coarse 1 en_flash 0} {
   lassign [guimon_gate $en] ck pin inv
