@@ -11,13 +11,14 @@ comparator's offset.
 ```
                  10k     guimon_sampler                  (each comparator: both inputs
  vin ───────────/\/\───[TG]──┬── hold ─────┬─────────────┐  isolated onto matched 0.16 pF
-                        smp  ═╧═ 0.5 pF    │ inp         │  before it fires)
+                        smp  ═╧═ 0.2 pF    │ inp         │  before it fires)
                                       guimon_cmp    guimon_flash: 7 x guimon_cmp
                                        (coarse)      on guimon_ladder (8 x 8 kOhm)
-                                           │ inn = vlo   │ inn_j = f_j     ▲ ton = fwin
+                                           │ isolated ──►│ coarse_iso      ▲ ton = fwin
+                                           │ inn = vlo   │ inn_j = f_j
           10 Ohm  guimon_string            │             │
  vref ───/\/\──── Rs (4.8 k) ──┬── t8     vlo ◄─────────┤ vlo (ladder bottom)
- range_hi ──────[TG 140 um]────┘  8 x 1 k vhi ◄─────────┘ vhi (ladder top)
+ range_hi ──────[TG 420 um]────┘  8 x 1 k vhi ◄─────────┘ vhi (ladder top)
                                t8 .. t0 ──► guimon_tapmux: vlo = tap c, vhi = tap c+1
                                                  ▲ sel_lo0..7, sel_hi1..8 (one-hot)
  clk, rst_n, range_hi ──► guimon_ctrl (rtl/guimon_ctrl.sv) ── smp, cclk, fclk, fwin, range_sw
@@ -27,7 +28,10 @@ comparator's offset.
 Frame (eight 62.5 ns cycles): the sampler opens at phase 0's rising edge; the coarse comparator
 decides against vlo in the low halves of phases 0, 1 and 2; the window moves to c/c+1 at phase 3;
 the flash fires at phase 4's falling edge, 94 ns after the window's last move; the sampler tracks
-from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range_q`.
+from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range_q`. The coarse
+comparator stays isolated from phase 2's falling edge to phase 5, and the flash's tap-side
+switches close only once it has isolated vlo (coarse_iso), so no skew of the logic's edges
+reaches a coarse decision.
 
 ## Results
 
