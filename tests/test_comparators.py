@@ -3,7 +3,7 @@
 import pytest
 
 from guimon import levels as lv
-from test_measure import case, conv_post, figures, write_conv_record
+from test_measure import case, conv_post, figures, write_conv_record, write_rows
 
 NAMES = ["v(xdut.cmp_c)"] + ["v(xdut.q%d)" % j for j in range(1, 8)]
 CONV3_ORDER = "0.00625,0.79375,0.403"
@@ -42,14 +42,7 @@ def write_logic_record(path, patterns, vdd=1.8, frame=500e-9, cmp_c=None, fixed=
         row(t0 + 301e-9, 0, pattern)
         prev = pattern
     row(len(patterns) * frame, 0, prev)
-    if stop_frac is not None:
-        t_stop = stop_frac * len(patterns) * frame
-        rows = [r for r in rows if r[0] <= t_stop]
-    with open(path, "w") as f:
-        f.write(" time " + " ".join(names) + "\n")
-        for r in rows:
-            f.write(" " + "  ".join("%.8e" % x for x in r) + "\n")
-    return path
+    return write_rows(path, names, rows, None if stop_frac is None else stop_frac * len(patterns) * frame)
 
 
 CODES = list(lv.ideal_codes(0.8, lv.BENCH_ORDER_08))

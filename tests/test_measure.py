@@ -400,11 +400,15 @@ def write_conv_record(path, codes, vdd=1.8, range_q=1.8, frame=500e-9, reverse_b
         row(t0 + 461e-9, c, 0)
         prev = c
     row(len(codes) * frame, prev, 0)
-    if stop_frac is not None:
-        t_stop = stop_frac * len(codes) * frame
+    return write_rows(path, CONV_NAMES, rows, None if stop_frac is None else stop_frac * len(codes) * frame)
+
+
+def write_rows(path, names, rows, t_stop=None):
+    """A wrdata-style record, cut at t_stop where given."""
+    if t_stop is not None:
         rows = [r for r in rows if r[0] <= t_stop]
     with open(path, "w") as f:
-        f.write(" time " + " ".join(CONV_NAMES) + "\n")
+        f.write(" time " + " ".join(names) + "\n")
         for r in rows:
             f.write(" " + "  ".join("%.8e" % x for x in r) + "\n")
     return path
