@@ -3,8 +3,9 @@ skew: guimon_adc at ss_cold with fwin 1 ns ahead of every other output of the lo
 * leads cclk, fclk, the selects and the sampler by 1 ns at every edge. The flash's tap-side
 * capacitors, still holding the previous window, must not rejoin the ladder before the coarse
 * comparator has isolated vlo. Levels sit 18.75 to 31.25 mV from a coarse edge right after a
-* frame at the other end of the range, where the capacitors pull vlo across that gap; with the
-* order made by the logic alone, 1 ns of lead read 0.38125 V as 32 (ideal 30) at ss_cold.
+* frame at the other end of the range, where the capacitors pull vlo across that gap. With the
+* tap-side switches on fwin alone (the planted fault coarse_iso_tied), 0.38125 V read 32, ideal
+* 30 (signoff sim skew, ss_cold, schematic).
 * Order: 0.00625, 0.38125, 0.00625, 0.36875, 0.79375, 0.41875, 0.8, 0.43125, 0.00625, 0.21875, 0.79375, 0.58125, 0.00625, 0.68125, 0 V.
 * Body: conv_frame.inc. Figure: max_err_lsb (guimon.conv_post with this order).
 .param fsv=0.8 rngv=1
