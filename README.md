@@ -86,6 +86,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
     make crossings    # each block's shortest bench at the four crossings (docs/crossings.md)
     make conv-gates   # conv08 at tt with the logic as its kit-cell transistors
 
+One conv-gates run (schematic, tt, the logic as 122 kit cells of 1419 transistors) converted
+every level of the fifteen frames at its ideal code, max_err_lsb 0, settle_mv 0.84 mV, analog
+power 122.0 uW, in 2,548 CPU-seconds on one thread (44 minutes of wall time beside other runs).
+It ran with this revision's logic, sampler, comparator and flash; the ladder unit and the upper
+tap switches were still being resized while it ran, so its circuit is not exactly this one.
+
 ## CPU time of the benches at tt
 
 One ngspice thread each, measured with `signoff sim` on this machine (8 cores, other runs
