@@ -3,7 +3,9 @@
 6-bit, 2 MS/s coarse-fine monitor ADC, sky130A. Every figure below is **schematic**: the blocks
 are hand-written SPICE with junction areas and estimated wire loads, none is drawn or extracted.
 Every figure comes from the whole `signoff run signoff/guimon.toml` that `.ci/run` made on
-2026-12-24 in a fresh clone (the run that the README's table quotes).
+2026-12-24 in a fresh clone on the first cut's circuit. The circuit has changed since (sampler,
+range and tap switches, ladder unit, the flash's tap-side switch gating); the README's table
+gives this revision's figures.
 
 ## Pins (guimon_adc)
 
