@@ -40,8 +40,8 @@ xg4 isob iso vdd vss guimon_cmp_inv
 xg7 clk ckd ton isotb vdd vss guimon_cmp_nand3
 xg8 isotb isot vdd vss guimon_cmp_inv
 * isolated: high once the inn-side switch gates have crossed mid-supply toward off. The coarse
-* comparator's gates the flash's tap-side switches (guimon_flash); xg10 loads iso as xg9 loads
-* isot, so that both sides open at the same instant.
+* comparator's output gates the flash's tap-side switches (guimon_flash). xg10 loads iso as xg9
+* loads isot, so that both sides open at the same instant.
 xg9 isot isolated vdd vss guimon_cmp_inv
 xg10 iso isop vdd vss guimon_cmp_inv
 * --- input isolation: minimum lvt transmission gates (charge injection ~0.3 fC a side,
