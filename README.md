@@ -40,7 +40,8 @@ signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME on 
 circuit (SIGNOFF OPEN: every failure is on the pending list), one ngspice thread a run. Corners:
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and
 C). The conversion benches convert fifteen frames, and each level 3 mV from a coarse edge follows
-a step of at least 0.4 V.
+a step of at least 0.4 V. That `.ci/run` took 1,821 s on this 8-core machine, the planted fault's
+rerun included.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
