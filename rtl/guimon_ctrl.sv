@@ -23,8 +23,9 @@
 // phases 0..2 and through phases 3 and 4. The flash closes them only once the
 // coarse comparator has isolated its inputs (guimon_flash gates fwin with the
 // coarse comparator's own isolation), so recharging the ladder's capacitors
-// cannot disturb a coarse decision whatever the skew between fwin and cclk. At each rising edge of phases 1..3 fwin is low, so the window
-// moves with no capacitor on the ladder and vlo settles fast for the next coarse
+// cannot disturb a coarse decision whatever the skew between fwin and cclk. At
+// each rising edge of phases 1..3 fwin is low, so the window moves with no
+// capacitor on the ladder and vlo settles fast for the next coarse
 // decision; the flash's capacitors follow each trial window and start phase 3
 // within one segment of the final one.
 //
@@ -121,8 +122,9 @@ module guimon_ctrl (
   // The coarse comparator then stays isolated from phase 2's falling edge to
   // phase 5's rising edge, so that its isolation can gate the flash's tap-side
   // switches (guimon_flash) through the whole time fwin is high: c_hold, a
-  // negedge register, covers phase 2's high half and phase 3's low half, and
-  // win_final phases 3 and 4. Each of the three moves only while another one
+  // negedge register, is high from phase 2's falling edge to phase 3's, across
+  // the rising edge where en_coarse falls and win_final rises, and win_final
+  // covers phases 3 and 4. Each of the three moves only while another one
   // holds cclk low, so cclk has no glitch.
   // en_flash: posedge register, high through phase 4. fclk is low only in the
   // low half of phase 4; en_flash changes while clk is high, where the gate is
