@@ -4,7 +4,7 @@ cmp_offset: flash comparator input offset at 0.4 V common mode, untrimmed
 * the string through the tap multiplexer, window 3. The reference is raised so that the middle
 * fine tap f4 of window 3 sits at 0.4 V: vref = 0.4 V / (3.5 / 8).
 * One frame a trial, timed as the converter's: sample at 100 ns, fire the flash 281.25 ns later
-* (phase 4's falling edge), its tap-side switches on from phase 3. Twelve trials bisect the
+* (phase 4's falling edge). Twelve trials bisect the
 * held input against f4 (both read just before the firing edge) between -20 and +20 mV.
 * Figure: offset_mv, the difference hold - f4 at which comparator 4 trips (mid-bracket).
 .param vdd=1.8 vref=0.8
@@ -23,9 +23,9 @@ vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 412.5n {vdd} 412.8n 0)
 rsmpb smpbs smp_b 100
 vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd})
 rfclk fclks fclk 100
-* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter;
-* coarse_iso high: the coarse comparator is isolated through phases 3 and 4
-vfwin fwins 0 pwl(0 0 287.5n 0 287.8n {vdd} 412.5n {vdd} 412.8n 0)
+* fwin high from the start until the flash resets, so that the tap-side capacitors, which start
+* from the operating point and not from a previous window, settle on f4; coarse_iso high
+vfwin fwins 0 pwl(0 {vdd} 412.5n {vdd} 412.8n 0)
 rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
 vrng rngs 0 {vdd}

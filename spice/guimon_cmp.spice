@@ -23,7 +23,8 @@
 *
 * Junction areas: single-finger devices ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um;
 * multi-finger devices take the shared-diffusion estimate written beside them.
-* Wire loads: estimates for a compact layout, 2 fF on each internal node, 5 fF on each input.
+* No wire loads here: inside the flash the bank is drawn and extracted; the coarse comparator's
+* input wires are estimated in guimon_adc.
 .subckt guimon_cmp inp inn clk ton q isolated vdd vss
 * --- timing: ckd is clk delayed by four inverters (about 0.2 ns at tt)
 xd1 clk c1 vdd vss guimon_cmp_inv
@@ -50,11 +51,12 @@ xsp1 inp iso ip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 
 xsp2 inp isob ip vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min lvt pfet (L >= 0.35): passes 0.8 V at ss
 xsn1 inn isot in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp1
 xsn2 inn isotb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xsp2
-* matched capacitors, 0.16 pF each: the eight comparators' hold-side load stays near 1.4 pF for
-* tracking in 187.5 ns through 10 kOhm, and the seven on the ladder settle in the 94 ns before
-* the flash fires; the common-mode kick is then a few hundred mV, common to both inputs
-xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xcb, top plate on the gate
-xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF: matched to xca
+* matched capacitors, 0.13 pF each: hold tracks a full-scale step through 10 kOhm to 1.2 mV in
+* 187.5 ns at ss cold (conv08 settle_mv) and the seven on the ladder settle in the 94 ns before
+* the flash fires. 0.16 pF left 2.2 mV of tracking; 0.1 pF raised the offset sigma to 2.0 mV
+* through the larger common-mode kick (docs/notes/tracking.md)
+xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xcb, top plate on the gate
+xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xca
 * --- tail and clamp
 xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.8 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns with 0.25 pF inputs
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
@@ -90,14 +92,6 @@ xo1 op opb vdd vss guimon_cmp_inv
 xo2 on onb vdd vss guimon_cmp_inv
 xs1 opb qb q vdd vss guimon_cmp_nand2
 xs2 onb q qb vdd vss guimon_cmp_nand2
-* --- estimated wire loads
-cw1 ip vss 5f
-cw2 in vss 5f
-cw3 cs vss 2f
-cw4 dp vss 2f
-cw5 dn vss 2f
-cw6 op vss 2f
-cw7 on vss 2f
 .ends guimon_cmp
 
 * minimum inverter of the comparator's own timing

@@ -6,7 +6,6 @@
 * and the coarse comparator has isolated its own inputs (coarse_iso, its output isolated): the
 * capacitors still hold the last window and pull vlo by up to 89 mV when they rejoin the ladder,
 * and a coarse decision must never see that, whatever the skew between fwin and cclk.
-* Wire loads: 10 fF on hold across the bank, 5 fF on vlo and vhi, 10 fF on taps_on (estimates).
 .subckt guimon_flash hold vlo vhi clk ton coarse_iso q1 q2 q3 q4 q5 q6 q7 vdd vss
 xlad vlo vhi f1 f2 f3 f4 f5 f6 f7 vss guimon_ladder
 xg1 ton coarse_iso taps_on vdd vss guimon_flash_and
@@ -17,10 +16,6 @@ xc4 hold f4 clk taps_on q4 iso4 vdd vss guimon_cmp
 xc5 hold f5 clk taps_on q5 iso5 vdd vss guimon_cmp
 xc6 hold f6 clk taps_on q6 iso6 vdd vss guimon_cmp
 xc7 hold f7 clk taps_on q7 iso7 vdd vss guimon_cmp
-cw1 hold vss 10f
-cw2 vlo vss 5f
-cw3 vhi vss 5f
-cw4 taps_on vss 10f
 .ends guimon_flash
 
 * taps_on: ton and coarse_iso, driving seven three-input NAND gates and a wire across the bank

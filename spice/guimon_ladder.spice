@@ -10,7 +10,7 @@
 * with them and the units' own 5.3 fF to the substrate (same run, ac) the slowest mode is about
 * 64 k x 1.34 pF / pi^2 = 9 ns, plus the window ends' source resistance, against the 94 ns from
 * the window's last move to the flash.
-* Body terminal on vss (the substrate under the poly). Wire loads: 3 fF a tap (estimate).
+* Body terminal on vss (the substrate under the poly).
 .subckt guimon_ladder vlo vhi f1 f2 f3 f4 f5 f6 f7 vss
 xr1 vlo f1 vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ 8 kOhm: 64 string segments in all
 xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ as xr1
@@ -20,11 +20,4 @@ xr5 f4 f5 vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ as xr1
 xr6 f5 f6 vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ as xr1
 xr7 f6 f7 vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ as xr1
 xr8 f7 vhi vss sky130_fd_pr__res_high_po w=1.41 l=33.61 $ as xr1
-cw1 f1 vss 3f
-cw2 f2 vss 3f
-cw3 f3 vss 3f
-cw4 f4 vss 3f
-cw5 f5 vss 3f
-cw6 f6 vss 3f
-cw7 f7 vss 3f
 .ends guimon_ladder

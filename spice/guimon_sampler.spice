@@ -1,12 +1,12 @@
 * guimon_sampler: transmission-gate sampler onto a cap_mim_m3_1 hold capacitor.
 * Tracking while smp = 1 (smp_b = 0); the sampling instant is smp falling.
-* Tracking: the comparators' isolated input capacitors (8 x 0.16 pF with the pair's gate in
-* reset, about 0.33 pF each) hang on hold while they track, so hold carries about 2.9 pF from
-* phase 5 to the sampling edge. At ss_cold the 0.5 pF capacitor and 4 um switches of the first
-* cut left 4.0 mV of a 0.7875 V step after the 187.5 ns of tracking (conv08 settle_mv,
-* schematic); with the capacitor cut to 0.2 pF and the switches widened to 12 um it is 2.2 mV.
-* Wider switches and a smaller capacitor settle further but blur the sampling edge and add
-* pedestal (docs/notes/tracking.md).
+* Tracking: the comparators' isolated input capacitors (8 x 0.13 pF, about 0.3 pF each with the
+* pair's gate in reset) hang on hold while they track, so hold carries about 2.6 pF from phase 5
+* to the sampling edge. At ss_cold the 0.5 pF capacitor and 4 um switches of the first cut left
+* 4.0 mV of a 0.7875 V step after the 187.5 ns of tracking (conv08 settle_mv, schematic); with
+* the capacitor cut to 0.2 pF, the switches widened to 12 um and the comparators' capacitors cut
+* from 0.16 to 0.13 pF it is 1.2 mV. Wider switches and a smaller capacitor settle further but
+* blur the sampling edge and add pedestal (docs/notes/tracking.md).
 * The capacitor is what hold keeps alone only in phase 4, after the flash has taken its sample,
 * so its size sets no error of a decision.
 * Switch: lvt devices (the nfet passes 0.8 V at ss cold with ~0.3 V more overdrive than
