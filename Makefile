@@ -1,5 +1,5 @@
 # Guimon: build, convert and test.
-#   make            the logic netlist (build/rtl) and the sizing tables
+#   make            the logic netlist (build/rtl), the sizing tables and the flash bank's GDS
 #   make convert    the converter at typical on the twelve levels: codes against ideal
 #   make test       what CI runs: build, pytest, signoff run on each configuration, pending list
 SHELL := /bin/bash
@@ -7,16 +7,24 @@ PYTHON ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all convert test sizing clean
+.PHONY: all convert test sizing layout layout-png clean
 
-all: rtl
+all: rtl layout
+
+# the drawn flash bank: build/gds/guimon_flash.gds (never committed)
+layout:
+	$(PYTHON) layout/guimon_flash.py
+
+# the layout's picture in the docs, read from that GDS with KLayout's Python module
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/guimon_flash.gds guimon_flash docs/img/guimon_flash_layout.png
 
 sizing:
 	$(MAKE) -C sizing tables sizes
 
 CONVERT_RUN = build/signoff/guimon.sim.conv08/spec/conv08/tt
 
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/guimon.toml conv08 --corner tt --samples 0
 	$(PYTHON) -m guimon.conv_post --range 0.8 --file $(CONVERT_RUN)/conv.txt --table
 

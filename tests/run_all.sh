@@ -14,6 +14,8 @@ done
 
 echo "== build: logic netlist"
 make rtl
+echo "== build: flash bank layout"
+make layout
 echo "== build: sizing tables, compared with the committed ones"
 python3 sizing/sweep.py --out build/sizing/tables
 diff -r -q sizing/tables build/sizing/tables
