@@ -15,9 +15,10 @@ all: rtl layout
 layout:
 	$(PYTHON) layout/guimon_flash.py
 
-# the layout's picture in the docs, read from that GDS with KLayout's Python module
+# the layout's pictures in the docs (the bank and one comparator), read from that GDS with KLayout's Python module
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/guimon_flash.gds guimon_flash docs/img/guimon_flash_layout.png
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/guimon_flash.gds guimon_cmp docs/img/guimon_cmp_layout.png
 
 sizing:
 	$(MAKE) -C sizing tables sizes

@@ -11,7 +11,7 @@
 * The logic runs as RTL in d_cosim behind kit-cell drivers (spice/guimon_ctrl_cosim.spice).
 * The measures below read frames 1, 2, 12 and 14, so every deck's order has fifteen levels.
 * Records: conv.txt (codes, valid, range_q), kick.txt (each comparator's isolated inputs and
-* clocks) and logic_in.txt (the comparator outputs), read by the bench's post scripts.
+* clocks; the drawn flash's inner nodes go by their flat names, xc1_ip) and logic_in.txt (the comparator outputs), read by the bench's post scripts.
 * Figures here: settle_mv, the largest tracking residual over frames 1, 2, 12 and 14 (in the
 * order of levels.inc, the steps of 0.4 V or more), and
 * analog_power_uw, the mean of vdd i(vdd) + vref i(vref) over the twelve whole
@@ -46,10 +46,10 @@ set wr_vecnames
 save v(vins) v(xdut.hold) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(range_q) i(vdd) i(vr) v(vdd) v(vref)
 + v(xdut.cmp_c) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
 + v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in)
-+ v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in)
-+ v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in)
-+ v(xdut.xfl.xc5.ip) v(xdut.xfl.xc5.in) v(xdut.xfl.xc6.ip) v(xdut.xfl.xc6.in)
-+ v(xdut.xfl.xc7.ip) v(xdut.xfl.xc7.in)
++ v(xdut.xfl.xc1_ip) v(xdut.xfl.xc1_in) v(xdut.xfl.xc2_ip) v(xdut.xfl.xc2_in)
++ v(xdut.xfl.xc3_ip) v(xdut.xfl.xc3_in) v(xdut.xfl.xc4_ip) v(xdut.xfl.xc4_in)
++ v(xdut.xfl.xc5_ip) v(xdut.xfl.xc5_in) v(xdut.xfl.xc6_ip) v(xdut.xfl.xc6_in)
++ v(xdut.xfl.xc7_ip) v(xdut.xfl.xc7_in)
 tran 1n 8300n 0 1n
 let pw = -(v(vdd)*i(vdd) + v(vref)*i(vr))
 meas tran pavg avg pw from=885n to=6885n
@@ -73,5 +73,5 @@ let settle_mv = 1000*vecmax(settle)
 print settle_mv
 wrdata logic_in.txt v(xdut.cmp_c) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
 wrdata conv.txt v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(range_q)
-wrdata kick.txt v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1.ip) v(xdut.xfl.xc1.in) v(xdut.xfl.xc2.ip) v(xdut.xfl.xc2.in) v(xdut.xfl.xc3.ip) v(xdut.xfl.xc3.in) v(xdut.xfl.xc4.ip) v(xdut.xfl.xc4.in) v(xdut.xfl.xc5.ip) v(xdut.xfl.xc5.in) v(xdut.xfl.xc6.ip) v(xdut.xfl.xc6.in) v(xdut.xfl.xc7.ip) v(xdut.xfl.xc7.in)
+wrdata kick.txt v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1_ip) v(xdut.xfl.xc1_in) v(xdut.xfl.xc2_ip) v(xdut.xfl.xc2_in) v(xdut.xfl.xc3_ip) v(xdut.xfl.xc3_in) v(xdut.xfl.xc4_ip) v(xdut.xfl.xc4_in) v(xdut.xfl.xc5_ip) v(xdut.xfl.xc5_in) v(xdut.xfl.xc6_ip) v(xdut.xfl.xc6_in) v(xdut.xfl.xc7_ip) v(xdut.xfl.xc7_in)
 .endc

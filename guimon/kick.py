@@ -5,7 +5,7 @@
 The record (wrdata with wr_singlescale and wr_vecnames) holds the coarse and flash clocks and,
 for each comparator, its two isolated input nodes ip and in:
 
-    v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1.ip) ... v(xdut.xfl.xc7.in)
+    v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1_ip) ... v(xdut.xfl.xc7_in)
 
 A comparator decides at each falling edge of its clock. Its differential input d = ip - in is
 read just before the edge (d0, at edge - BEFORE) and during the evaluation, after the input pair
@@ -28,7 +28,7 @@ BEFORE = 0.5e-9
 AFTER = 1.0e-9
 CLOCKS = ("v(xdut.cclk)", "v(xdut.fclk)")
 COARSE = ("v(xdut.xcc.ip)", "v(xdut.xcc.in)")
-FLASH = tuple(("v(xdut.xfl.xc%d.ip)" % j, "v(xdut.xfl.xc%d.in)" % j) for j in range(1, 8))
+FLASH = tuple(("v(xdut.xfl.xc%d_ip)" % j, "v(xdut.xfl.xc%d_in)" % j) for j in range(1, 8))
 
 
 def falling_edges(t, v, threshold):

@@ -81,7 +81,7 @@ HOLD_GATE_CGG = "op"       # gate load per comparator on the hold node: "op" = C
                            # evaluation point (in tracking the comparator is in reset and its
                            # common source floats, so the gate sees less than the full oxide);
                            # "max" = the largest Cgg over |Vgs| 0..1.8 V (bound)
-HOLD_LOAD_PER_CMP = 0.18e-12  # F: the isolated input, 0.16 pF MIM and its gate (as built); None: the pair's gate
+HOLD_LOAD_PER_CMP = 0.15e-12  # F: the isolated input, 0.13 pF MIM and its gate (as built); None: the pair's gate
                            # input network (e.g. an isolation switch and a matched capacitor)
 HOLD_C_STEP = 10e-15       # F, hold capacitor rounded down to this
 T_NOISE_K = 300.15         # K, for kT/C

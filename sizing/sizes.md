@@ -84,13 +84,13 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | quantity | value | reason |
 | --- | --- | --- |
 | C total at most | 2.843 pF | 6 tau of (10 kOhm + sampler 991 ohm) x C within 188 ns |
-| comparator inputs | 1.440 pF | 8 x 180 fF (HOLD_LOAD_PER_CMP) |
+| comparator inputs | 1.200 pF | 8 x 150 fF (HOLD_LOAD_PER_CMP) |
 | parasitic allowance | 0.100 pF | wiring and switch junctions |
-| hold capacitor | 1.16 pF MiM (cap_mim_m3_1 about 23.9 x 23.9 um) | what is left, divided by the high-capacitor corner's 1.115, rounded down to 10 fF |
-| tracking tau | 31.1 ns (6.02 tau in the window) at ss, high capacitors | rule: >= 6 tau |
-| full-scale step residue | 0.154 LSB | 0.79375 V step x exp(-window / tau), 0.8 V range |
+| hold capacitor | 1.38 pF MiM (cap_mim_m3_1 about 26.1 x 26.1 um) | what is left, divided by the high-capacitor corner's 1.115, rounded down to 10 fF |
+| tracking tau | 31.2 ns (6.01 tau in the window) at ss, high capacitors | rule: >= 6 tau |
+| full-scale step residue | 0.156 LSB | 0.79375 V step x exp(-window / tau), 0.8 V range |
 | kT/C noise | 39 uV rms (0.003 LSB) | C total at typical |
-| gate share of the hold node | 53 % | kickback onto the hold node scales with this share |
+| gate share of the hold node | 45 % | kickback onto the hold node scales with this share |
 
 ## taps
 
@@ -138,4 +138,4 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | N_TAU | 6.0 |
 | C_PAR_HOLD | 1e-13 |
 | HOLD_GATE_CGG | 'op' |
-| HOLD_LOAD_PER_CMP | 1.8e-13 |
+| HOLD_LOAD_PER_CMP | 1.5e-13 |

@@ -45,3 +45,7 @@ The comparator has no estimated wire loads in these runs: it is drawn, and the s
 come from the extracted bank. The 0.16 pF offset figure and attempt 4's were made with the
 offset bench's tap-side switches closed from the start of its frame; attempt 3c's with them closed
 from phase 3, as in the converter.
+
+With the flash bank drawn and extracted, the same bench gives 1.957 mV at ss_cold (signoff run
+of signoff/guimon.toml in a copy of the tree, extracted bank): the bank's wiring on hold and on
+the isolated inputs adds to the tracked load, and the row is missed by 7 uV.
