@@ -228,11 +228,21 @@ class Row:
 # comparator: width, axis of symmetry, rails and rows
 WIDTH = 26.0
 AXIS = WIDTH / 2
-VSS_BOTTOM, VDD_LOW, VDD_HIGH, VSS_MID = 0.27, 0.87, 12.86, 13.46
-ROW1, ROW2, FINGER_W = 1.285, 7.445, 5.0
-PAIR_X, PAIR_L, SD_PAIR = 1.405, 2.0, 0.29
-LATCH_ROW, LOGIC_ROW = VSS_MID, 23.75
+FINGER_W, PAIR_L, SD_PAIR = 5.0, 1.0, 0.29
+PAIR_LENGTH = 11 * SD_PAIR + 10 * PAIR_L
+# rows: the pair's two rows and the channel between them. The lower row's A bars and the
+# upper row's B bars face the channel, a cs poly shield between them; the other bars face out.
+# Each bar's line runs on met2 over it, on a met1 shield on vdd; turned over about the
+# channel's middle, A becomes B and ip in
+CHANNEL_H, SHIELD = 1.77, 0.4
+VSS_BOTTOM, VDD_LOW = 0.27, 0.87
+ROW1 = 1.735
+ROW2 = ROW1 + FINGER_W + CHANNEL_H
+VDD_HIGH = ROW2 + FINGER_W + 0.825
+VSS_MID = VDD_HIGH + 0.6
+LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 10.29
 HEIGHT = LOGIC_ROW + 0.27
+PAIR_X = AXIS - PAIR_LENGTH / 2
 
 # common-centroid order: each row is antisymmetric about the axis, the second is the first turned over
 ROWS = [(ROW1, "DAABBAABBD"), (ROW2, "DBBAABBAAD")]
@@ -240,12 +250,13 @@ DRAIN = {"A": "dp", "B": "dn"}
 # met2 bars in the same order in both rows, so that dp and dn each have one beside the channel
 BARS = {"dp": 0.5, "cs": 2.25, "dn": 4.0}
 RISER = {"dp": AXIS - 1.2, "cs": AXIS, "dn": AXIS + 1.2}
-RISER_TOP = 12.88      # met3 stops here, over 1.2 um below the capacitors' bottom plate
-IP_STACK, IN_STACK = AXIS - 4.58, AXIS + 4.58
+RISER_TOP = VDD_HIGH + 0.02      # met3 stops here, over 1.2 um below the capacitors' bottom plate
+TAIL_W = 2.0             # four fingers: 8 um
 SWAP = {"dp": "dn", "dn": "dp", "on": "op", "op": "on"}
 
 CAP = 8.0
-CAP_Y = 23.55 - CAP      # the bottom plate reaches the logic row's vss at its top
+CAP_GAP = 1.2            # between the plates: a vss strip on met4 between ca and cb
+CAP_Y = LOGIC_ROW - 0.2 - CAP      # the bottom plate reaches the logic row's vss at its top
 SWITCH_X = 0.6         # the inp switch; the inn switch is its mirror image
 RESET_X = 11.0         # rst comes down on both sides of the axis
 Q_X = 4.645            # q's way up, between two gates of the logic row
@@ -256,16 +267,22 @@ def mirror(x):
 
 
 def input_pair(frame):
-    left, right = PAIR_X, PAIR_X + 11 * SD_PAIR + 10 * PAIR_L
+    left, right = PAIR_X, PAIR_X + PAIR_LENGTH
     ring(frame, "p", 0.245, VSS_BOTTOM - 0.145, WIDTH - 0.245, VSS_MID + 0.145, edges=(0.0, WIDTH))
     ring(frame, "n", left - 0.56, VDD_LOW - 0.145, right + 0.56, VDD_HIGH + 0.145)
     frame.rect("nwell", left - 0.74, VDD_LOW - 0.325, right + 0.74, VDD_HIGH + 0.325)
     frame.rect("lvtn", left - 0.18, ROW1 - 0.18, right + 0.18, ROW2 + FINGER_W + 0.18)
-    for y, height, inset in ((VSS_BOTTOM, 0.48, 0.5), (VDD_LOW, 0.4, 1.0), (VDD_HIGH, 0.4, 1.0), (VSS_MID, 0.48, 0.5)):
-        cuts(frame, "mcon", inset, y - 0.085, WIDTH - inset, y + 0.085)
+    for y, height, x0, x1 in ((VSS_BOTTOM, 0.48, 0.5, WIDTH - 0.5), (VDD_LOW, 0.4, left - 0.3, right + 0.3),
+                              (VDD_HIGH, 0.4, left - 0.3, right + 0.3), (VSS_MID, 0.48, 0.5, WIDTH - 0.5)):
+        cuts(frame, "mcon", x0, y - 0.085, x1, y + 0.085)
         frame.rect("met1", 0.0, y - height / 2, WIDTH, y + height / 2)
 
     top, bottom = ROW1 + FINGER_W, ROW2
+    middle = (top + bottom) / 2
+    # each row's two lines: A's and B's
+    lines = {ROW1: {"A": top + 0.335, "B": ROW1 - 0.335}, ROW2: {"B": bottom - 0.335, "A": ROW2 + FINGER_W + 0.335}}
+    net_of = {"A": "ip", "B": "in"}
+    pads = {}
     for y, order in ROWS:
         nets = ["cs"] + [DRAIN[order[i]] if i % 2 == 0 and order[i] != "D" else "cs" for i in range(1, 10)] + ["cs"]
         strips, gates = mos(frame, left, y, "p", FINGER_W, PAIR_L, nets, sd=SD_PAIR)
@@ -278,35 +295,71 @@ def input_pair(frame):
                 via(frame, x, y + offset + 0.25, "li", "met2", vertical=True)
             via(frame, RISER[net], y + offset + 0.25, "met2", "met3", vertical=True)
 
-        # gates: poly bars over finger pairs in the channel, near ones straight onto their line
+        # gates: a poly bar over each finger pair, contacted at its middle straight up to its line
         lower = y == ROW1
-        bar = (top + 0.13, top + 0.475) if lower else (bottom - 0.475, bottom - 0.13)
-        here, there = (top + 0.335, bottom - 0.335) if lower else (bottom - 0.335, top + 0.335)
+        inside = (top + 0.13, top + 0.475) if lower else (bottom - 0.475, bottom - 0.13)
+        outside = (y - 0.475, y - 0.13) if lower else (y + FINGER_W + 0.13, y + FINGER_W + 0.475)
+        facing = "A" if lower else "B"
         for i, device in enumerate(order):
             if device == "D":
-                frame.rect("poly", gates[i], bar[0], gates[i] + PAIR_L, bar[1])
-                x = gates[i] + PAIR_L / 2
+                frame.rect("poly", gates[i], inside[0], gates[i] + PAIR_L, inside[1])
+                x, here = gates[i] + PAIR_L / 2, (top + 0.335 if lower else bottom - 0.335)
                 frame.rect("licon", x - 0.085, here - 0.085, x + 0.085, here + 0.085)
             elif i % 2 == 1:
+                bar = inside if device == facing else outside
+                x, here = strips[i + 1], lines[y][device]
                 frame.rect("poly", gates[i], bar[0], gates[i + 1] + PAIR_L, bar[1])
-                x = strips[i + 1] + (-1.0 if lower else 1.0)
                 frame.rect("licon", x - 0.085, here - 0.085, x + 0.085, here + 0.085)
-                line = here if (device == "A") == lower else there
-                frame.rect("li", x - 0.085, min(here, line) - 0.175, x + 0.085, max(here, line) + 0.175)
-                frame.rect("mcon", x - 0.085, line - 0.085, x + 0.085, line + 0.085)
+                frame.rect("li", x - 0.085, here - 0.175, x + 0.085, here + 0.175)
+                via(frame, x, here, "li", "met2")
+                pads.setdefault(here, []).append(x)
+        frame.rect("npc", left, outside[0] - 0.045, right, outside[1] + 0.045)
     frame.rect("npc", left, top + 0.15, right, bottom - 0.15)
 
-    # ip and in lines, and their stacks up to met4
-    ip, inn = top + 0.335, bottom - 0.335
-    frame.rect("met1", strips[1], ip - 0.115, strips[-2], ip + 0.115)
-    frame.rect("met1", strips[1], inn - 0.115, strips[-2], inn + 0.115)
-    via(frame, IP_STACK, ip, "met1", "met4")
-    via(frame, IN_STACK, inn, "met1", "met4")
+    # the poly shield: the two rows' inner bars face it and not each other; it joins the
+    # dummies' bars, which are on cs (clamped to vss in reset)
+    frame.rect("poly", gates[0], middle - SHIELD / 2, gates[-1] + PAIR_L, middle + SHIELD / 2)
+    for x in (gates[0], gates[-1]):
+        frame.rect("poly", x, top + 0.13, x + PAIR_L, bottom - 0.13)
+
+    # met1 on vdd between the poly and the met2 lines, open only around each line's own
+    # contacts: from the vdd straps over the outer bars, and across the channel, landing on the
+    # n-tap ring's sides; a vdd line on met2 between the two channel lines joins it
+    def shield(y0, y1, x0, x1, holes):
+        edges = [x0] + [e for x in sorted(holes) for e in (x - 0.36, x + 0.36)] + [x1]
+        for a, b in zip(edges[0::2], edges[1::2]):
+            frame.rect("met1", a, y0, b, y1)
+
+    x0, x1 = left - 0.6, right + 0.6
+    shield(VDD_LOW + 0.2, ROW1, 0.0, WIDTH, pads[lines[ROW1]["B"]])
+    shield(ROW2 + FINGER_W, VDD_HIGH - 0.2, 0.0, WIDTH, pads[lines[ROW2]["A"]])
+    shield(top, top + 0.67, x0, x1, pads[lines[ROW1]["A"]])
+    shield(bottom - 0.67, bottom, x0, x1, pads[lines[ROW2]["B"]])
+    frame.rect("met1", x0, top + 0.67, x1, bottom - 0.67)
+    for x in (left - 0.415, right + 0.415):
+        cuts(frame, "mcon", x - 0.085, top + 0.2, x + 0.085, bottom - 0.2)
+    frame.rect("met2", left - 0.1, middle - 0.14, right + 0.1, middle + 0.14)
+    for x in (left + 0.1, right - 0.1):
+        frame.rect("via", x - 0.075, middle - 0.075, x + 0.075, middle + 0.075)
+
+    # the lines on met2; ip's two join past the left end, in's past the right, where each climbs
+    # beside the top line to met4: both stacks clear of the other net's lines, mirror images
+    joins = {"ip": left - 0.45, "in": right + 0.45}
+    for y, row in lines.items():
+        for device, line in row.items():
+            join = joins[net_of[device]]
+            frame.rect("met2", min(strips[1] - 0.2, join - 0.13), line - 0.14, max(strips[-2] + 0.2, join + 0.13), line + 0.14)
+    # both joins span all four lines, so that they load ip and in alike
+    stack_y = lines[ROW2]["A"]
+    for join in joins.values():
+        frame.rect("met2", join - 0.13, lines[ROW1]["B"], join + 0.13, stack_y)
+        via(frame, join, stack_y, "met2", "met4")
 
     # the dummies' gates onto their outer strips: LVS drops a dummy only when its drain, gate
     # and source share one net, so all three are on cs
     for x0, x1 in ((strips[0] - 0.085, gates[0] + PAIR_L / 2 + 0.165), (gates[-1] + PAIR_L / 2 - 0.165, strips[-1] + 0.085)):
         frame.rect("li", x0, top - 0.1, x1, bottom + 0.1)
+    return joins["ip"], joins["in"], stack_y
 
 
 # mirrored about the axis, but for the tail and the clamp on it
@@ -327,7 +380,7 @@ def latch_row(frame):
         reach[name].append(x)
 
     # tail; the clamp sits with its cs strip on the axis and its gate runs up into the tail's bar
-    strips, gates = mos(frame, AXIS - 1.525, row.p_top - 1.5, "p", 1.5, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], lvt=True, implant=False)
+    strips, gates = mos(frame, AXIS - 1.525, row.p_top - TAIL_W, "p", TAIL_W, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], lvt=True, implant=False)
     for x in strips[0::2]:
         frame.rect("li", x - 0.085, row.p_top - 0.1, x + 0.085, row.vdd)
     for y in shields:
@@ -336,7 +389,7 @@ def latch_row(frame):
         row.track(y, strips[1], strips[3])
     vdd_inner = strips[0]
     for gate in gates:
-        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - 1.5)
+        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - TAIL_W)
     frame.rect("poly", gates[0], row.lane_p - 0.165, gates[-1] + 0.35, row.lane_p + 0.165)
     clamp, (gate,) = mos(frame, AXIS - SD - 0.15 - SD / 2, row.n_base, "n", 0.42, 0.15, ["vss", "cs"], implant=False)
     frame.rect("li", clamp[0] - 0.085, 0.0, clamp[0] + 0.085, row.n_base + 0.1)
@@ -477,8 +530,11 @@ def logic_row(frame):
     for x in (strips[0], strips[2]):
         row.tap(x, n_tracks[2])
     row.track(n_tracks[2], strips[0], strips[2])
-    rst, pad, _ = row.inverter(15.18)
-    frame.rect("li", strips[2] - 0.085, row.lane_n - 0.085, pad[0], row.lane_n + 0.085)
+    rstb = strips[2]
+    # rst's driver: the tail's gate and four reset switches
+    strips, (pad,), _ = row.gate(15.18, ["a"], ["vdd", "y"], ["vss", "y"], 1.26, 1.26, 1)
+    rst = strips[1]
+    frame.rect("li", rstb - 0.085, row.lane_n - 0.085, pad[0], row.lane_n + 0.085)
     row.tap(rst, ptrack)
     row.track(ptrack, RESET_X, max(rst, mirror(RESET_X)))
 
@@ -539,8 +595,12 @@ def switch(row, x, flipped):
 
 
 def capacitors(frame):
-    left = (AXIS - 0.42 - CAP, AXIS + 0.42)
+    left = (AXIS - CAP_GAP / 2 - CAP, AXIS + CAP_GAP / 2)
     frame.rect("met3", left[0] - 0.14, CAP_Y - 0.14, left[1] + CAP + 0.14, CAP_Y + CAP + 0.14)
+    # the shield between the top plates, on the bottom plate's vss
+    frame.rect("met4", AXIS - 0.2, CAP_Y, AXIS + 0.2, CAP_Y + CAP)
+    for y in (CAP_Y + 0.5, CAP_Y + CAP / 2, CAP_Y + CAP - 0.5):
+        frame.rect("via3", AXIS - 0.1, y - 0.1, AXIS + 0.1, y + 0.1)
     for x0 in left:
         frame.rect("capm", x0, CAP_Y, x0 + CAP, CAP_Y + CAP)
         frame.rect("met4", x0, CAP_Y, x0 + CAP, CAP_Y + CAP)
@@ -557,7 +617,7 @@ def capacitors(frame):
 def guimon_cmp():
     cell = gdstk.Cell("guimon_cmp")
     frame = Frame(cell)
-    input_pair(frame)
+    ip_x, in_x, stack_y = input_pair(frame)
     latch = latch_row(Frame(cell, LATCH_ROW))
     logic, ip, inn, isolated = logic_row(Frame(cell, LOGIC_ROW, flip=True))
 
@@ -595,9 +655,8 @@ def guimon_cmp():
 
     # top plates down to the pair and across to the switches
     left = capacitors(frame)
-    y = ROW1 + FINGER_W + 0.335
-    for x in (IP_STACK, IN_STACK):
-        frame.rect("met4", x - 0.15, y - 0.3, x + 0.15, CAP_Y + 0.3)
+    for x in (ip_x, in_x):
+        frame.rect("met4", x - 0.15, stack_y - 0.3, x + 0.15, CAP_Y + 0.3)
     y = in_logic(logic.lane_p)
     frame.rect("met4", ip - 0.165, y - 0.15, left[0] + 0.3, y + 0.15)
     frame.rect("met4", left[1] + CAP - 0.3, y - 0.15, mirror(ip) + 0.165, y + 0.15)

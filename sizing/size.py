@@ -42,16 +42,16 @@ LATCH_N_W = 2.0            # um, latch nfet_01v8 width assumed for the latch ter
 LATCH_N_L = 0.15           # um, latch L (0.5 um latches do not regenerate in time at ss, -40 C)
 LATCH_CL = 5e-15           # F, extra load per latch node for the decision-time estimate
 LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its input pair, as
-                           # simulated (cmp_offset, 30 samples: 1.67 mV in all, the pair's alone
-                           # 1.05 mV in the standalone bench: sqrt(1.67^2 - 1.05^2);
-                           # docs/notes/cmp_offset.md). None: the estimate below (pre-gain x
-                           # latch nfet), which misses the pfet latch and the reset switches
+                           # simulated with the earlier 40 / 2 um pair (cmp_offset, 30 samples:
+                           # 1.67 mV in all, the pair's alone 1.05 mV in the standalone bench:
+                           # sqrt(1.67^2 - 1.05^2); docs/notes/cmp_offset.md). None: the estimate
+                           # below (pre-gain x latch nfet), which misses the pfet latch and the
+                           # reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
 PAIR_W_BUILT = 40.0        # um, the input pair as built, which overrides the formula's size:
-PAIR_L_BUILT = 2.0         # um   cmp_offset (tt, 30 samples) gives the whole comparator
-PAIR_NF_BUILT = 8          #      1.67 mV sigma with it, the pair alone 1.05 mV in the standalone
-CMP_SIGMA_SIM_MV = 1.67    # mV   bench (docs/notes/cmp_offset.md), where the kit's A_VT formula
-PAIR_SIGMA_SIM_MV = 1.05   # mV   predicts 1.72 mV for the pair
+PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, schematic) gives the whole
+PAIR_NF_BUILT = 8          #      comparator 1.99 mV sigma with it; L = 1 um and not 2 um for the
+CMP_SIGMA_SIM_MV = 1.99    # mV   decision time (docs/notes/flash_layout.md)
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
@@ -366,10 +366,9 @@ def size_all(rep):
             "PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the %.2f / %.2f um above"
             % (W, L))
     sig_built = math.sqrt(2) * avt / math.sqrt(PAIR_W_BUILT * PAIR_L_BUILT)
-    rep.put(S, "offset sigma as built", "%.2f mV pair, %.2f mV comparator (simulated)"
-            % (PAIR_SIGMA_SIM_MV, CMP_SIGMA_SIM_MV),
-            "cmp_offset, tt, 30 samples, and the pair alone in the standalone bench; the formula gives "
-            "%.3f mV for this pair; target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
+    rep.put(S, "offset sigma as built", "%.2f mV comparator (simulated)" % CMP_SIGMA_SIM_MV,
+            "cmp_offset, tt, 30 samples, schematic; the formula gives %.3f mV for this pair alone; "
+            "target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
     if CMP_SIGMA_SIM_MV > SIGMA_TOTAL_MAX_MV:
         rep.fail("simulated offset sigma %.2f mV > %.1f mV" % (CMP_SIGMA_SIM_MV, SIGMA_TOTAL_MAX_MV))
     rep.put(S, "gate capacitance", "%.0f fF at the ss operating point, %.0f fF at most"
@@ -697,7 +696,7 @@ def write_md(rep, path):
 BUDGET_NAMES = ("VDD_MIN", "VREF", "BITS", "N_CMP", "SIGMA_TOTAL_MAX_MV", "VCM_PAIR", "TAIL_DROP_V",
                 "VOV_MIN", "PAIR_L_CANDIDATES", "VTH_PER_DOUBLING_MAX_MV", "FINGER_W_MAX", "LATCH_N_W",
                 "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "PAIR_W_BUILT", "PAIR_L_BUILT",
-                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "PAIR_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
+                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
                 "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN", "LADDER_W",
                 "R_MISMATCH_MAX_LSB", "STRING_SHARE", "R_SOURCE", "T_TRACK", "N_TAU", "C_PAR_HOLD",
                 "HOLD_GATE_CGG", "HOLD_LOAD_PER_CMP")

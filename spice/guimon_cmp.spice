@@ -33,7 +33,7 @@ xd3 c2 c3 vdd vss guimon_cmp_inv
 xd4 c3 ckd vdd vss guimon_cmp_inv
 * rst = clk | ckd: rises with clk, falls after ckd (the tail turns on after the inputs are isolated)
 xg1 clk ckd rstb vdd vss guimon_cmp_nor2
-xg2 rstb rst vdd vss guimon_cmp_inv
+xg2 rstb rst vdd vss guimon_cmp_drv
 * iso = clk & ckd: the switches open with clk and close after ckd; the inn side also needs ton.
 * Both sides through the same gate (a three-input NAND) so that they open together.
 xg3 clk ckd vdd isob vdd vss guimon_cmp_nand3
@@ -58,15 +58,18 @@ xsn2 inn isotb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.12
 xca ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xcb, top plate on the gate
 xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xca
 * --- tail and clamp
-xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 um: 4.8 ns at 1 mV at ss cold (cmp_delay); 4 um gave 4.9 ns with 0.25 pF inputs
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.32 as=1.98 pd=1.32 ps=5.98 $ 8 um, as much as the latch row holds: 6 um decided 0.3 ns later (flash_delay, ss cold, extracted)
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
-* --- input pair: W L = 80 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(80 um2) = 1.72 mV
-* by the kit's matching constant (1.05 mV with only the pair mismatched, in a development run of
-* the comparator alone, docs/notes/cmp_offset.md). The whole comparator measures 1.67 mV sigma
-* (cmp_offset, tt, 30 samples), against the 2.5 mV row.
+* --- input pair: W L = 40 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(40 um2) = 2.43 mV
+* by the kit's matching constant. The whole comparator measures 1.99 mV sigma (cmp_offset, tt,
+* 30 samples, schematic), against the 2.5 mV row. L = 1 um and not 2 um at the same W, for
+* speed: while the tail turns on, the gates float on ca and cb, and the gate-source capacitance
+* (about 2/3 Cox W L) drags them up with cs. At W L = 80 um2 it was 3.5 times ca, the gates
+* followed cs by about 0.78, and the overdrive hardly grew: 4.53 ns at ss cold on the schematic,
+* 7.78 ns extracted (flash_delay); at 40 um2 and twice the W/L, 2.71 ns on the schematic.
 * Eight fingers of 5 um: junctions from the shared-diffusion estimate (0.3 um inner strips).
-xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ offset: W L = 80 um2; lvt for headroom at 0.8 V, ss cold
-xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=6 as=7.5 pd=12 ps=16 $ twin of xm1
+xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=6 as=7.5 pd=12 ps=16 $ offset: W L = 40 um2; lvt for headroom at 0.8 V, ss cold
+xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=6 as=7.5 pd=12 ps=16 $ twin of xm1
 * --- regenerative latch. Input-referred share of a threshold step (simulated, tt, 0.4 V):
 * xm3 0.22, xm5 0.016. xm3/xm4 at 12 um: sqrt(2) x 5.86 mV um / sqrt(1.8 um2) x 0.22 = 1.3 mV.
 * Longer L on xm3/xm4 raises their share (0.8 at L = 1 um): it slows the pfet latch.
@@ -99,6 +102,13 @@ xs2 onb q qb vdd vss guimon_cmp_nand2
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x the nfet for equal edges
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 .ends guimon_cmp_inv
+
+* rst's driver: the tail's gate and the four reset switches, about 30 fF with their wiring;
+* 1.26 um nfet: the tail turns on 0.2 ns sooner at ss cold than from a minimum inverter
+.subckt guimon_cmp_drv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as wide as the row allows
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 3x minimum: rst falls, the tail turns on
+.ends guimon_cmp_drv
 
 .subckt guimon_cmp_nor2 a b y vdd vss
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ two in series: 3x the nfet

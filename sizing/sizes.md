@@ -24,8 +24,8 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | W L needed | 102.7 um^2 per device | (A_VT / (pair sigma / sqrt 2))^2 |
 | pair W / L | 102.90 / 1.00 um, nf = 21 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
 | offset sigma | 1.518 mV pair, 1.999 mV with latch | target <= 2.0 mV |
-| pair W / L as built | 40.00 / 2.00 um, nf = 8 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
-| offset sigma as built | 1.05 mV pair, 1.67 mV comparator (simulated) | cmp_offset, tt, 30 samples, and the pair alone in the standalone bench; the formula gives 1.722 mV for this pair; target <= 2.0 mV |
+| pair W / L as built | 40.00 / 1.00 um, nf = 8 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
+| offset sigma as built | 1.99 mV comparator (simulated) | cmp_offset, tt, 30 samples, schematic; the formula gives 2.435 mV for this pair alone; target <= 2.0 mV |
 | gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W of the formula's size; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
 | operating point ss | Vsg 0.800 V, 0.75 uA/um (77 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
 | operating point tt | Vsg 0.610 V, 0.75 uA/um (77 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
@@ -118,10 +118,9 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | LATCH_CL | 5e-15 |
 | LATCH_TERM_MV | 1.3 |
 | PAIR_W_BUILT | 40.0 |
-| PAIR_L_BUILT | 2.0 |
+| PAIR_L_BUILT | 1.0 |
 | PAIR_NF_BUILT | 8 |
-| CMP_SIGMA_SIM_MV | 1.67 |
-| PAIR_SIGMA_SIM_MV | 1.05 |
+| CMP_SIGMA_SIM_MV | 1.99 |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
 | RON_TAP_MAX | 2000.0 |
