@@ -229,7 +229,8 @@ class Row:
 WIDTH = 26.0
 AXIS = WIDTH / 2
 FINGER_W, PAIR_L, SD_PAIR = 5.0, 1.0, 0.29
-PAIR_LENGTH = 11 * SD_PAIR + 10 * PAIR_L
+FINGERS = 14             # a row: six fingers of each device and a dummy at each end
+PAIR_LENGTH = (FINGERS + 1) * SD_PAIR + FINGERS * PAIR_L
 # rows: the pair's two rows and the channel between them. The lower row's A bars and the
 # upper row's B bars face the channel, a cs poly shield between them; the other bars face out.
 # Each bar's line runs on met2 over it, on a met1 shield on vdd; turned over about the
@@ -244,8 +245,10 @@ LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 10.29
 HEIGHT = LOGIC_ROW + 0.27
 PAIR_X = AXIS - PAIR_LENGTH / 2
 
-# common-centroid order: each row is antisymmetric about the axis, the second is the first turned over
-ROWS = [(ROW1, "DAABBAABBD"), (ROW2, "DBBAABBAAD")]
+# common-centroid order: the second row is the first with A and B swapped, so that each device's
+# centroid is the array's centre; every A|B boundary couples ip to in, and AABBBBAAAABB has three
+# a row where AABBAABBAABB has five
+ROWS = [(ROW1, "DAABBBBAAAABBD"), (ROW2, "DBBAAAABBBBAAD")]
 DRAIN = {"A": "dp", "B": "dn"}
 # met2 bars in the same order in both rows, so that dp and dn each have one beside the channel
 BARS = {"dp": 0.5, "cs": 2.25, "dn": 4.0}
@@ -284,7 +287,7 @@ def input_pair(frame):
     net_of = {"A": "ip", "B": "in"}
     pads = {}
     for y, order in ROWS:
-        nets = ["cs"] + [DRAIN[order[i]] if i % 2 == 0 and order[i] != "D" else "cs" for i in range(1, 10)] + ["cs"]
+        nets = ["cs"] + [DRAIN[order[i]] if i % 2 == 0 and order[i] != "D" else "cs" for i in range(1, FINGERS)] + ["cs"]
         strips, gates = mos(frame, left, y, "p", FINGER_W, PAIR_L, nets, sd=SD_PAIR)
 
         # sources and drains: met1 only where a strip meets its bar, to keep dp and dn light
@@ -655,8 +658,10 @@ def guimon_cmp():
 
     # top plates down to the pair and across to the switches
     left = capacitors(frame)
-    for x in (ip_x, in_x):
-        frame.rect("met4", x - 0.15, stack_y - 0.3, x + 0.15, CAP_Y + 0.3)
+    # the stacks stand beyond the rows' ends, outside the plates: a jog on met4 to each
+    for x, plate in ((ip_x, left[0] + 0.5), (in_x, left[1] + CAP - 0.5)):
+        frame.rect("met4", x - 0.15, stack_y - 0.3, x + 0.15, CAP_Y + 1.3)
+        frame.rect("met4", min(x, plate) - 0.15, CAP_Y + 0.7, max(x, plate) + 0.15, CAP_Y + 1.3)
     y = in_logic(logic.lane_p)
     frame.rect("met4", ip - 0.165, y - 0.15, left[0] + 0.3, y + 0.15)
     frame.rect("met4", left[1] + CAP - 0.3, y - 0.15, mirror(ip) + 0.165, y + 0.15)

@@ -48,14 +48,16 @@ LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its 
                            # below (pre-gain x latch nfet), which misses the pfet latch and the
                            # reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
-PAIR_W_BUILT = 40.0        # um, the input pair as built, which overrides the formula's size:
-PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, schematic) gives the whole
-PAIR_NF_BUILT = 8          #      comparator 1.99 mV sigma with it; L = 1 um and not 2 um for the
-CMP_SIGMA_SIM_MV = 1.99    # mV   decision time (docs/notes/flash_layout.md)
+PAIR_W_BUILT = 60.0        # um, the input pair as built, which overrides the formula's size:
+PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank) gives the whole
+PAIR_NF_BUILT = 12         #      comparator 2.05 mV sigma with it; L = 1 um and not 2 um for the
+CMP_SIGMA_SIM_MV = 2.05    # mV   decision time (docs/notes/flash_layout.md)
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
 RON_SAMPLER_MAX = 1000.0   # ohm: a tenth of the 10 kOhm source, so the source sets the tracking
+SAMPLER_W_BUILT = 12.0     # um, both devices of the sampler as built, and its nfet's L: chosen by
+SAMPLER_NL_BUILT = 0.25    # um   simulation (conv08 settle_mv at ss_cold, hold at ff_hot)
 RON_TAP_MAX = 2000.0       # ohm: small against the ladder's tap resistance seen by a gate
 RANGE_GAIN_ERR_LSB = 0.25  # LSB: range switch assumed in series with the string top;
                            # its Ron makes a gain error Ron/R_string x 2^BITS LSB
@@ -367,7 +369,7 @@ def size_all(rep):
             % (W, L))
     sig_built = math.sqrt(2) * avt / math.sqrt(PAIR_W_BUILT * PAIR_L_BUILT)
     rep.put(S, "offset sigma as built", "%.2f mV comparator (simulated)" % CMP_SIGMA_SIM_MV,
-            "cmp_offset, tt, 30 samples, schematic; the formula gives %.3f mV for this pair alone; "
+            "cmp_offset, tt, 30 samples, extracted bank; the formula gives %.3f mV for this pair alone; "
             "target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
     if CMP_SIGMA_SIM_MV > SIGMA_TOTAL_MAX_MV:
         rep.fail("simulated offset sigma %.2f mV > %.1f mV" % (CMP_SIGMA_SIM_MV, SIGMA_TOTAL_MAX_MV))
@@ -596,6 +598,10 @@ def size_all(rep):
         sw[name] = (w, ron_act)
         rep.put(S, name, "nfet_01v8_lvt W %.2f / L 0.15 + pfet_01v8_lvt W %.2f / L 0.35 um, Ron %.0f ohm"
                 % (w, w, ron_act), "Ron <= %.0f ohm: %s" % (ron, why))
+    rep.put(S, "sampler as built", "nfet_01v8_lvt W %.2f / L %.2f + pfet_01v8_lvt W %.2f / L 0.35 um"
+            % (SAMPLER_W_BUILT, SAMPLER_NL_BUILT, SAMPLER_W_BUILT),
+            "SAMPLER_W_BUILT, SAMPLER_NL_BUILT: chosen by simulation, overriding the size above: the "
+            "tracking residual with the comparators' capacitors on hold, and the nfet's leakage at 125 C")
     out.update(switches=sw)
 
     # hold node and settling
@@ -696,7 +702,7 @@ def write_md(rep, path):
 BUDGET_NAMES = ("VDD_MIN", "VREF", "BITS", "N_CMP", "SIGMA_TOTAL_MAX_MV", "VCM_PAIR", "TAIL_DROP_V",
                 "VOV_MIN", "PAIR_L_CANDIDATES", "VTH_PER_DOUBLING_MAX_MV", "FINGER_W_MAX", "LATCH_N_W",
                 "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "PAIR_W_BUILT", "PAIR_L_BUILT",
-                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "RON_TAP_MAX",
+                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "SAMPLER_W_BUILT", "SAMPLER_NL_BUILT", "RON_TAP_MAX",
                 "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN", "LADDER_W",
                 "R_MISMATCH_MAX_LSB", "STRING_SHARE", "R_SOURCE", "T_TRACK", "N_TAU", "C_PAR_HOLD",
                 "HOLD_GATE_CGG", "HOLD_LOAD_PER_CMP")

@@ -165,9 +165,9 @@ def edited_copy(tmp_path, name, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("w=40 l=1 nf=8", "w=40 l=2 nf=8"),
-    ("w=40 l=1 nf=8", "w=40 l=1 nf=4"),
-    ("w=40 l=1 nf=8", "w=41 l=1 nf=8"),
+    ("w=60 l=1 nf=12", "w=60 l=2 nf=12"),
+    ("w=60 l=1 nf=12", "w=60 l=1 nf=8"),
+    ("w=60 l=1 nf=12", "w=61 l=1 nf=12"),
 ])
 def test_changed_pair_is_caught(tmp_path, old, new):
     path = edited_copy(tmp_path, "guimon_cmp.spice", old, new)

@@ -99,24 +99,29 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The flash bank, guimon_flash, is drawn: `make layout` runs layout/guimon_flash.py (gdstk) and
 writes build/gds/guimon_flash.gds, which is never committed. Seven comparators abut in one row
-at a 26.0 um pitch, each 26.0 x 24.0 um: the input pair as one common-centroid array of two rows
-(AABBAABB over BBAABBAA) with a dummy finger at each end of both rows, inside an n-well ring and a
-substrate guard ring; the latch, reset and input switches mirrored about the cell's axis; the two
-isolation capacitors side by side over the logic on one vss bottom plate. The ladder lies on its
-side at the left (eight units and a dummy at each end, one orientation, a substrate ring), and
-met2 tracks in a channel under the row carry each tap to its comparator. The bank measures
-235.4 x 30.0 um, 7,061 um2, against the plan's 6,000 um2. `make layout-png` draws
-[the bank](docs/img/guimon_flash_layout.png) and [one comparator](docs/img/guimon_cmp_layout.png)
-with KLayout's Python module.
+at a 26.0 um pitch, each 26.0 x 25.5 um. The input pair is one common-centroid array of two rows
+(AABBBBAAAABB over BBAAAABBBBAA, twelve 5 x 1 um fingers a device) with a dummy finger at each
+end of both rows, inside an n-well ring and a
+substrate guard ring. Its gate bars face a channel between the rows (the lower row's A, the
+upper row's B, a cs poly shield between them) or the rows' outer edges, and each is contacted
+straight up to its own met2 line over a met1 shield on vdd; turned over about the channel's
+middle the array swaps A and B, so ip and in carry the same wiring (30.0 and 29.9 fF, 0.55 fF
+between them, from the extraction). The latch, reset and input switches are mirrored about the
+cell's axis; the two isolation capacitors lie side by side over the logic on one vss bottom
+plate, a vss strip on met4 between them. The ladder lies on its side at the left (eight units and
+a dummy at each end, one orientation, a substrate ring), and met2 tracks in a channel under the
+row carry each tap to its comparator. The bank measures 235.4 x 31.5 um, 7,407 um2, against the
+plan's 6,000 um2. `make layout-png` draws [the bank](docs/img/guimon_flash_layout.png) and
+[one comparator](docs/img/guimon_cmp_layout.png) with KLayout's Python module.
 
 signoff/guimon_flash.toml checks the bank alone: DRC in the kit's KLayout deck and in Magic,
 LVS in netgen (462 devices, 15 ports), the capacitance extraction that every converter bench
 then simulates (the `layout` key in signoff/guimon.toml), and the row flash_decision (its
 decision time alone, benches/flash_delay.sp). Its planted fault ladder_tap_open, a routing loop
 that stops one tap short, is caught by LVS. The coarse comparator is not drawn: it simulates as
-its schematic, with 5 fF of estimated wire on each input in guimon_adc. The drawn bank decides
-more slowly than its schematic and couples each comparator's inputs; both are open
-(docs/notes/flash_layout.md).
+its schematic, with 5 fF of estimated wire on each input in guimon_adc. The first drawing decided
+in 7.8 ns and coupled each comparator's inputs by 5.2 fF, which moved hold by up to 10 mV; the
+pair at L = 1 um and the shielded gate lines mended both (docs/notes/flash_layout.md).
 
 ## Outside CI
 

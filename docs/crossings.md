@@ -5,8 +5,8 @@ beyond the three locked corners: fast transistors at the low supply and the hot 
 resistors and capacitors low, slow transistors at the high supply and the cold end with them
 high, and typical transistors with resistors and capacitors at either end. `make crossings`
 runs them (benches/crossings.toml adds the four corners to signoff/guimon.toml); it is outside
-CI. Every figure is schematic, one run each (signoff sim, no mismatch), from the circuit of
-this revision.
+CI. Every figure is one run (signoff sim, no mismatch) of the circuit of this revision, with the
+flash bank extracted from its layout and every other block schematic.
 
 | corner | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -17,8 +17,8 @@ this revision.
 
 | bench (block) | row, limit | ff_hot_lowv | ss_cold_highv | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|
-| cmp_delay (guimon_flash) | cmp_decision, 5 ns | 2.49 ns | 2.68 ns | 2.55 ns | 2.65 ns |
-| hold (guimon_sampler in guimon_adc) | hold_droop, 1.95 mV | 1.25 mV | 0.19 mV | 0.19 mV | 0.21 mV |
+| cmp_delay (guimon_flash) | cmp_decision, 5 ns | 1.94 ns | 2.41 ns | 2.10 ns | 2.16 ns |
+| hold (guimon_sampler in guimon_adc) | hold_droop, 1.95 mV | 1.93 mV | 1.12 mV | 1.08 mV | 1.31 mV |
 | taps (guimon_string, guimon_tapmux, guimon_ladder) | taps_top, 2.0 mV | 2.01 mV, missed | 1.48 mV | 1.50 mV | 1.85 mV |
 
 Every block works at every crossing. One row is missed: taps_top at ff_hot_lowv, 2.01 mV against
@@ -27,3 +27,6 @@ least gate drive left at high temperature and 1.7 V, on top of the 1.3 mV that t
 loading and the reference's 10 Ohm take at every corner. It stands in signoff/pending. A
 range-switch nfet of 840 um and a wider t1 switch would give about 1.5 mV (a development run at
 ss_cold, not at this crossing).
+
+hold_droop at ff_hot_lowv is met by 0.02 mV, the thinnest margin here: the sampler's leakage at
+125 C and the 0.5 fF left between each drawn comparator's inputs (docs/notes/flash_layout.md).

@@ -4,6 +4,10 @@
 
 Computed by `sizing/size.py` from the device tables; every budget is a named constant at the top of that script. Voltages in the tables are magnitudes.
 
+**Rules not met:**
+
+- simulated offset sigma 2.05 mV > 2.0 mV
+
 
 ## pair
 
@@ -24,8 +28,8 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | W L needed | 102.7 um^2 per device | (A_VT / (pair sigma / sqrt 2))^2 |
 | pair W / L | 102.90 / 1.00 um, nf = 21 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
 | offset sigma | 1.518 mV pair, 1.999 mV with latch | target <= 2.0 mV |
-| pair W / L as built | 40.00 / 1.00 um, nf = 8 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
-| offset sigma as built | 1.99 mV comparator (simulated) | cmp_offset, tt, 30 samples, schematic; the formula gives 2.435 mV for this pair alone; target <= 2.0 mV |
+| pair W / L as built | 60.00 / 1.00 um, nf = 12 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
+| offset sigma as built | 2.05 mV comparator (simulated) | cmp_offset, tt, 30 samples, extracted bank; the formula gives 1.988 mV for this pair alone; target <= 2.0 mV |
 | gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W of the formula's size; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
 | operating point ss | Vsg 0.800 V, 0.75 uA/um (77 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
 | operating point tt | Vsg 0.610 V, 0.75 uA/um (77 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
@@ -78,6 +82,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | sampler | nfet_01v8_lvt W 4.40 / L 0.15 + pfet_01v8_lvt W 4.40 / L 0.35 um, Ron 991 ohm | Ron <= 1000 ohm: a tenth of the 10 kOhm source |
 | tap mux | nfet_01v8_lvt W 2.55 / L 0.15 + pfet_01v8_lvt W 2.55 / L 0.35 um, Ron 1955 ohm | Ron <= 2000 ohm: small against the ladder taps' resistance |
 | range switch | nfet_01v8_lvt W 118.95 / L 0.15 + pfet_01v8_lvt W 118.95 / L 0.35 um, Ron 31 ohm | Ron <= 31 ohm: 0.25 LSB gain error in series with the 8.0 kOhm string |
+| sampler as built | nfet_01v8_lvt W 12.00 / L 0.25 + pfet_01v8_lvt W 12.00 / L 0.35 um | SAMPLER_W_BUILT, SAMPLER_NL_BUILT: chosen by simulation, overriding the size above: the tracking residual with the comparators' capacitors on hold, and the nfet's leakage at 125 C |
 
 ## hold
 
@@ -117,12 +122,14 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | LATCH_N_L | 0.15 |
 | LATCH_CL | 5e-15 |
 | LATCH_TERM_MV | 1.3 |
-| PAIR_W_BUILT | 40.0 |
+| PAIR_W_BUILT | 60.0 |
 | PAIR_L_BUILT | 1.0 |
-| PAIR_NF_BUILT | 8 |
-| CMP_SIGMA_SIM_MV | 1.99 |
+| PAIR_NF_BUILT | 12 |
+| CMP_SIGMA_SIM_MV | 2.05 |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
+| SAMPLER_W_BUILT | 12.0 |
+| SAMPLER_NL_BUILT | 0.25 |
 | RON_TAP_MAX | 2000.0 |
 | RANGE_GAIN_ERR_LSB | 0.25 |
 | P_REF_MAX | 8e-05 |

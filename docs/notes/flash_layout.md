@@ -20,24 +20,65 @@ wiring adds 20.5 fF on cs, 11.6 fF on dp and dn, 9.8 fF on op and on and 9.1 fF 
 the 2 fF a node the schematic assumed. Removing each node's wiring from the extracted netlist
 (ngspice on a copy of the run) gave -0.53 ns (cs), -1.0 ns (dp, dn), -0.87 ns (op, on) and
 -0.32 ns (rst, ckd). Device changes on the same netlist: tail 6 to 12 um -0.7 ns; latch pfets
-in lvt (L 0.35 um) -0.7 ns; both with the latch nfets doubled, 6.57 ns; half the wiring on dp,
-dn, op, on and cs alone, 5.59 ns; both together, 4.94 ns.
+in lvt (L 0.35 um) -0.7 ns; both with the latch nfets doubled, 6.57 ns.
 
-**Fix.** Open. Both are needed: a comparator whose latch row sits next to the pair (the dp and
-dn risers now climb 12 um from the pair to the latch) and stronger latch and tail devices.
+The integration was slow for a reason the wiring only made worse. While the tail turns on, the
+pair's gates float on ca and cb (0.13 pF each), and a pair of W L = 80 um2 has about 0.45 pF of
+gate-source capacitance once its channel forms: the gates follow cs by about 0.78 of its rise,
+and the pair's overdrive grows by a fifth of what the tail gives it.
+
+**Fix.** The pair at W = 40 um, L = 1 um (W L 40 um2, twice the W/L): 2.71 ns on the schematic,
+and cmp_offset at tt 1.99 mV sigma on the schematic (30 samples) against 1.67 mV before and the
+row's 2.5 mV. Then, each on the extracted bank (flash_delay, ss_cold):
+
+| step | flash_delay ss_cold |
+|---|---|
+| first drawing, pair 40 / 2 um | 7.78 ns |
+| pair 40 / 1 um, the first redrawing of its gates | 4.62 ns |
+| tail 6 to 8 um (as much as the latch row holds) | 4.36 ns |
+| the shielded gate lines below (channel 1.77 um, lines on met2) | 4.90 ns |
+| rst driven by a 1.26 um inverter in place of the minimum one | 4.66 ns |
+| the drawing as committed (joins and stacks at the row ends) | 4.54 ns |
+
+Tripling the rst driver on the extracted netlist alone gave -0.2 ns and doubling the latch nfets
+-0.05 ns (not taken).
 
 ## Coupling between the isolated inputs
 
 **Seen.** conv08 at tt on the extracted bank read 0.74375 V as 60 (ideal 59), and 0.16875 V and
 0.28125 V one low (signoff sim conv08, tt, one run). Hold was 0.7431 V at the sampling edge and
-0.7534 V when the flash fired: it rose by 1.6 to 3.6 mV during each coarse decision.
+0.7534 V when the flash fired: it rose by 1.6 to 3.6 mV during each coarse decision. hold_droop
+read 9.99, 8.65 and 9.78 mV (tt, ss_cold, ff_hot) against 1.95 mV.
 
 **Cause.** The extraction gives 4.6 to 5.2 fF between each comparator's ip and in, mostly the two
-met1 gate lines of the common-centroid pair, which run side by side 0.26 um apart across the
+met1 gate lines of the common-centroid pair, which ran side by side 0.26 um apart across the
 array. While the flash is in reset its ip sits on hold, and its in follows each trial window
 (fwin in the low halves of phases 0 to 2). Seven such couplings move hold by about 1.4 % of the
-window's travel, 9.6 mV for a move from window 0 to window 7. A vss strip between the two
-capacitors' top plates changed the coupling only from 5.17 to 4.64 fF.
+window's travel, 9.6 mV for a move from window 0 to window 7.
 
-**Fix.** Open: a grounded met1 line between the ip and in gate lines, which needs the channel
-between the pair's two rows widened by about 0.5 um.
+**Fix.** Five redrawings of the pair's gate connections, each read from the extraction (the
+coupling between one comparator's ip and in, `signoff run signoff/guimon_flash.toml --only
+drawn`) and, from the third on, with the hold bench on the extracted bank (`signoff sim
+signoff/guimon.toml hold --corner C`). Magic's extraction couples a poly end to a metal line
+beside it up to its 8 um halo unless a layer between them shields it, so distance alone helps
+little; shields do.
+
+| attempt | ip to in | hold_droop tt / ss_cold / ff_hot |
+|---|---|---|
+| first drawing: both met1 gate lines in the channel, 0.26 um apart | 5.17 fF | 9.99 / 8.65 / 9.78 mV |
+| 1: A's bars in the channel, B's outside each row, on met1; a vss strip on met4 between the capacitors | 1.35 fF | 3.33 mV (tt) |
+| 2: a cs poly shield along the channel, the in lines 0.5 um clear of the poly ends | 0.95 fF | not run |
+| 3: the gate lines on met2 over a met1 shield on vdd, open only at their own contacts | 0.51 fF | 1.25 mV (tt) |
+| 4: both lines back in the channel, over the met1 shield with a vdd line on met2 between them | 0.70 fF | 1.71 / 1.16 / 2.24 mV |
+| 5: each row's bars split between the channel and its outer edge, each contacted straight up to its own line | 0.61 fF | 1.46 / 1.03 / 2.09 mV |
+| 6: 5 with each net's two lines joined past its own end of the rows and stacked to met4 there | 0.49 fF | 1.18 / 0.87 / 1.90 mV |
+
+Attempt 3 met the row but broke the pair's balance: in had both outer lines and the join, and
+carried 23.4 fF of wiring against ip's 20.9 fF and 0.4 fF more to cs. The kick that the tail's
+turn-on puts on both isolated inputs then differs by more than the overdrive: in flash_delay at
+ss_cold comparator 7 no longer fell with hold 1 mV under its tap. Attempts 4 to 6 are drawn so
+that turning the pair over about the channel's middle swaps A and B, ip and in: in attempt 6 ip
+carries 24.0 fF and in 23.9 fF, each 3.1 fF to cs, and flash_delay decides both ways.
+
+At ff_hot the schematic alone gives 1.77 mV (the same bench with `--schematic`), the sampler's
+hot leakage and the coarse comparator's kicks; the drawn bank adds 0.13 mV to it.
