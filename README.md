@@ -35,45 +35,47 @@ reaches a coarse decision.
 
 ## Results
 
-All figures are **schematic** (no block is drawn or extracted yet), from the whole `signoff run
-signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME on this revision's
-circuit (SIGNOFF OPEN: every failure is on the pending list), one ngspice thread a run. Corners:
-tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and
-C). The conversion benches convert fifteen frames, and each level 3 mV from a coarse edge follows
-a step of at least 0.4 V. That `.ci/run` took 1,821 s on this 8-core machine, the planted fault's
-rerun included.
+The flash bank (its seven comparators and the ladder) is **extracted** from its drawn layout
+(capacitance, Magic); every other block is **schematic**. All figures come from the whole
+`signoff run signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME on this
+revision's circuit (SIGNOFF OPEN: every failure is on the pending list; signoff/guimon_flash.toml
+ended in SIGNOFF PASS), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). The conversion benches convert
+fifteen frames, and each level 3 mV from a coarse edge follows a step of at least 0.4 V. That
+`.ci/run` took 3,125 s on this 8-core machine (other runs sharing it), the planted faults'
+reruns included.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 0 / 0 / 1 LSB | tt / ss_cold / ff_hot | met |
+| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 1 / 0 / 1 LSB | tt / ss_cold / ff_hot | met |
 | conv08_mismatch: the same, three fixed-seed mismatch samples | <= 1 LSB | 1, 1, 1 LSB | tt | met |
 | conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 1 LSB | tt | met |
 | conv05_corners (the project's own): conv05 at every corner | <= 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | met |
-| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 123.4 uW | tt | met |
-| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 0.20 / 0.72 / 1.27 mV | tt / ss_cold / ff_hot | met |
-| cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 1.73 mV | tt | met (schematic; the flash is not drawn) |
-| cmp_offset_stretch | <= 1.5 mV | 1.73 mV | tt | missed (stretch, gates nothing) |
-| cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.82 ns | ss_cold | met (schematic) |
+| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 133.3 uW | tt | met |
+| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 1.23 / 0.99 / 1.35 mV | tt / ss_cold / ff_hot | met |
+| cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 2.13 mV | tt | met |
+| cmp_offset_stretch | <= 1.5 mV | 2.13 mV | tt | missed (stretch, gates nothing) |
+| cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.37 ns | ss_cold | met |
+| flash_decision (the project's own, signoff/guimon_flash.toml): the bank alone, 1 mV | <= 5 ns | 2.20 / 4.45 / 1.63 ns | tt / ss_cold / ff_hot | met |
 | skew_order (the project's own): fwin 1 ns ahead of every other logic output | <= 1 LSB | 0 LSB | ss_cold | met |
+| tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.50 / 1.35 / 0.24 mV | tt / ss_cold / ff_hot | met |
 | taps_top (the project's own): worst fine tap of windows 0 and 7 | <= 2.0 mV | 1.58 / 1.93 / 1.68 mV | tt / ss_cold / ff_hot | met |
 | model08_linearity, model08_sndr, model_agreement, model_agreement_size | | not measured | | pending: the model is not built |
 | logic_bench, logic_bench_reach, logic_reset (Icarus) | 0 / >= 64 / 0 | 0 / 64 / 0 | one run | met |
 | flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 18.37 ns / 0.102 ns | slow and fast | met |
 
-Every 1 LSB error above is a level 3 mV (1.875 mV in the 0.5 V range) above a coarse edge, read
-one code low after a step up: 0.703 V and 0.403 V scaled into the 0.5 V range at every corner,
-and 0.403 V after 0 V at ff_hot and in the mismatch samples. The architecture allows exactly this
-(a coarse error next to an edge costs one code), but the margins there are thin, and the
-tracking residual is one of their terms.
+Every 1 LSB error above is a level next to a coarse edge read one code off, which the
+architecture allows (a coarse error next to an edge costs one code); no conversion run shows a
+bubble. signoff's own tables label every converter figure "schematic"; the benches' netlists
+hold the flash bank as Magic extracted it.
 
-Recorded, not rows (same runs): settle_mv, the tracking residual after a step of 0.4 V or more,
-0.86 / 2.21 / 0.39 mV (tt / ss_cold / ff_hot), above a quarter LSB of the 0.5 V range at ss_cold
-(docs/notes/tracking.md, signoff/pending); power 106.5 uW at ss_cold and 217.8 uW at ff_hot;
-kick_mv, the largest change of a comparator's isolated differential input across its own
-turn-on among the decisions within 1 LSB of their trip point, 6.6 / 5.2 / 6.9 mV in the 0.8 V
-range; bubbles, frames whose flash pattern is not a thermometer code, 0 in every conversion run.
-The planted fault coarse_iso_tied (the flash's tap-side switches on fwin alone) is caught by
-skew_order. The plots ([transfer](docs/img/transfer.png), [offset](docs/img/offset.png),
+Recorded, not rows (same runs): power 115.1 uW at ss_cold and 269.1 uW at ff_hot; kick_mv, the
+largest change of a comparator's isolated differential input across its own turn-on among the
+decisions within 1 LSB of their trip point, 20.1 / 3.5 / 18.5 mV in the 0.8 V range. The planted
+fault top_switch_small (the top tap switch copied from the one below) is caught by taps_top and
+ladder_tap_open by LVS; coarse_iso_tied (the flash's tap-side switches on fwin alone) is no
+longer caught by skew_order with the drawn bank and stands as a listed miss. The plots
+([transfer](docs/img/transfer.png), [offset](docs/img/offset.png),
 [hold droop](docs/img/droop.png), docs/plots.py) and the datasheet
 ([docs/datasheet.md](docs/datasheet.md)) still show the first cut's run.
 
@@ -155,7 +157,8 @@ taps (two operating points).
 Measured by re-running each run's deck from the whole sign-off run with /usr/bin/time (user +
 system). With the logic as 1406 kit-cell transistors, a conv08 run took over 25 CPU-minutes
 (stopped there): docs/notes/cosim.md. A whole `signoff run` took 10 min 46 s on 8 cores (79
-CPU-minutes); `.ci/run` in all, 824 s and 1,820 s in two runs.
+CPU-minutes) on the first cut; `.ci/run` in all took 824 s and 1,820 s on schematic revisions,
+and 3,125 s with the flash bank extracted (this revision).
 
 ## Layout of the repository
 

@@ -17,8 +17,8 @@ flash bank extracted from its layout and every other block schematic.
 
 | bench (block) | row, limit | ff_hot_lowv | ss_cold_highv | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|
-| cmp_delay (guimon_flash) | cmp_decision, 5 ns | 1.94 ns | 2.41 ns | 2.10 ns | 2.16 ns |
-| hold (guimon_sampler in guimon_adc) | hold_droop, 1.95 mV | 1.93 mV | 1.12 mV | 1.08 mV | 1.31 mV |
+| cmp_delay (guimon_flash) | cmp_decision, 5 ns | 1.99 ns | 2.45 ns | 2.15 ns | 2.20 ns |
+| hold (guimon_sampler in guimon_adc) | hold_droop, 1.95 mV | 1.36 mV | 1.13 mV | 1.12 mV | 1.34 mV |
 | taps (guimon_string, guimon_tapmux, guimon_ladder) | taps_top, 2.0 mV | 2.01 mV, missed | 1.48 mV | 1.50 mV | 1.85 mV |
 
 Every block works at every crossing. One row is missed: taps_top at ff_hot_lowv, 2.01 mV against
@@ -28,5 +28,6 @@ loading and the reference's 10 Ohm take at every corner. It stands in signoff/pe
 range-switch nfet of 840 um and a wider t1 switch would give about 1.5 mV (a development run at
 ss_cold, not at this crossing).
 
-hold_droop at ff_hot_lowv is met by 0.02 mV, the thinnest margin here: the sampler's leakage at
-125 C and the 0.5 fF left between each drawn comparator's inputs (docs/notes/flash_layout.md).
+hold_droop at ff_hot_lowv is 1.36 mV: the sampler's leakage at 125 C and the 0.55 fF left
+between each drawn comparator's inputs (docs/notes/flash_layout.md). With the sampler's nfet at
+L = 0.15 um and the 40 / 1 um pair it was 1.93 mV there.

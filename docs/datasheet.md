@@ -4,8 +4,9 @@
 are hand-written SPICE with junction areas and estimated wire loads, none is drawn or extracted.
 Every figure comes from the whole `signoff run signoff/guimon.toml` that `.ci/run` made on
 2026-12-24 in a fresh clone on the first cut's circuit. The circuit has changed since (sampler,
-range and tap switches, ladder unit, the flash's tap-side switch gating); the README's table
-gives this revision's figures.
+range and tap switches, ladder unit, the flash's tap-side switch gating, the comparator's pair,
+tail and rst driver) and the flash bank is now drawn; the README's table gives this revision's
+figures, with the flash bank extracted.
 
 ## Pins (guimon_adc)
 

@@ -1,12 +1,14 @@
-# The drawn flash bank: slower decisions and an input coupling that moves hold
+# The drawn flash bank: slower decisions, an input coupling that moves hold, offset and leakage
 
 The bank is drawn by layout/guimon_flash.py (seven comparators abutted in one row, the ladder on
 its side at the left, a channel of met2 tracks from the taps to the comparators' inn, the AND
-gate at the right). DRC (KLayout deck and Magic's full rules), LVS (462 devices, 15 ports) and
-the capacitance extraction pass: `signoff run signoff/guimon_flash.toml --only drawn`. The bank
-measures 235.4 x 30.0 um, 7,061 um2, against the plan's 6,000 um2: each comparator came out at
-26.0 x 24.0 um and the ladder's units are 33.6 um long. Two failures were found on the extracted
-netlist.
+gate at the right). DRC (KLayout deck and Magic's full rules), LVS and the capacitance extraction
+pass: `signoff run signoff/guimon_flash.toml --only drawn`. The first drawing measured 235.4 x
+30.0 um, 7,061 um2; the one that mends the failures below measures 235.4 x 31.5 um, 7,407 um2,
+against the plan's 6,000 um2: each comparator is 26.0 x 25.5 um and the ladder's units are
+33.6 um long. Two failures were found on the extracted netlist of the first drawing, a third on
+that of the mended one, and a fourth, hot leakage, was closest to its row once the others were
+mended.
 
 ## Decision time
 
@@ -29,7 +31,8 @@ and the pair's overdrive grows by a fifth of what the tail gives it.
 
 **Fix.** The pair at W = 40 um, L = 1 um (W L 40 um2, twice the W/L): 2.71 ns on the schematic,
 and cmp_offset at tt 1.99 mV sigma on the schematic (30 samples) against 1.67 mV before and the
-row's 2.5 mV. Then, each on the extracted bank (flash_delay, ss_cold):
+row's 2.5 mV; on the drawn bank its offset failed (below), and the pair became 60 / 1 um. Each
+step on the extracted bank (flash_delay, ss_cold):
 
 | step | flash_delay ss_cold |
 |---|---|
@@ -38,7 +41,8 @@ row's 2.5 mV. Then, each on the extracted bank (flash_delay, ss_cold):
 | tail 6 to 8 um (as much as the latch row holds) | 4.36 ns |
 | the shielded gate lines below (channel 1.77 um, lines on met2) | 4.90 ns |
 | rst driven by a 1.26 um inverter in place of the minimum one | 4.66 ns |
-| the drawing as committed (joins and stacks at the row ends) | 4.54 ns |
+| joins and stacks at the row ends (attempt 6 below) | 4.54 ns |
+| pair 60 / 1 um, AABBBBAAAABB rows (the offset below) | 4.49 ns |
 
 Tripling the rst driver on the extracted netlist alone gave -0.2 ns and doubling the latch nfets
 -0.05 ns (not taken).
@@ -72,6 +76,8 @@ little; shields do.
 | 4: both lines back in the channel, over the met1 shield with a vdd line on met2 between them | 0.70 fF | 1.71 / 1.16 / 2.24 mV |
 | 5: each row's bars split between the channel and its outer edge, each contacted straight up to its own line | 0.61 fF | 1.46 / 1.03 / 2.09 mV |
 | 6: 5 with each net's two lines joined past its own end of the rows and stacked to met4 there | 0.49 fF | 1.18 / 0.87 / 1.90 mV |
+| 7: 6 with the pair at 60 / 1 um (the offset below), AABBAABBAABB rows | 0.63 fF | 1.44 mV (tt), 2.00 mV (ff_hot) |
+| 8: 7 in AABBBBAAAABB rows | 0.55 fF | 1.90 mV (ff_hot); 1.35 mV with the sampler's nfet at L = 0.25 um |
 
 Attempt 3 met the row but broke the pair's balance: in had both outer lines and the join, and
 carried 23.4 fF of wiring against ip's 20.9 fF and 0.4 fF more to cs. The kick that the tail's
@@ -82,3 +88,39 @@ carries 24.0 fF and in 23.9 fF, each 3.1 fF to cs, and flash_delay decides both 
 
 At ff_hot the schematic alone gives 1.77 mV (the same bench with `--schematic`), the sampler's
 hot leakage and the coarse comparator's kicks; the drawn bank adds 0.13 mV to it.
+
+## Offset of the pair at 40 / 1 um, drawn
+
+**Seen.** With the pair at 40 / 1 um and the gate lines of attempt 6, cmp_offset on the extracted
+bank measured 2.91 mV sigma at tt (30 samples, the whole `signoff run signoff/guimon.toml` in a
+fresh clone) against the 2.5 mV row; the schematic of the same circuit gives 1.99 mV, and 1.97 mV
+with the pair split into its sixteen fingers as drawn.
+
+**Cause.** Sixteen samples of the extracted run, rerun in ngspice with one group of comparator 4's
+devices on a copy of the kit's model whose mismatch switch is off: without the latch pfets'
+mismatch the sigma fell to 1.1 mV, without the pair's to 1.8 mV, without the dp and dn reset
+switches' it stayed at 2.8 mV, and 8 um of tail against 6 um changed nothing (2.24 mV against
+about 2.3 mV). The latch pfets' share of the input offset is about 0.3 on the extracted bank:
+with L = 1 um the pair integrates quickly, its pre-gain is low, and the latch's own mismatch
+shows through.
+
+**Fix.** The pair at 60 / 1 um (twelve fingers a device): more gm at the same tail current, and
+less mismatch of its own. cmp_offset 2.05 mV sigma (tt, 30 samples, extracted, the same seeds;
+2.13 mV in the .ci/run of the committed circuit, with the sampler change below), flash_delay
+4.49 ns at ss_cold. The longer rows coupled ip to in by 0.63 fF in AABBAABBAABB order
+(hold_droop 2.00 mV at ff_hot) and 0.55 fF in AABBBBAAAABB order, which has two A|B boundaries
+fewer a row and the same common centroid (1.90 mV at ff_hot). Latch pfets of 24 um were tried
+on the extracted netlist alone (18 um: 2.04 against about 2.3 mV) but do not fit the latch row
+as drawn.
+
+## Hot leakage of the sampler
+
+**Seen.** hold_droop at ff_hot on the extracted bank, 1.90 mV against 1.95 mV, and 1.77 mV on the
+schematic: the frame that holds 0.38125 V with the source stepped to 0 V falls by 0.87, 1.46
+and 1.90 mV before its three coarse decisions and the flash.
+
+**Cause.** The sampler's lvt nfet at L = 0.15 um leaks at 125 C with its source at 0 V.
+
+**Fix.** The nfet and its dummy at L = 0.25 um: 1.35 mV at ff_hot (hold, ff_hot, extracted bank).
+In the .ci/run of the committed circuit hold_droop is 1.23 / 0.99 / 1.35 mV and the tracking
+residual (settle_mv) 0.50 / 1.35 / 0.24 mV at tt / ss_cold / ff_hot, against 1.95 mV each.
