@@ -282,7 +282,7 @@ def input_pair(frame):
 
     top, bottom = ROW1 + FINGER_W, ROW2
     middle = (top + bottom) / 2
-    # each row's two lines: A's and B's
+    # each row's two lines, A's and B's; its channel side holds the facing device's
     lines = {ROW1: {"A": top + 0.335, "B": ROW1 - 0.335}, ROW2: {"B": bottom - 0.335, "A": ROW2 + FINGER_W + 0.335}}
     net_of = {"A": "ip", "B": "in"}
     pads = {}
@@ -306,7 +306,7 @@ def input_pair(frame):
         for i, device in enumerate(order):
             if device == "D":
                 frame.rect("poly", gates[i], inside[0], gates[i] + PAIR_L, inside[1])
-                x, here = gates[i] + PAIR_L / 2, (top + 0.335 if lower else bottom - 0.335)
+                x, here = gates[i] + PAIR_L / 2, lines[y][facing]
                 frame.rect("licon", x - 0.085, here - 0.085, x + 0.085, here + 0.085)
             elif i % 2 == 1:
                 bar = inside if device == facing else outside
@@ -315,7 +315,7 @@ def input_pair(frame):
                 frame.rect("licon", x - 0.085, here - 0.085, x + 0.085, here + 0.085)
                 frame.rect("li", x - 0.085, here - 0.175, x + 0.085, here + 0.175)
                 via(frame, x, here, "li", "met2")
-                pads.setdefault(here, []).append(x)
+                pads.setdefault((y, device), []).append(x)
         frame.rect("npc", left, outside[0] - 0.045, right, outside[1] + 0.045)
     frame.rect("npc", left, top + 0.15, right, bottom - 0.15)
 
@@ -334,10 +334,10 @@ def input_pair(frame):
             frame.rect("met1", a, y0, b, y1)
 
     x0, x1 = left - 0.6, right + 0.6
-    shield(VDD_LOW + 0.2, ROW1, 0.0, WIDTH, pads[lines[ROW1]["B"]])
-    shield(ROW2 + FINGER_W, VDD_HIGH - 0.2, 0.0, WIDTH, pads[lines[ROW2]["A"]])
-    shield(top, top + 0.67, x0, x1, pads[lines[ROW1]["A"]])
-    shield(bottom - 0.67, bottom, x0, x1, pads[lines[ROW2]["B"]])
+    shield(VDD_LOW + 0.2, ROW1, 0.0, WIDTH, pads[ROW1, "B"])
+    shield(ROW2 + FINGER_W, VDD_HIGH - 0.2, 0.0, WIDTH, pads[ROW2, "A"])
+    shield(top, top + 0.67, x0, x1, pads[ROW1, "A"])
+    shield(bottom - 0.67, bottom, x0, x1, pads[ROW2, "B"])
     frame.rect("met1", x0, top + 0.67, x1, bottom - 0.67)
     for x in (left - 0.415, right + 0.415):
         cuts(frame, "mcon", x - 0.085, top + 0.2, x + 0.085, bottom - 0.2)

@@ -49,9 +49,9 @@ LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its 
                            # reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
 PAIR_W_BUILT = 60.0        # um, the input pair as built, which overrides the formula's size:
-PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank) gives the whole
-PAIR_NF_BUILT = 12         #      comparator 2.05 mV sigma with it; L = 1 um and not 2 um for the
-CMP_SIGMA_SIM_MV = 2.05    # mV   decision time (docs/notes/flash_layout.md)
+PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank, .ci/run) gives the
+PAIR_NF_BUILT = 12         #      whole comparator 2.13 mV sigma with it; L = 1 um and not 2 um for
+CMP_SIGMA_SIM_MV = 2.13    # mV   the decision time (docs/notes/flash_layout.md)
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
@@ -369,7 +369,7 @@ def size_all(rep):
             % (W, L))
     sig_built = math.sqrt(2) * avt / math.sqrt(PAIR_W_BUILT * PAIR_L_BUILT)
     rep.put(S, "offset sigma as built", "%.2f mV comparator (simulated)" % CMP_SIGMA_SIM_MV,
-            "cmp_offset, tt, 30 samples, extracted bank; the formula gives %.3f mV for this pair alone; "
+            "cmp_offset, tt, 30 samples, extracted bank, .ci/run; the formula gives %.3f mV for this pair alone; "
             "target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
     if CMP_SIGMA_SIM_MV > SIGMA_TOTAL_MAX_MV:
         rep.fail("simulated offset sigma %.2f mV > %.1f mV" % (CMP_SIGMA_SIM_MV, SIGMA_TOTAL_MAX_MV))

@@ -61,8 +61,8 @@ xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xca
 xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.32 as=1.98 pd=1.32 ps=5.98 $ 8 um, as much as the latch row holds: 6 um decided 0.3 ns later (flash_delay, ss cold, extracted)
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
 * --- input pair: W L = 60 um2 each; pair sigma = sqrt(2) x 10.89 mV um / sqrt(60 um2) = 1.99 mV
-* by the kit's matching constant. The whole comparator measures 2.05 mV sigma on the drawn bank
-* (cmp_offset, tt, 30 samples, extracted), against the 2.5 mV row. L = 1 um and not 2 um, for
+* by the kit's matching constant. The whole comparator measures 2.13 mV sigma on the drawn bank
+* (cmp_offset, tt, 30 samples, extracted, .ci/run), against the 2.5 mV row. L = 1 um and not 2 um, for
 * speed: while the tail turns on, the gates float on ca and cb, and the gate-source capacitance
 * (about 2/3 Cox W L) drags them up with cs. At 40 / 2 um it was 3.5 times ca, the gates followed
 * cs by about 0.78, and the overdrive hardly grew: 4.53 ns at ss cold on the schematic, 7.78 ns
@@ -73,7 +73,9 @@ xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 ps=22 $ offset: W L = 60 um2; lvt for headroom at 0.8 V, ss cold
 xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 ps=22 $ twin of xm1
 * --- regenerative latch. Input-referred share of a threshold step (simulated, tt, 0.4 V):
-* xm3 0.22, xm5 0.016. xm3/xm4 at 12 um: sqrt(2) x 5.86 mV um / sqrt(1.8 um2) x 0.22 = 1.3 mV.
+* xm3 0.22, xm5 0.016, with the earlier 40 / 2 um pair. xm3/xm4 at 12 um: sqrt(2) x 5.86 mV um
+* / sqrt(1.8 um2) x 0.22 = 1.3 mV. With a 40 / 1 um pair on the drawn bank their share was about
+* 0.3 and their term the largest (docs/notes/flash_layout.md).
 * Longer L on xm3/xm4 raises their share (0.8 at L = 1 um): it slows the pfet latch.
 xm3 on op dp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ 12 um: latch share of offset 1.3 mV
 xm4 op on dn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ twin of xm3

@@ -6,7 +6,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 
 **Rules not met:**
 
-- simulated offset sigma 2.05 mV > 2.0 mV
+- simulated offset sigma 2.13 mV > 2.0 mV
 
 
 ## pair
@@ -29,7 +29,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | pair W / L | 102.90 / 1.00 um, nf = 21 (4.90 um fingers) | W = W L / L rounded up to fingers of at most 5 um |
 | offset sigma | 1.518 mV pair, 1.999 mV with latch | target <= 2.0 mV |
 | pair W / L as built | 60.00 / 1.00 um, nf = 12 (5.00 um fingers) | PAIR_W_BUILT, PAIR_L_BUILT, PAIR_NF_BUILT: chosen by simulation, overriding the 102.90 / 1.00 um above |
-| offset sigma as built | 2.05 mV comparator (simulated) | cmp_offset, tt, 30 samples, extracted bank; the formula gives 1.988 mV for this pair alone; target <= 2.0 mV |
+| offset sigma as built | 2.13 mV comparator (simulated) | cmp_offset, tt, 30 samples, extracted bank, .ci/run; the formula gives 1.988 mV for this pair alone; target <= 2.0 mV |
 | gate capacitance | 386 fF at the ss operating point, 714 fF at most | Cgg per um of W from mos_pfet_01v8_lvt.csv (L = 1, \|Vds\| 0.6 V) x W of the formula's size; the largest over \|Vgs\| 0..1.8 V at tt and ss bounds the hold-node load |
 | operating point ss | Vsg 0.800 V, 0.75 uA/um (77 uA per side), gm/ID 12.2 /V, fT 0.39 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
 | operating point tt | Vsg 0.610 V, 0.75 uA/um (77 uA per side), gm/ID 10.0 /V, fT 0.29 GHz | start of evaluation; the density the pair carries at ss with Vsg = VDD - tail drop - Vcm |
@@ -125,7 +125,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | PAIR_W_BUILT | 60.0 |
 | PAIR_L_BUILT | 1.0 |
 | PAIR_NF_BUILT | 12 |
-| CMP_SIGMA_SIM_MV | 2.05 |
+| CMP_SIGMA_SIM_MV | 2.13 |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
 | SAMPLER_W_BUILT | 12.0 |
