@@ -371,3 +371,22 @@ def dnl_inl(transfer, method="endpoint"):
     if e[-1] >= transfer.full_scale:
         missing.append(n - 1)
     return Linearity(method, float(step), dnl, inl, missing)
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR of a coherently sampled sine's codes, in dB: the power in signal_bin against every
+    other bin but DC (rectangular window, one-sided spectrum)."""
+    x = np.asarray(codes, dtype=float).ravel()
+    n = len(x)
+    if n < 16 or not np.all(np.isfinite(x)):
+        raise ValueError("a sine record needs at least 16 finite samples")
+    if not 0 < int(signal_bin) < n // 2:
+        raise ValueError("signal bin %r outside 1 .. %d" % (signal_bin, n // 2 - 1))
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    signal = power[int(signal_bin)]
+    rest = power[1:].sum() - signal
+    if signal <= 0:
+        raise ValueError("no signal in bin %d" % signal_bin)
+    if rest <= 0:
+        return math.inf
+    return 10.0 * math.log10(signal / rest)

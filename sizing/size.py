@@ -61,6 +61,8 @@ SAMPLER_NL_BUILT = 0.25    # um   simulation (conv08 settle_mv at ss_cold, hold 
 RON_TAP_MAX = 2000.0       # ohm: small against the ladder's tap resistance seen by a gate
 RANGE_GAIN_ERR_LSB = 0.25  # LSB: range switch assumed in series with the string top;
                            # its Ron makes a gain error Ron/R_string x 2^BITS LSB
+RANGE_NW_BUILT = 476.0     # um, the range switch's nfet as built, and its pfet: chosen by simulation
+RANGE_PW_BUILT = 140.0     # um   (taps_top at ss_cold and at the crossing ff, 1.7 V, 125 C)
 
 # resistor string and ladder (res_high_po fixed-width units)
 P_REF_MAX = 80e-6          # W, string and ladder from the 0.8 V reference, typical
@@ -598,6 +600,11 @@ def size_all(rep):
         sw[name] = (w, ron_act)
         rep.put(S, name, "nfet_01v8_lvt W %.2f / L 0.15 + pfet_01v8_lvt W %.2f / L 0.35 um, Ron %.0f ohm"
                 % (w, w, ron_act), "Ron <= %.0f ohm: %s" % (ron, why))
+    rep.put(S, "range switch as built", "nfet_01v8_lvt W %.2f / L 0.15 + pfet_01v8_lvt W %.2f / L 0.35 um"
+            % (RANGE_NW_BUILT, RANGE_PW_BUILT),
+            "RANGE_NW_BUILT, RANGE_PW_BUILT: chosen by simulation, overriding the size above: with its body "
+            "0.8 V under the source the nfet has far less drive than the table's transmission gate, and "
+            "the top window's taps must stay within 2 mV at every corner and crossing")
     rep.put(S, "sampler as built", "nfet_01v8_lvt W %.2f / L %.2f + pfet_01v8_lvt W %.2f / L 0.35 um"
             % (SAMPLER_W_BUILT, SAMPLER_NL_BUILT, SAMPLER_W_BUILT),
             "SAMPLER_W_BUILT, SAMPLER_NL_BUILT: chosen by simulation, overriding the size above: the "

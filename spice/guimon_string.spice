@@ -7,9 +7,11 @@
 * (2.06 % um / sqrt(W L)) and contact-head term together: 0.58 % a unit, 0.066 LSB sigma at the
 * worst tap (sizing/sizes.md); narrower units lose to the heads (w = 1.41 um: 0.16 LSB).
 * Range switch: the nfet carries the 100 uA. Its gate has 0.9 V over t8 at ss_cold (1.7 V, -40 C)
-* with its body 0.8 V below, so it is made 420 um wide: 9.1 Ohm with the pfet, 0.9 mV at t8 on
-* top of the reference's own 10 Ohm. The lvt pfet, well on vdd, passes 0.8 V at 0.59 kOhm there
-* and keeps its 140 um, so guimon_string_inv drives the same load as before.
+* with its body 0.8 V below, so it is made 476 um wide: 7.9 Ohm with the pfet, 0.8 mV at t8 on
+* top of the reference's own 10 Ohm. At 420 um (9.1 Ohm) the top window's worst tap was 2.01 mV
+* off at ff, 1.7 V, 125 C with res and cap low, over the 2.0 mV of taps_top; at 476 um 1.93 mV.
+* The lvt pfet, well on vdd, passes 0.8 V at 0.59 kOhm there and keeps its 140 um, so
+* guimon_string_inv drives the same load as before.
 * Wire loads: 5 fF a tap (estimate). Junction areas: 0.29 um x W per finger edge.
 .subckt guimon_string vref range_hi t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
 * eight segments
@@ -33,7 +35,7 @@ xs8 p2 p3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs9 p3 t8 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 * range switch across Rs and its gate driver
 xin range_hi range_b vdd vss guimon_string_inv
-xsn vref range_hi t8 vss sky130_fd_pr__nfet_01v8_lvt w=420 l=0.15 nf=60 ad=63 as=65 pd=510 ps=525 $ 60 fingers of 7 um: 9.1 Ohm with xsp at ss_cold, 4.7 Ohm at tt
+xsn vref range_hi t8 vss sky130_fd_pr__nfet_01v8_lvt w=476 l=0.15 nf=68 ad=71.4 as=73.4 pd=578 ps=593 $ 68 fingers of 7 um: 7.9 Ohm with xsp at ss_cold, 3.8 Ohm at tt
 xsp vref range_b t8 vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 nf=20 ad=21 as=23 pd=170 ps=186 $ 0.59 kOhm at ss_cold: not worth widening
 cw1 t1 vss 5f
 cw2 t2 vss 5f

@@ -147,6 +147,30 @@ def test_ladder_unit_as_sized():
     assert unit_problems(os.path.join(SPICE, "guimon_ladder.spice"), sized()["ladder"]) == []
 
 
+def switch_problems(path, row, names):
+    """The nfet and pfet of an 'as built' switch row against the netlist's devices."""
+    m = re.match(r"nfet_01v8_lvt W ([0-9.]+) / L ([0-9.]+) \+ pfet_01v8_lvt W ([0-9.]+) / L ([0-9.]+) um", row)
+    want = {names[0]: ("sky130_fd_pr__nfet_01v8_lvt", float(m.group(1)), float(m.group(2))),
+            names[1]: ("sky130_fd_pr__pfet_01v8_lvt", float(m.group(3)), float(m.group(4)))}
+    devices = instances(path)
+    problems = []
+    for name, (model, w, l) in want.items():
+        got = devices.get(name)
+        if got is None or (got[0], got[1].get("w"), got[1].get("l")) != (model, w, l):
+            problems.append("%s %s: %r, sized %s w=%g l=%g" % (path, name, got, model, w, l))
+    return problems
+
+
+def test_range_switch_as_sized():
+    row = sizes_md_rows()[("switches", "range switch as built")]
+    assert switch_problems(os.path.join(SPICE, "guimon_string.spice"), row, ("xsn", "xsp")) == []
+
+
+def test_sampler_as_sized():
+    row = sizes_md_rows()[("switches", "sampler as built")]
+    assert switch_problems(os.path.join(SPICE, "guimon_sampler.spice"), row, ("xn", "xp")) == []
+
+
 def test_every_res_high_po_has_a_kit_width():
     paths = sorted(glob.glob(os.path.join(SPICE, "*.spice")))
     assert paths

@@ -1,0 +1,34 @@
+model hold: the hold node through the frames of a few levels, the converter's own blocks
+* guimon_adc with its logic replaced by the frame's edges as sources behind kit buf_2 drivers
+* (the edges of the RTL: cclk low from each coarse decision to phase 5, the flash firing at phase
+* 4's falling edge, the windows of the ideal SAR decisions). Each level is switched 4 ns after the
+* flash has fired and tracked through 10 kOhm; the first sampling edge is at 400 ns.
+.include @@header@@
+.include @@netlist@@
+.include @@cells@@
+.include @@adc@@
+.param vdd=@@vdd@@ vref=@@vref@@ rng=@@range_hi@@
+.subckt guimon_ctrl clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7 smp smp_b
++ sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
++ sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk fwin range_sw
++ code0 code1 code2 code3 code4 code5 valid range_q vdd vss
+@@drivers@@
+.ends guimon_ctrl
+vdd vdd 0 {vdd}
+vr vrs 0 {vref}
+rr vrs vref 10
+vclk clk 0 0
+vrst rst_n 0 {vdd}
+vrng range_hi 0 {rng*vdd}
+vin vins 0 pwl(@@vin@@)
+rin vins vin 10k
+xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vins) v(xdut.hold)
+tran 0.5n @@stop@@ 0 0.5n
+wrdata @@out@@ v(vins) v(xdut.hold)
+.endc
+.end

@@ -1,0 +1,176 @@
+import copy
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+from guimon import model
+from guimon.measure import sndr_db
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def ideal_dict():
+    with open(os.path.join(CASES, "model_ideal.json")) as f:
+        return json.load(f)
+
+
+def params_of(p):
+    return model.Parameters.from_json(json.dumps(p))
+
+
+def test_ideal_network_gives_ideal_taps():
+    p = params_of(ideal_dict())
+    assert model.check_network(p) < 1e-5
+    vlo, fine = model.window_taps(p, model.nominal(p))
+    assert np.allclose(vlo[0], 0.1 * np.arange(8), atol=1e-5)
+    assert np.allclose(fine[0, 3], 0.3 + 0.0125 * np.arange(1, 8), atol=1e-5)
+
+
+def test_ideal_transfer():
+    p = params_of(ideal_dict())
+    vin = model.ramp(p, points_per_lsb=8)
+    codes = model.convert(p, model.nominal(p), vin, previous=vin)[0]
+    assert np.array_equal(codes, np.floor(vin / 0.0125).astype(int))
+    missing, inl, dnl = model.linearity(p, model.nominal(p), points_per_lsb=32)[0]
+    assert missing == 0 and inl < 0.05 and dnl < 0.05
+
+
+def test_ideal_sndr_is_the_quantiser_limit():
+    p = params_of(ideal_dict())
+    rng = np.random.default_rng(3)
+    value = model.sndr(p, model.nominal(p), rng)[0]
+    limit = 6.02 * 6 + 1.76 + 20 * math.log10(model.SINE_BACKOFF)
+    assert abs(value - limit) < 0.6
+
+
+def test_offset_moves_one_edge_by_its_value():
+    p = params_of(ideal_dict())
+    d = model.nominal(p)
+    d.flash_offset[0, 3] = 0.005                      # comparator 4, every window
+    vin = np.array([0.3 + 0.0125 * 4 + 0.004, 0.3 + 0.0125 * 4 + 0.006])
+    codes = model.convert(p, d, vin, previous=vin)[0]
+    assert list(codes) == [27, 28]
+
+
+def test_coarse_error_lands_in_the_window_below():
+    p = params_of(ideal_dict())
+    d = model.nominal(p)
+    d.coarse_offset[0] = 0.004                       # coarse trips 4 mV late
+    vin = np.array([0.402, 0.405])
+    codes = model.convert(p, d, vin, previous=vin)[0]
+    assert list(codes) == [31, 32]
+
+
+def test_pedestal_shifts_the_codes():
+    q = ideal_dict()
+    q["hold"]["errors"] = [[-0.01] * 4, [-0.01] * 4]
+    p = params_of(q)
+    vin = np.array([0.2 + 0.005, 0.2 + 0.015])
+    codes = model.convert(p, model.nominal(p), vin, previous=vin)[0]
+    assert list(codes) == [15, 16]
+
+
+def test_tracking_residual_follows_the_step():
+    q = ideal_dict()
+    q["hold"]["track_ratio"] = 0.01
+    p = params_of(q)
+    codes = model.convert(p, model.nominal(p), np.array([0.503]), previous=np.array([0.0]))[0]
+    assert list(codes) == [39]                      # 0.503 - 5.03 mV = 0.49797 V
+
+
+def test_doubled_offset_lowers_the_yields():
+    q = ideal_dict()
+    q["comparator"]["offset_sigma"] = 0.004
+    q["comparator"]["noise_sigma"] = 0.002
+    p = params_of(q)
+    one = model.yields(p, count=100, seed=5)
+    two = model.yields(p, count=100, seed=5, offset_scale=2.0)
+    assert 0.0 < one.lin <= 1.0
+    assert two.lin < one.lin
+    assert two.sndr < one.sndr
+    assert two.nmc <= one.nmc
+
+
+def test_yields_repeat_with_the_seed():
+    q = ideal_dict()
+    q["comparator"]["offset_sigma"] = 0.004
+    p = params_of(q)
+    a = model.yields(p, count=50, seed=9)
+    b = model.yields(p, count=50, seed=9)
+    assert a.lin == b.lin and np.array_equal(a.sndr_db, b.sndr_db)
+
+
+@pytest.mark.parametrize("q", [
+    [[1, 1, 1, 1, 1, 1, 1], 7],
+    [[0, 0, 0, 0, 0, 0, 0], 0],
+    [[1, 1, 1, 0, 0, 0, 0], 3],
+    [[1, 1, 0, 1, 0, 0, 0], 3],
+    [[1, 1, 1, 0, 1, 0, 0], 4],
+    [[1, 0, 1, 1, 1, 0, 0], 4],
+    [[0, 1, 1, 0, 0, 0, 0], 2],
+])
+def test_decode(q):
+    bits, code = q
+    assert model.decode(np.array(bits, bool)) == code
+
+
+def test_decode_bounds_single_and_double_bubbles():
+    for edge in range(8):
+        therm = np.array([j < edge for j in range(7)])
+        for a in range(7):
+            for b in range(a, 7):
+                q = therm.copy()
+                q[a] = ~q[a]
+                if b != a:
+                    q[b] = ~q[b]
+                assert abs(int(model.decode(q)) - edge) <= (1 if b == a else 2), (edge, a, b)
+
+
+@pytest.mark.parametrize("mutate, text", [
+    (lambda p: p.pop("comparator"), "no comparator"),
+    (lambda p: p["comparator"].pop("offset_sigma"), "offset_sigma"),
+    (lambda p: p["comparator"].__setitem__("noise_sigma", "abc"), "not a number"),
+    (lambda p: p["comparator"].__setitem__("offset_sigma", -0.001), "outside"),
+    (lambda p: p["windows"]["lo_ohms"].pop(), "lo_ohms"),
+    (lambda p: p["ladder"].pop(), "ladder"),
+    (lambda p: p["hold"].__setitem__("levels", [0.8, 0.0]), "levels"),
+    (lambda p: p["hold"]["errors"][0].append(0.0), "hold errors"),
+    (lambda p: p["windows"]["op"][3].pop("f4"), "f4"),
+    (lambda p: p["string"].pop(4), "not joined"),
+    (lambda p: p["string"].pop(0), "t0..t8"),
+])
+def test_missing_or_garbled_parameter_fails(mutate, text):
+    p = ideal_dict()
+    mutate(p)
+    with pytest.raises(model.ParameterError, match=text):
+        params_of(p)
+
+
+def test_garbled_json_fails():
+    with pytest.raises(model.ParameterError):
+        model.Parameters.from_json('{"corner": "tt", "full_scale": 0.8,')
+
+
+def test_sndr_of_a_known_signal():
+    n, k = 1024, 51
+    t = np.arange(n)
+    sine = np.sin(2 * np.pi * k * t / n)
+    assert sndr_db(sine, k) > 200
+    noise = np.random.default_rng(1).standard_normal(n) * 0.1
+    expected = 10 * math.log10(0.5 / 0.01)
+    assert abs(sndr_db(sine + noise, k) - expected) < 1.0
+    # a tone in the wrong bin reads as noise, and a factor of 2 in the noise costs 6 dB
+    assert sndr_db(sine, k + 1) < -100
+    assert abs(sndr_db(sine + 2 * noise, k) - (expected - 6.02)) < 1.0
+
+
+def test_sndr_rejects_garbled_records():
+    with pytest.raises(ValueError):
+        sndr_db([1.0, 2.0, 3.0], 1)
+    with pytest.raises(ValueError):
+        sndr_db(np.zeros(64), 40)
+    with pytest.raises(ValueError):
+        sndr_db(np.full(64, np.nan), 3)

@@ -82,6 +82,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | sampler | nfet_01v8_lvt W 4.40 / L 0.15 + pfet_01v8_lvt W 4.40 / L 0.35 um, Ron 991 ohm | Ron <= 1000 ohm: a tenth of the 10 kOhm source |
 | tap mux | nfet_01v8_lvt W 2.55 / L 0.15 + pfet_01v8_lvt W 2.55 / L 0.35 um, Ron 1955 ohm | Ron <= 2000 ohm: small against the ladder taps' resistance |
 | range switch | nfet_01v8_lvt W 118.95 / L 0.15 + pfet_01v8_lvt W 118.95 / L 0.35 um, Ron 31 ohm | Ron <= 31 ohm: 0.25 LSB gain error in series with the 8.0 kOhm string |
+| range switch as built | nfet_01v8_lvt W 476.00 / L 0.15 + pfet_01v8_lvt W 140.00 / L 0.35 um | RANGE_NW_BUILT, RANGE_PW_BUILT: chosen by simulation, overriding the size above: with its body 0.8 V under the source the nfet has far less drive than the table's transmission gate, and the top window's taps must stay within 2 mV at every corner and crossing |
 | sampler as built | nfet_01v8_lvt W 12.00 / L 0.25 + pfet_01v8_lvt W 12.00 / L 0.35 um | SAMPLER_W_BUILT, SAMPLER_NL_BUILT: chosen by simulation, overriding the size above: the tracking residual with the comparators' capacitors on hold, and the nfet's leakage at 125 C |
 
 ## hold
