@@ -1,41 +1,58 @@
-# Worst setup and hold slack of the routed guimon_ctrl, over the slow and fast
-# corners. Run by flow/run_flow.sh:
-#   openroad -no_init -exit flow/report_slack.tcl
-# with env FLOW_ODB, FLOW_SDC, FLOW_SPEF (may be empty), SLOW_LIB, FAST_LIB.
-# The constraints are flow/constraint.sdc itself, clock-gate data checks
-# included. Prints each corner's figures, the clock-gate checks and the worst
-# paths, then setup_slack_ns = X and hold_slack_ns = X.
+# figures of the routed guimon_ctrl; run by flow/run_flow.sh
 
-define_corners slow fast
+define_corners slow fast slow_100c fast_100c
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
+read_liberty -corner slow_100c $::env(SLOW_100C_LIB)
+read_liberty -corner fast_100c $::env(FAST_100C_LIB)
 read_db $::env(FLOW_ODB)
 read_sdc $::env(FLOW_SDC)
-if { $::env(FLOW_SPEF) ne "" } {
-  read_spef $::env(FLOW_SPEF)
-} else {
-  source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
-  estimate_parasitics -global_routing
-}
+read_spef $::env(FLOW_SPEF)
 set_propagated_clock [all_clocks]
 
-set setup 1e30
-set hold 1e30
-foreach corner {slow fast} {
-  set scene [sta::find_scene $corner]
-  set s [sta::time_sta_ui [sta::worst_slack_scene $scene max]]
-  set h [sta::time_sta_ui [sta::worst_slack_scene $scene min]]
-  puts [format "# %s: setup %.4f ns, hold %.4f ns" $corner $s $h]
-  if { $s < $setup } { set setup $s }
-  if { $h < $hold } { set hold $h }
+# every endpoint and interface port constrained, one clock, no loop
+set setup_report $::env(FLOW_CHECK_SETUP)
+# check_setup returns 1 when it finds nothing to report
+set setup_ok [check_setup -verbose -unconstrained_endpoints -no_input_delay -no_output_delay \
+                    -multiple_clock -no_clock -loops -generated_clocks > $setup_report]
+set channel [open $setup_report]
+set setup_text [string trim [read $channel]]
+close $channel
+if { $setup_ok != 1 || $setup_text ne "" } {
+  puts $setup_text
+  puts "report_slack: check_setup found unconstrained or unclocked timing"
+  exit 1
 }
-foreach en {en_coarse en_flash} {
-  set pin [lindex [guimon_gate $en] 1]
-  puts "# clock gate of $en: data checks at [get_full_name $pin]"
-  report_checks -path_delay min_max -to $pin -format full_clock_expanded
+
+proc worst_slacks {corners} {
+  set setup 1e30
+  set hold 1e30
+  foreach corner $corners {
+    set scene [sta::find_scene $corner]
+    set s [sta::time_sta_ui [sta::worst_slack_scene $scene max]]
+    set h [sta::time_sta_ui [sta::worst_slack_scene $scene min]]
+    puts [format "# %s: setup %.4f ns, hold %.4f ns" $corner $s $h]
+    if { $s < $setup } { set setup $s }
+    if { $h < $hold } { set hold $h }
+  }
+  return [list $setup $hold]
 }
-report_checks -path_delay max -group_path_count 1 -format full_clock_expanded
-report_checks -path_delay min -group_path_count 1 -format full_clock_expanded
+
+lassign [worst_slacks {slow fast}] setup hold
+lassign [worst_slacks {slow_100c fast_100c}] setup_100c hold_100c
+
+foreach corner {slow fast slow_100c fast_100c} {
+  puts "# worst paths at $corner"
+  report_checks -path_delay max -scenes $corner -group_path_count 1 -format full_clock_expanded
+  report_checks -path_delay min -scenes $corner -group_path_count 1 -format full_clock_expanded
+}
 report_check_types -violators
-puts [format "setup_slack_ns = %.4f" $setup]
-puts [format "hold_slack_ns = %.4f" $hold]
+
+foreach {name value} [list setup_slack_ns $setup hold_slack_ns $hold \
+                        setup_slack_100c_ns $setup_100c hold_slack_100c_ns $hold_100c] {
+  if { $value >= 1e29 } {
+    puts "report_slack: no constrained path for $name"
+    exit 1
+  }
+  puts [format "%s = %.4f" $name $value]
+}

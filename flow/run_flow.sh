@@ -1,15 +1,6 @@
 #!/usr/bin/env bash
-# guimon_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd),
-# RTL to routed layout, slow and fast corners, then prints:
-#   route_violations = N   detailed-route violations, from the route step's metrics
-#   setup_slack_ns = X     worst setup slack over the slow and fast corners
-#   hold_slack_ns = X      worst hold slack over the slow and fast corners
-# Slacks are read by flow/report_slack.tcl from 6_final.odb with each corner's
-# Liberty, flow/constraint.sdc and the flow's final SPEF (or, without one, the
-# global-route estimate, said on stderr).
-# Run from the repository root. Writes only into $SIGNOFF_DIR if set, else
-# build/flow/ (the flow's WORK_HOME). Exits non-zero if the flow fails or a
-# figure is missing.
+# guimon_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd); run from the
+# repository root
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -22,15 +13,16 @@ else
 fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-for tool in make openroad yosys; do
+for tool in make openroad yosys python3; do
   command -v "$tool" >/dev/null || { echo "run_flow: $tool not found" >&2; exit 1; }
 done
 
 design=guimon_ctrl
 sub="sky130hd/$design/base"
+libs="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long
 
-# A fresh run each time: the flow's make would keep stale results otherwise.
+# the flow's make would otherwise keep stale results
 rm -rf "$work/results/$sub" "$work/logs/$sub" "$work/reports/$sub" "$work/objects/$sub"
 
 rc=0
@@ -45,12 +37,12 @@ fi
 
 results="$work/results/$sub"
 logs="$work/logs/$sub"
-[[ -f "$results/6_final.odb" ]] || { echo "run_flow: no 6_final.odb" >&2; exit 1; }
+for f in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json"; do
+  [[ -s "$f" ]] || { echo "run_flow: no $f" >&2; exit 1; }
+done
 
-# Detailed-route violations, as the route step recorded them.
-route_json="$logs/5_2_route.json"
-[[ -f "$route_json" ]] || { echo "run_flow: no $route_json" >&2; exit 1; }
-route_violations="$(python3 - "$route_json" <<'EOF'
+# detailed-route violations, as the route step recorded them
+route_violations="$(python3 - "$logs/5_2_route.json" <<'PY'
 import json, sys
 m = json.load(open(sys.argv[1]))
 key = "detailedroute__route__drc_errors"
@@ -60,29 +52,38 @@ v = m[key]
 if not isinstance(v, int):
     sys.exit(f"run_flow: {key} = {v!r} is not a count")
 print(v)
-EOF
+PY
 )"
 
-# Worst slacks over both corners, from the final database.
-spef="$results/6_final.spef"
-[[ -f "$spef" ]] || spef=""
-FLOW_ODB="$results/6_final.odb" FLOW_SDC="$root/flow/constraint.sdc" FLOW_SPEF="$spef" \
-  SLOW_LIB="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib" \
-  FAST_LIB="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" \
+FLOW_ODB="$results/6_final.odb" FLOW_SDC="$root/flow/constraint.sdc" \
+  FLOW_SPEF="$results/6_final.spef" FLOW_CHECK_SETUP="$work/check_setup.txt" \
+  SLOW_LIB="$libs/sky130_fd_sc_hd__ss_n40C_1v60.lib" \
+  FAST_LIB="$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib" \
+  SLOW_100C_LIB="$libs/sky130_fd_sc_hd__ss_100C_1v60.lib" \
+  FAST_100C_LIB="$libs/sky130_fd_sc_hd__ff_100C_1v95.lib" \
   openroad -no_init -exit "$root/flow/report_slack.tcl" >"$work/slack.log" 2>&1 || {
   tail -n 30 "$work/slack.log" >&2
-  echo "run_flow: flow/report_slack.tcl failed" >&2
+  echo "run_flow: flow/report_slack.tcl failed (log: $work/slack.log)" >&2
   exit 1
 }
-number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
-setup="$(grep -E "^setup_slack_ns = $number$" "$work/slack.log" || true)"
-hold="$(grep -E "^hold_slack_ns = $number$" "$work/slack.log" || true)"
-if [[ -z "$setup" || -z "$hold" || -z "$route_violations" ]]; then
-  echo "run_flow: a figure is missing (see $work/slack.log)" >&2
+
+# OpenSTA takes a constraint it cannot apply with a warning only, so any timing or
+# constraint warning, in the flow or in the slack run, fails the run
+warnings="$(grep -HnE '\[WARNING STA-[0-9]+\]|[Ww]arning.*\.sdc' "$logs"/*.log "$work/slack.log" || true)"
+if [[ -n "$warnings" ]]; then
+  echo "$warnings" >&2
+  echo "run_flow: timing or constraint warnings" >&2
   exit 1
 fi
-[[ -n "$spef" ]] || echo "run_flow: no 6_final.spef; slacks use global-route parasitics" >&2
 
-echo "route_violations = $route_violations"
-echo "$setup"
-echo "$hold"
+number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
+out=("route_violations = $route_violations")
+for name in setup_slack_ns hold_slack_ns setup_slack_100c_ns hold_slack_100c_ns; do
+  line="$(grep -E "^$name = $number$" "$work/slack.log" || true)"
+  if [[ -z "$line" || "$(wc -l <<<"$line")" -ne 1 ]]; then
+    echo "run_flow: no single line '$name = X' in $work/slack.log" >&2
+    exit 1
+  fi
+  out+=("$line")
+done
+printf '%s\n' "${out[@]}"

@@ -1,11 +1,8 @@
-* ctrl_tran: transistor-level check of guimon_ctrl (kit cells as transistors), typical.
-* Run from the repository root after 'make rtl':  ngspice -b tests/logic/ctrl_tran.sp
-* 16 MHz clock with 0.3 ns edges through 100 Ohm; rst_n low for 150 ns; range_hi,
-* cmp_c and q1..q7 tied high, so every coarse bit is 1 and every code is 63.
-* Reset releases at the rising edge of 218.75 ns; frames then sample at 406.25 ns
-* and 906.25 ns. Checked: smp, cclk, fclk and sel_lo4 edges of the first frame,
-* the second frame's cclk, the states in reset, valid only in the second frame.
-* Prints each edge, checks_failed = N, and the run's CPU time.
+* ctrl_tran: guimon_ctrl as kit-cell transistors, typical
+* run from the repository root after make rtl: ngspice -b tests/logic/ctrl_tran.sp
+* range_hi, cmp_c and q1..q7 tied high, so every code is 63; rst_n released at 150 ns, so the
+* reset synchroniser lets go at the rising edge of 218.75 ns and the first frame samples at
+* 406.25 ns
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,8 +24,7 @@ Xctrl clk rst_n tie1 tie1 tie1 tie1 tie1 tie1 tie1 tie1 tie1
 + sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8
 + cclk fclk fwin range_sw code0 code1 code2 code3 code4 code5 valid range_q vdd vss guimon_ctrl
 
-* Loads, estimates of the analog side: the sampler's pair, switch gates,
-* one comparator clock (coarse) and seven (flash), the range switch.
+* analog loads, estimates
 Csmp   smp     0 50f
 Csmpb  smp_b   0 50f
 Cclkc  cclk    0 20f
@@ -53,13 +49,13 @@ Ch8 sel_hi8 0 15f
 
 .control
 set num_threads=1
-save v(clk) v(smp) v(smp_b) v(cclk) v(fclk) v(sel_lo4) v(sel_hi5) v(sel_lo7) v(valid) v(code0) v(code5)
+save v(clk) v(smp) v(smp_b) v(cclk) v(fclk) v(fwin) v(sel_lo4) v(sel_hi5) v(sel_lo7) v(valid) v(code0) v(code5)
 tran 0.1n 1.5u 0 5n
 
 let bad = 0
 let tol = 2n
 
-* state in reset
+* reset state
 meas tran v_smp_rst  find v(smp)     at=100n
 meas tran v_cclk_rst find v(cclk)    at=100n
 meas tran v_fclk_rst find v(fclk)    at=100n
@@ -69,7 +65,7 @@ if v_smp_rst < 1.6 | v_cclk_rst < 1.6 | v_fclk_rst < 1.6 | v_sel4_rst < 1.6
   let bad = bad + 1
 end
 
-* first frame: expected edges (clk edges at 50 % of the 0.3 ns ramps)
+* first frame; clk edges at 50 % of their 0.3 ns ramps
 meas tran t_smp_fall  when v(smp)=0.9     fall=1
 meas tran t_smp_rise  when v(smp)=0.9     rise=1
 meas tran t_cclk_f1   when v(cclk)=0.9    fall=1
@@ -77,6 +73,9 @@ meas tran t_cclk_r1   when v(cclk)=0.9    rise=1
 meas tran t_cclk_f3   when v(cclk)=0.9    fall=3
 meas tran t_cclk_r3   when v(cclk)=0.9    rise=3
 meas tran t_cclk_f4   when v(cclk)=0.9    fall=4
+meas tran t_fwin_r1   when v(fwin)=0.9    rise=1
+meas tran t_fwin_f1   when v(fwin)=0.9    fall=1
+meas tran t_fwin_f3   when v(fwin)=0.9    fall=3
 meas tran t_fclk_fall when v(fclk)=0.9    fall=1
 meas tran t_fclk_rise when v(fclk)=0.9    rise=1
 meas tran t_sel4_fall when v(sel_lo4)=0.9 fall=1
@@ -87,21 +86,24 @@ meas tran v_valid2    find v(valid)   at=1240n
 meas tran v_code5     find v(code5)   at=1240n
 meas tran v_code0     find v(code0)   at=1240n
 
-* name, measured, expected clk edge (the output follows it by less than tol)
+* each edge within tol after its clk edge
 let e_t_smp_fall = 406.4n
-let e_t_smp_rise = 687.65n
+let e_t_smp_rise = 718.9n
 let e_t_cclk_f1 = 437.65n
 let e_t_cclk_r1 = 468.9n
 let e_t_cclk_f3 = 562.65n
-let e_t_cclk_r3 = 593.9n
+let e_t_cclk_r3 = 718.9n
 let e_t_cclk_f4 = 937.65n
-let e_t_fclk_fall = 656.4n
-let e_t_fclk_rise = 687.65n
+let e_t_fwin_r1 = 437.65n
+let e_t_fwin_f1 = 468.9n
+let e_t_fwin_f3 = 718.9n
+let e_t_fclk_fall = 687.65n
+let e_t_fclk_rise = 718.9n
 let e_t_sel4_fall = 468.9n
 let e_t_sel4_rise = 718.9n
 let e_t_sel7_rise = 531.4n
 
-foreach n t_smp_fall t_smp_rise t_cclk_f1 t_cclk_r1 t_cclk_f3 t_cclk_r3 t_cclk_f4 t_fclk_fall t_fclk_rise t_sel4_fall t_sel4_rise t_sel7_rise
+foreach n t_smp_fall t_smp_rise t_cclk_f1 t_cclk_r1 t_cclk_f3 t_cclk_r3 t_cclk_f4 t_fwin_r1 t_fwin_f1 t_fwin_f3 t_fclk_fall t_fclk_rise t_sel4_fall t_sel4_rise t_sel7_rise
   let m = $n
   let e = e_{$n}
   let d = m - e
