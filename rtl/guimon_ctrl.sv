@@ -27,11 +27,14 @@ module guimon_ctrl (
   // so each decision is captured at the rising edge that resets its comparator.
 
   // reset synchroniser
-  logic rst_meta, rst_sync_n;
+  // range_live_n rises one edge after rst_sync_n, so that the range register has loaded
+  // the synchronised pin at least once before it takes over the switch, even when clk
+  // first rises after rst_n has been released.
+  logic rst_meta, rst_sync_n, range_live_n;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
-    else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
+    if (!rst_n) {range_live_n, rst_sync_n, rst_meta} <= 3'b000;
+    else        {range_live_n, rst_sync_n, rst_meta} <= {rst_sync_n, rst_meta, 1'b1};
 
   // range pin synchroniser
   logic range_meta, range_sync;
@@ -142,15 +145,14 @@ module guimon_ctrl (
 
   // range
   // The switch follows the pin while reset holds; afterwards the range register drives it,
-  // loaded at phase 5's rising edge and at every edge while reset holds. A frame is not
-  // valid when it is the first after reset or when the synchronised pin has differed from
-  // the register since it was loaded.
+  // loaded at phase 5's rising edge. A frame is not valid when it is the first after reset
+  // or when the synchronised pin has differed from the register since it was loaded.
   logic range_reg, frame_bad;
 
   always_ff @(posedge clk)
-    if (!rst_sync_n || end_frame) range_reg <= range_sync;
+    if (!range_live_n || end_frame) range_reg <= range_sync;
 
-  assign range_sw = rst_sync_n ? range_reg : range_hi;
+  assign range_sw = range_live_n ? range_reg : range_hi;
 
   // output register, at phase 5's rising edge
   logic [5:0] code_reg;

@@ -1,7 +1,7 @@
-// guimon_dut.svh: the device under test of the logic benches, guimon_ctrl, wired to the
-// behavioural model of the analog. Included inside a bench module that declares clk, rst_n,
-// range_hi, vin, bubble and moves_checked, and the parameters TCK and MAX_CYCLES; it also
-// runs the clock and the bench's time-out.
+// Included inside a bench module that declares clk, rst_n, range_hi, vin, bubble and
+// moves_checked, and the parameters TCK, CLK_START (ns before clk starts to toggle) and
+// MAX_CYCLES.
+
   logic       cmp_c;
   logic [7:1] q;
   logic       smp, smp_b, cclk, fclk, fwin, range_sw, valid, range_q;
@@ -22,12 +22,20 @@
       .code3(code[3]), .code4(code[4]), .code5(code[5]),
       .valid(valid), .range_q(range_q));
 
+  // every output bit; run_logic.sh counts the module's output bits and the reset bench
+  // compares the two
+  wire [$bits({smp, smp_b, sel_lo, sel_hi, cclk, fclk, fwin, range_sw, code, valid, range_q}) - 1:0]
+      dut_outputs = {smp, smp_b, sel_lo, sel_hi, cclk, fclk, fwin, range_sw, code, valid, range_q};
+
   guimon_analog_model ana (
       .clk(clk), .vin(vin), .smp(smp), .smp_b(smp_b), .sel_lo(sel_lo), .sel_hi(sel_hi),
       .cclk(cclk), .fclk(fclk), .range_sw(range_sw), .bubble(bubble),
       .moves_checked(moves_checked), .cmp_c(cmp_c), .q(q));
 
-  always #(TCK / 2.0) clk = ~clk;
+  initial begin
+    #(CLK_START);
+    forever #(TCK / 2.0) clk = ~clk;
+  end
 
   // time-out, by cycles
   int cycles = 0;

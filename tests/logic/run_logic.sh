@@ -1,18 +1,6 @@
 #!/usr/bin/env bash
-# Logic bench of guimon_ctrl: compiles and runs the two Icarus benches and
-# prints their figures on stdout:
-#   failures = N             tb_guimon_ctrl: mismatches and analog-side errors
-#   codes_checked = N        tb_guimon_ctrl: codes compared in both ranges
-#   unknown_after_reset = N  tb_guimon_reset: output bits x or z after reset
-# Run from the repository root. Writes only into $SIGNOFF_DIR if set, else
-# build/logic/. Exits non-zero if a compile or a run fails, if a bench ends by
-# $fatal (its time-out by cycles included), or if a figure line is missing.
-#
-#   tests/logic/run_logic.sh          the RTL, rtl/guimon_ctrl.sv
-#   tests/logic/run_logic.sh --gate   the synthesised netlist of kit cells,
-#                                     build/rtl/guimon_ctrl.v (make rtl), with
-#                                     the kit's functional Verilog models and a
-#                                     0.1 ns delay in each cell
+# usage: tests/logic/run_logic.sh [--gate]
+# --gate runs the synthesised netlist (make rtl) with the kit's functional cell models.
 set -euo pipefail
 
 gate=0
@@ -33,7 +21,7 @@ else
 fi
 cd "$root"
 
-for tool in iverilog vvp; do
+for tool in iverilog vvp yosys python3; do
   command -v "$tool" >/dev/null || { echo "run_logic: $tool not found" >&2; exit 1; }
 done
 
@@ -41,20 +29,37 @@ model=tests/logic/guimon_analog_model.sv
 if [[ $gate -eq 0 ]]; then
   dut=(rtl/guimon_ctrl.sv)
   defs=()
+  ports_json="$out/guimon_ctrl_ports.json"
+  TMPDIR=/tmp yosys -q -p "read_slang rtl/guimon_ctrl.sv; hierarchy -top guimon_ctrl; write_json $ports_json" \
+    >"$out/ports.log" 2>&1 || {
+    cat "$out/ports.log" >&2
+    echo "run_logic: yosys could not read rtl/guimon_ctrl.sv" >&2
+    exit 1
+  }
 else
   cells="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
   netlist=build/rtl/guimon_ctrl.v
-  for f in "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist"; do
+  ports_json=build/rtl/guimon_ctrl.json
+  for f in "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" "$ports_json"; do
     [[ -f "$f" ]] || { echo "run_logic: no $f (make rtl builds the netlist)" >&2; exit 1; }
   done
   dut=("$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist")
+  # 0.1 ns in each cell
   defs=(-DFUNCTIONAL "-DUNIT_DELAY=#0.1")
 fi
 
-# run_bench NAME: compile tests/logic/NAME.sv with the RTL and the model, run it.
+# output bits of guimon_ctrl, counted from its ports, for the reset bench
+output_bits="$(python3 - "$ports_json" <<'PY'
+import json, sys
+ports = json.load(open(sys.argv[1]))["modules"]["guimon_ctrl"]["ports"]
+print(sum(len(p["bits"]) for p in ports.values() if p["direction"] == "output"))
+PY
+)" || { echo "run_logic: no output ports of guimon_ctrl in $ports_json" >&2; exit 1; }
+defs+=("-DGUIMON_OUTPUT_BITS=$output_bits")
+
 run_bench() {
   local name="$1" base="$out/$tag$1"
-  iverilog -g2012 -Wall -I tests/logic ${defs[@]+"${defs[@]}"} -o "$base.vvp" -s "$name" \
+  iverilog -g2012 -Wall -I tests/logic "${defs[@]}" -o "$base.vvp" -s "$name" \
     "${dut[@]}" "$model" "tests/logic/$name.sv" >"$base.compile.log" 2>&1 || {
     cat "$base.compile.log" >&2
     echo "run_logic: $name did not compile" >&2
@@ -69,8 +74,7 @@ run_bench() {
   fi
 }
 
-# figure NAME LOG: the one line 'NAME = N' of LOG, kept for the end; a missing
-# or repeated line is an error, and nothing is printed then.
+# a missing or repeated figure line is an error
 figures=()
 figure() {
   local name="$1" log="$2" lines

@@ -34,6 +34,7 @@
 module tb_guimon_ctrl;
 
   localparam real TCK        = 62.5;     // ns, 16 MHz
+  localparam real CLK_START  = 0.0;
   localparam int  MAX_CYCLES = 12000;    // time-out of the whole bench, in cycles
   localparam real DV         = 1.0e-6;   // V, distance from a code edge
 
@@ -64,31 +65,30 @@ module tb_guimon_ctrl;
   endfunction
 
   // ---------------------------------------------------------------- reference
-  // Reset: asynchronous assert, release two rising edges after rst_n rises;
-  // the frame stays in phase 5 until then.
-  int   rel_edges = 0;              // rising edges since rst_n rose, up to 2
+  // Reset: asynchronous assert, release two rising edges after rst_n rises, and
+  // the range switch one edge later; the frame stays in phase 5 until the release.
+  int   rel_edges = 0;              // rising edges since rst_n rose, up to 3
   int   ph_ref = 5;                 // phase of the cycle now running
-  logic held;                       // frame held in phase 5 by reset
-  assign held = (rel_edges < 2);
+  logic held, range_held;           // frame held in phase 5; range switch on the pin
+  assign held       = (rel_edges < 2);
+  assign range_held = (rel_edges < 3);
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rel_edges <= 0;
       ph_ref    <= 5;
-    end else if (rel_edges < 2) begin
-      rel_edges <= rel_edges + 1;
-      ph_ref    <= 5;
     end else begin
-      ph_ref    <= (ph_ref + 1) % 8;
+      if (rel_edges < 3) rel_edges <= rel_edges + 1;
+      ph_ref <= held ? 5 : (ph_ref + 1) % 8;
     end
 
   // Range: the pin through two flops; the register loads it at the rising
-  // edge of phase 5 and at every edge while the frame is held.
+  // edge of phase 5 and at every edge while the switch follows the pin.
   logic meta_ref = 1'b0, sync_ref = 1'b0, rreg_ref = 1'b0;
   always @(posedge clk) begin
     meta_ref <= range_hi;
     sync_ref <= meta_ref;
-    if (held || ph_ref == 4) rreg_ref <= sync_ref;
+    if (range_held || ph_ref == 4) rreg_ref <= sync_ref;
   end
 
   // Frame: sampled at the rising edge of phase 0, output at that of phase 5.
@@ -141,7 +141,7 @@ module tb_guimon_ctrl;
     e_cclk  = !(!h && ((p <= 2 && low_half) || p == 3 || p == 4));
     e_fclk  = !(!h && p == 4 && low_half);
     e_fwin  = !h && (p == 3 || p == 4 || (p <= 2 && low_half));
-    e_rsw   = h ? range_hi : rreg_ref;
+    e_rsw   = range_held ? range_hi : rreg_ref;
     e_valid = !h && p == 5 && exp_valid;
     if (h || p >= 5 || p == 0) lo = 4;
     else if (p == 1)           lo = (c & 4) | 2;
