@@ -128,7 +128,9 @@ module guimon_ctrl (
 
   // fine code
   // A majority of three neighbours removes a lone bubble (below q1 reads as 1, above q7 as
-  // 0); the clean thermometer is then encoded to its count of ones.
+  // 0); the count of ones then keeps a double bubble within 2 codes of the edge, except two
+  // adjacent wrong outputs one output away from it, which read as the thermometer that they
+  // are a lone bubble of.
   logic [8:0] therm;
   logic [7:1] clean;
   logic [2:0] fine;
@@ -139,9 +141,10 @@ module guimon_ctrl (
     assign clean[j] = (therm[j-1] & therm[j]) | (therm[j] & therm[j+1]) | (therm[j-1] & therm[j+1]);
   end
 
-  assign fine[2] = clean[4];
-  assign fine[1] = clean[6] | (clean[2] & ~clean[4]);
-  assign fine[0] = clean[7] | (clean[5] & ~clean[6]) | (clean[3] & ~clean[4]) | (clean[1] & ~clean[2]);
+  always_comb begin
+    fine = 3'd0;
+    for (int j = 1; j <= 7; j++) fine = fine + 3'(clean[j]);
+  end
 
   // range
   // The switch follows the pin while reset holds; afterwards the range register drives it,

@@ -1,28 +1,10 @@
-// guimon_analog_model: behavioural model of Guimon's analog side, for
-// simulation of guimon_ctrl only.
-//
-//   string:  tap k = k * FS / 8, FS = 0.8 V (range_sw = 1) or 0.5 V (0)
-//   window:  vlo = tap of sel_lo, vhi = tap of sel_hi
-//   sampler: hold = vin at the falling edge of smp (tracking while smp = 1)
-//   coarse:  at the falling edge of cclk, cmp_c = (hold > vlo)
-//   flash:   at the falling edge of fclk, q_j = (hold > vlo + j (vhi - vlo) / 8)
-//            j = 1..7; then q ^= bubble (the bench's fault knob)
-//   outputs: each comparator holds its output until its next evaluation and
-//            moves t_dec after the evaluating edge.
-//
-// The model also counts the conditions under which the analog side would not
-// work as intended (errors): a select that is not one-hot, a window whose top
-// is not one tap above its bottom, a comparator firing while the sampler
-// tracks, a select or the range switch that moved less than t_settle before a
-// comparator fired, the range switch moving between sampling and the flash,
-// a select moving away from a rising edge of clk or twice at one edge, and an
-// edge of cclk, fclk or smp away from its clk edge or a pulse shorter than
-// T_PULSE (unless the bench says a reset may move them).
-
 `timescale 1ns/1ps
 
+// Behavioural analog side for the logic benches: taps at k FS / 8, comparators that decide
+// at the falling edge of their clock and answer T_DEC later. errors counts every use that
+// the real circuit would not survive.
 module guimon_analog_model #(
-    parameter real T_DEC    = 5.0,   // ns, comparator decision time
+    parameter real T_DEC    = 5.0,   // ns
     parameter real T_SETTLE = 25.0,  // ns, least settling before a decision
     parameter real T_MOVE   = 2.0,   // ns, an output may move this long after its clk edge
     parameter real T_PULSE  = 30.0   // ns, shortest pulse of cclk, fclk and smp
@@ -33,13 +15,13 @@ module guimon_analog_model #(
     input  logic [7:0] sel_lo,       // sel_lo[k]: vlo = tap k
     input  logic [8:1] sel_hi,       // sel_hi[k]: vhi = tap k
     input  logic cclk, fclk, range_sw,
-    input  logic [7:1] bubble,       // bench knob: flash outputs to invert
-    input  logic moves_checked,      // bench: 0 while a reset may move outputs at any time
+    input  logic [7:1] bubble,       // flash outputs to invert
+    input  logic moves_checked,      // 0 while a reset may move outputs at any time
     output logic cmp_c,
     output logic [7:1] q
 );
 
-  int  errors = 0;                   // analog-side misuse, read by the bench
+  int  errors = 0;
   int  coarse_fired = 0, flash_fired = 0;
   real hold = 0.0;
   real t_sel = -1.0e9, t_rng = -1.0e9, t_clk_rise = -1.0e9;
@@ -66,7 +48,7 @@ module guimon_analog_model #(
     if (errors <= 20) $display("ANALOG ERROR at %0.3f ns: %s", $realtime, what);
   endtask
 
-  // ---- sampler
+  // sampler: hold takes vin when smp falls
   always @(negedge smp) begin
     hold = vin;
     fs_at_sample = full_scale();
@@ -74,7 +56,7 @@ module guimon_analog_model #(
   always @(smp or smp_b)
     #0.5 if (smp_b !== ~smp) report("smp_b is not the complement of smp");
 
-  // ---- select and range bookkeeping
+  // selects and range switch
   always @(posedge clk) t_clk_rise = $realtime;
   always @(sel_lo or sel_hi) begin
     t_sel = $realtime;
@@ -83,7 +65,7 @@ module guimon_analog_model #(
   end
   always @(range_sw) t_rng = $realtime;
 
-  // A select moves at most once at each rising edge: a second move is a glitch.
+  // a second move of a select after one rising edge is a glitch
   logic [16:0] sel_prev = '0, sel_moved = '0;
   always @(posedge clk) sel_moved = '0;
   always @(sel_lo or sel_hi) begin
@@ -96,9 +78,7 @@ module guimon_analog_model #(
     sel_prev  = now;
   end
 
-  // Clock and sampler edges: each edge of cclk, fclk and smp follows the edge
-  // of clk that the frame names within T_MOVE, and each of their pulses lasts
-  // at least T_PULSE (no glitch, no extra evaluation or sample).
+  // each edge of cclk, fclk and smp within T_MOVE of its clk edge, each pulse at least T_PULSE
   real t_clk_fall = -1.0e9;
   always @(negedge clk) t_clk_fall = $realtime;
 
@@ -120,7 +100,7 @@ module guimon_analog_model #(
   always @(negedge smp)  check_edge("smp fall",  t_clk_rise, t_smp);
   always @(posedge smp)  check_edge("smp rise",  t_clk_rise, t_smp);
 
-  // ---- common checks at a decision
+  // checks at every decision
   task automatic check_decision(input string who, output real vlo, output real vhi);
     int lo, hi;
     real fs;
@@ -139,7 +119,7 @@ module guimon_analog_model #(
     vhi = hi * fs / 8.0;
   endtask
 
-  // ---- coarse comparator
+  // coarse comparator: hold against vlo
   always @(negedge cclk) begin
     real vlo, vhi;
     logic d;
@@ -149,7 +129,7 @@ module guimon_analog_model #(
     cmp_c <= #(T_DEC) d;
   end
 
-  // ---- flash
+  // flash: hold against the seven ladder taps between vlo and vhi, then bubble inverts outputs
   always @(negedge fclk) begin
     real vlo, vhi;
     logic [7:1] d;

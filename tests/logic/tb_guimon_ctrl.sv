@@ -1,44 +1,12 @@
-// tb_guimon_ctrl: self-checking bench of guimon_ctrl inside the behavioural
-// model of the analog side (guimon_analog_model).
-//
-// Stimulus, in order:
-//   1. code sweep: in each range, for each code k, vin at the code's centre and
-//      1 uV inside each of its two edges, then vin below 0 and above full scale;
-//   2. bubbles: every lone 0 inside ones and every lone 1 inside zeros that the
-//      flash thermometer can show away from its edge, injected into the
-//      model's flash outputs;
-//   3. reset: rst_n asserted in every phase 0..7, in the high and the low half
-//      of the cycle, held two or three cycles and released off the edges;
-//   4. range: range_hi flipped in every phase 0..7, and one short pulse.
-//
-// Checks, at 10 ns after every rising and every falling edge of clk, against
-// a reference of the frame kept by the bench (phase, reset synchroniser,
-// range synchroniser and register):
-//   smp, smp_b, cclk, fclk as the frame specifies; sel_lo and sel_hi one-hot
-//   on the expected window; range_sw; valid high only in phase 5 of a valid
-//   frame; code and range_q equal to the last frame's expectation
-//   (code = floor(64 vin / FS), clamped to 0..63, with FS the range the frame
-//   was sampled in). Beside the reference, spec-level checks: the first frame
-//   after a reset is not valid and the next one is; a single flip of the pin
-//   makes exactly one of the next frames not valid, with the old range tag
-//   before and the new one after it; a pulse on the pin inside a frame makes
-//   that frame not valid and leaves the range. The model's own errors
-//   (selects, settling, firing while tracking, range moves) count as failures.
-//
-// Prints: failures = N and codes_checked = N, the number of codes (0..63)
-// compared in valid frames in both ranges (the smaller of the two counts).
-// A time-out by cycles or a bench error ends the run with $fatal.
-
 `timescale 1ns/1ps
 
 module tb_guimon_ctrl;
 
-  localparam real TCK        = 62.5;     // ns, 16 MHz
+  localparam real TCK        = 62.5;
   localparam real CLK_START  = 0.0;
-  localparam int  MAX_CYCLES = 12000;    // time-out of the whole bench, in cycles
+  localparam int  MAX_CYCLES = 12000;
   localparam real DV         = 1.0e-6;   // V, distance from a code edge
 
-  // ---------------------------------------------------------------- signals
   logic clk = 1'b0, rst_n, range_hi = 1'b1;
   real  vin = 0.0;
   logic [7:1] bubble = '0;
@@ -46,10 +14,25 @@ module tb_guimon_ctrl;
 
   `include "guimon_dut.svh"
 
-  // ---------------------------------------------------------------- bookkeeping
+  // expected fine code of every flash pattern, indexed by {q7, ..., q1}
+  int FINE_TABLE [128] = '{
+      0, 1, 1, 2, 0, 2, 3, 3, 0, 1, 2, 3, 2, 4, 4, 4,  // q7..q1 = 0000000 .. 0001111
+      0, 1, 1, 2, 1, 3, 4, 4, 2, 3, 4, 5, 3, 5, 5, 5,  // q7..q1 = 0010000 .. 0011111
+      0, 1, 1, 2, 0, 2, 3, 3, 1, 2, 3, 4, 3, 5, 5, 5,  // q7..q1 = 0100000 .. 0101111
+      2, 3, 3, 4, 3, 5, 6, 6, 3, 4, 5, 6, 4, 6, 6, 6,  // q7..q1 = 0110000 .. 0111111
+      0, 1, 1, 2, 0, 2, 3, 3, 0, 1, 2, 3, 2, 4, 4, 4,  // q7..q1 = 1000000 .. 1001111
+      1, 2, 2, 3, 2, 4, 5, 5, 3, 4, 5, 6, 4, 6, 6, 6,  // q7..q1 = 1010000 .. 1011111
+      2, 3, 3, 4, 2, 4, 5, 5, 3, 4, 5, 6, 5, 7, 7, 7,  // q7..q1 = 1100000 .. 1101111
+      3, 4, 4, 5, 4, 6, 7, 7, 4, 5, 6, 7, 5, 7, 7, 7   // q7..q1 = 1110000 .. 1111111
+  };
+
   int failures = 0;
   int frames_compared = 0, frames_valid = 0, bubble_frames = 0;
+  int patterns_compared = 0, pattern_misses = 0;
+  int decoded [128];
   bit seen [2][64];
+
+  initial foreach (decoded[i]) decoded[i] = -1;
 
   task automatic fail(input string what);
     failures++;
@@ -64,43 +47,51 @@ module tb_guimon_ctrl;
     return $floor(x);
   endfunction
 
-  // ---------------------------------------------------------------- reference
-  // Reset: asynchronous assert, release two rising edges after rst_n rises, and
-  // the range switch one edge later; the frame stays in phase 5 until the release.
-  int   rel_edges = 0;              // rising edges since rst_n rose, up to 3
-  int   ph_ref = 5;                 // phase of the cycle now running
-  logic held, range_held;           // frame held in phase 5; range switch on the pin
-  assign held       = (rel_edges < 2);
-  assign range_held = (rel_edges < 3);
+  function automatic logic [7:1] thermometer(input int ones);
+    return 7'((1 << ones) - 1);
+  endfunction
+
+  // reference frame
+  // rst_n releases the frame two rising edges after it rises, and the range switch one
+  // edge later; the frame stays in phase 5 until then
+  int   release_edges = 0;
+  int   ph_ref = 5;
+  logic held, range_held;
+  assign held       = (release_edges < 2);
+  assign range_held = (release_edges < 3);
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      rel_edges <= 0;
-      ph_ref    <= 5;
+      release_edges <= 0;
+      ph_ref        <= 5;
     end else begin
-      if (rel_edges < 3) rel_edges <= rel_edges + 1;
+      if (release_edges < 3) release_edges <= release_edges + 1;
       ph_ref <= held ? 5 : (ph_ref + 1) % 8;
     end
 
-  // Range: the pin through two flops; the register loads it at the rising
-  // edge of phase 5 and at every edge while the switch follows the pin.
-  logic meta_ref = 1'b0, sync_ref = 1'b0, rreg_ref = 1'b0;
+  // range pin through two flops; the register loads at phase 5's rising edge and at every
+  // edge while the switch follows the pin
+  logic meta_ref = 1'b0, sync_ref = 1'b0, range_reg_ref = 1'b0;
   always @(posedge clk) begin
     meta_ref <= range_hi;
     sync_ref <= meta_ref;
-    if (range_held || ph_ref == 4) rreg_ref <= sync_ref;
+    if (range_held || ph_ref == 4) range_reg_ref <= sync_ref;
   end
 
-  // Frame: sampled at the rising edge of phase 0, output at that of phase 5.
+  // frame sampled at phase 0's rising edge, code out at phase 5's
+  int   fine_expect = -1;           // set with a flash pattern, else -1
+  int   pattern = -1;
   real  f_vin = 0.0;
   logic f_range = 1'b1;
   int   f_code = 0;
+  int   f_pattern = -1;
   logic [7:1] f_bubble = '0;
   logic first_ref = 1'b1, changed_ref = 1'b0;
-  logic exp_valid = 1'b0;           // valid expected in the phase-5 cycle now running
-  int   exp_code = 0;               // code register expected
-  logic exp_rq = 1'b0;              // range_q expected
-  bit   out_edge = 0;               // the last rising edge was an output edge
+  logic exp_valid = 1'b0;
+  int   exp_code = 0;
+  logic exp_range_q = 1'b0;
+  int   exp_pattern = -1;
+  bit   out_edge = 0;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n || held) begin
@@ -108,62 +99,69 @@ module tb_guimon_ctrl;
       changed_ref <= 1'b0;
       exp_valid   <= 1'b0;
       exp_code    <= 0;
-      exp_rq      <= 1'b0;
+      exp_range_q <= 1'b0;
+      exp_pattern <= -1;
       out_edge    <= 0;
     end else begin
       out_edge  <= (ph_ref == 4);
-      exp_valid <= (ph_ref == 4) && !first_ref && !changed_ref && (sync_ref == rreg_ref);
-      if (ph_ref == 7) begin        // the sampling edge
-        f_vin    <= vin;
-        f_range  <= rreg_ref;
-        f_code   <= ideal_code(vin, rreg_ref ? 0.8 : 0.5);
-        f_bubble <= bubble;
+      exp_valid <= (ph_ref == 4) && !first_ref && !changed_ref && (sync_ref == range_reg_ref);
+      if (ph_ref == 7) begin
+        f_vin     <= vin;
+        f_range   <= range_reg_ref;
+        f_code    <= (fine_expect < 0) ? ideal_code(vin, range_reg_ref ? 0.8 : 0.5)
+                                       : (ideal_code(vin, range_reg_ref ? 0.8 : 0.5) & ~7) | fine_expect;
+        f_bubble  <= bubble;
+        f_pattern <= pattern;
       end
-      if (ph_ref == 4) begin        // the output edge
+      if (ph_ref == 4) begin
         exp_code    <= f_code;
-        exp_rq      <= f_range;
+        exp_range_q <= f_range;
+        exp_pattern <= f_pattern;
         first_ref   <= 1'b0;
         changed_ref <= 1'b0;
       end else begin
-        changed_ref <= changed_ref | (sync_ref != rreg_ref);
+        changed_ref <= changed_ref | (sync_ref != range_reg_ref);
       end
     end
 
-  // ---------------------------------------------------------------- checks
+  // checks, 10 ns after every edge
   task automatic check_outputs(input bit low_half);
-    int   p, lo, c;
-    bit   h;
-    logic e_smp, e_cclk, e_fclk, e_fwin, e_rsw, e_valid;
-    p = ph_ref;
-    h = held;
-    c = f_code >> 3;
-    e_smp   = h || p >= 5;
-    e_cclk  = !(!h && ((p <= 2 && low_half) || p == 3 || p == 4));
-    e_fclk  = !(!h && p == 4 && low_half);
-    e_fwin  = !h && (p == 3 || p == 4 || (p <= 2 && low_half));
-    e_rsw   = range_held ? range_hi : rreg_ref;
-    e_valid = !h && p == 5 && exp_valid;
+    int    p, lo, c;
+    bit    h;
+    string at;
+    logic  e_smp, e_cclk, e_fclk, e_fwin, e_range_sw, e_valid;
+    p  = ph_ref;
+    h  = held;
+    c  = f_code >> 3;
+    at = $sformatf("phase %0d%s", p, low_half ? "L" : "H");
+    e_smp      = h || p >= 5;
+    e_cclk     = !(!h && ((p <= 2 && low_half) || p == 3 || p == 4));
+    e_fclk     = !(!h && p == 4 && low_half);
+    e_fwin     = !h && (p == 3 || p == 4 || (p <= 2 && low_half));
+    e_range_sw = range_held ? range_hi : range_reg_ref;
+    e_valid    = !h && p == 5 && exp_valid;
     if (h || p >= 5 || p == 0) lo = 4;
     else if (p == 1)           lo = (c & 4) | 2;
     else if (p == 2)           lo = (c & 6) | 1;
     else                       lo = c;
 
-    if (smp !== e_smp)     fail($sformatf("phase %0d%s: smp = %b, expected %b", p, low_half ? "L" : "H", smp, e_smp));
-    if (smp_b !== !e_smp)  fail($sformatf("phase %0d%s: smp_b = %b", p, low_half ? "L" : "H", smp_b));
-    if (cclk !== e_cclk)   fail($sformatf("phase %0d%s: cclk = %b, expected %b", p, low_half ? "L" : "H", cclk, e_cclk));
-    if (fclk !== e_fclk)   fail($sformatf("phase %0d%s: fclk = %b, expected %b", p, low_half ? "L" : "H", fclk, e_fclk));
-    if (fwin !== e_fwin)   fail($sformatf("phase %0d%s: fwin = %b, expected %b", p, low_half ? "L" : "H", fwin, e_fwin));
+    if (smp !== e_smp)         fail($sformatf("%s: smp = %b, expected %b", at, smp, e_smp));
+    if (smp_b !== !e_smp)      fail($sformatf("%s: smp_b = %b", at, smp_b));
+    if (cclk !== e_cclk)       fail($sformatf("%s: cclk = %b, expected %b", at, cclk, e_cclk));
+    if (fclk !== e_fclk)       fail($sformatf("%s: fclk = %b, expected %b", at, fclk, e_fclk));
+    if (fwin !== e_fwin)       fail($sformatf("%s: fwin = %b, expected %b", at, fwin, e_fwin));
     if (sel_lo !== 8'(1 << lo))
-      fail($sformatf("phase %0d%s: sel_lo = %b, expected tap %0d", p, low_half ? "L" : "H", sel_lo, lo));
+      fail($sformatf("%s: sel_lo = %b, expected tap %0d", at, sel_lo, lo));
     if ({sel_hi, 1'b0} !== 9'(1 << (lo + 1)))
-      fail($sformatf("phase %0d%s: sel_hi = %b, expected tap %0d", p, low_half ? "L" : "H", sel_hi, lo + 1));
-    if (range_sw !== e_rsw) fail($sformatf("phase %0d%s: range_sw = %b, expected %b", p, low_half ? "L" : "H", range_sw, e_rsw));
-    if (valid !== e_valid)  fail($sformatf("phase %0d%s: valid = %b, expected %b", p, low_half ? "L" : "H", valid, e_valid));
-    if (code !== 6'(exp_code)) fail($sformatf("phase %0d%s: code = %0d (%b), expected %0d (vin %0.6f V, range %b)",
-                                              p, low_half ? "L" : "H", code, code, exp_code, f_vin, f_range));
-    if (range_q !== exp_rq) fail($sformatf("phase %0d%s: range_q = %b, expected %b", p, low_half ? "L" : "H", range_q, exp_rq));
+      fail($sformatf("%s: sel_hi = %b, expected tap %0d", at, sel_hi, lo + 1));
+    if (range_sw !== e_range_sw) fail($sformatf("%s: range_sw = %b, expected %b", at, range_sw, e_range_sw));
+    if (valid !== e_valid)     fail($sformatf("%s: valid = %b, expected %b", at, valid, e_valid));
+    if (code !== 6'(exp_code))
+      fail($sformatf("%s: code = %0d (%b), expected %0d (vin %0.6f V, range %b)",
+                     at, code, code, exp_code, f_vin, f_range));
+    if (range_q !== exp_range_q) fail($sformatf("%s: range_q = %b, expected %b", at, range_q, exp_range_q));
 
-    // One comparison of each finished frame, in the high half of phase 5.
+    // once a frame, in the high half of phase 5
     if (!h && p == 5 && !low_half && out_edge) begin
       frames_compared++;
       if ((ana.fs_at_sample == 0.8) !== (f_range == 1'b1))
@@ -171,7 +169,16 @@ module tb_guimon_ctrl;
       if (f_bubble != 0) bubble_frames++;
       if (exp_valid) begin
         frames_valid++;
-        if (code === 6'(exp_code) && range_q === exp_rq) seen[exp_rq][exp_code] = 1;
+        if (code === 6'(exp_code) && range_q === exp_range_q) seen[exp_range_q][exp_code] = 1;
+      end
+      if (exp_pattern >= 0) begin
+        patterns_compared++;
+        decoded[exp_pattern] = (^code === 1'bx) ? -2 : int'(code[2:0]);
+        if (code !== 6'(exp_code)) begin
+          pattern_misses++;
+          $display("# flash pattern q7..q1 = %b: fine code %0d, table %0d",
+                   7'(exp_pattern), decoded[exp_pattern], FINE_TABLE[exp_pattern]);
+        end
       end
     end
   endtask
@@ -179,20 +186,72 @@ module tb_guimon_ctrl;
   always @(posedge clk) begin #10.0; check_outputs(1'b0); end
   always @(negedge clk) begin #10.0; check_outputs(1'b1); end
 
-  // ---------------------------------------------------------------- stimulus
-  // Wait for a rising edge that starts phase p (frame running), plus 1 ns.
+  // every thermometer with no, one or two wrong outputs, against the decoded patterns: a
+  // clean thermometer and a lone bubble read exactly, one wrong output within 1 code, two
+  // within 2 codes unless the pattern is also a lone bubble of another thermometer and reads
+  // as that one
+  function automatic bit lone_bubble(input int ones, input int j);
+    return (j <= ones - 2) || (j >= ones + 3);
+  endfunction
+
+  int double_as_lone = 0;
+
+  task automatic check_wrong_outputs();
+    for (int t = 0; t <= 7; t++)
+      for (int a = 0; a <= 7; a++)
+        for (int b = a; b <= 7; b++) begin
+          int    flips, pat, m, limit;
+          bit    exact, other;
+          string what;
+          if (a == b && a != 0) continue;
+          flips = (a != 0) + (b != 0);
+          pat   = thermometer(t) ^ (a ? 1 << (a - 1) : 0) ^ (b ? 1 << (b - 1) : 0);
+          m     = decoded[pat];
+          what  = $sformatf("thermometer %0d with %0d wrong (q%0d q%0d)", t, flips, a, b);
+          if (m < 0) begin
+            fail($sformatf("%s: pattern %b not decoded", what, 7'(pat)));
+            continue;
+          end
+          exact = (flips == 0) || (flips == 1 && lone_bubble(t, b));
+          limit = exact ? 0 : flips;
+          other = 1'b0;
+          if (flips == 2)
+            for (int u = 0; u <= 7; u++)
+              for (int j = 1; j <= 7; j++)
+                if (u != t && lone_bubble(u, j) && pat == (thermometer(u) ^ (1 << (j - 1))) && m == u)
+                  other = 1'b1;
+          if (m > t + limit || m < t - limit) begin
+            if (other) double_as_lone++;
+            else fail($sformatf("%s: pattern %b reads %0d", what, 7'(pat), m));
+          end
+        end
+  endtask
+
+  // stimulus
   task automatic wait_phase(input int p);
     do begin @(posedge clk); #1.0; end while (held || ph_ref != p);
   endtask
 
-  // Set the input of the next frame during its tracking (phase 5).
+  // input of the next frame, set while it tracks (phase 5)
   task automatic frame(input real v, input logic [7:1] bub = '0);
     wait_phase(5);
-    vin    = v;
-    bubble = bub;
+    vin         = v;
+    bubble      = bub;
+    pattern     = -1;
+    fine_expect = -1;
   endtask
 
-  // Values seen at the next n output edges (high half of phase 5).
+  // a flash pattern in window c: the model's thermometer of level f, with bubble making it
+  // the pattern
+  task automatic pattern_frame(input int pat, input int c, input int f);
+    wait_phase(5);
+    vin         = (8 * c + f + 0.5) * 0.8 / 64.0;
+    bubble      = 7'(pat) ^ thermometer(f);
+    pattern     = pat;
+    fine_expect = FINE_TABLE[pat];
+  endtask
+
+  // valid and range_q at the next n output edges
   task automatic next_outputs(input int n, output logic [7:0] vld, output logic [7:0] rq);
     for (int i = 0; i < n; i++) begin
       do begin @(posedge clk); #1.0; end while (!out_edge);
@@ -206,10 +265,10 @@ module tb_guimon_ctrl;
     moves_checked = 1'b0;
     rst_n = 1'b0;
     #1.0;
-    if (smp !== 1'b1 || smp_b !== 1'b0 || cclk !== 1'b1 || fclk !== 1'b1 || valid !== 1'b0 ||
-        sel_lo !== 8'b0001_0000 || sel_hi !== 8'b0001_0000 || range_sw !== range_hi)
-      fail($sformatf("1 ns after reset: smp %b smp_b %b cclk %b fclk %b valid %b sel_lo %b sel_hi %b range_sw %b",
-                     smp, smp_b, cclk, fclk, valid, sel_lo, sel_hi, range_sw));
+    if (smp !== 1'b1 || smp_b !== 1'b0 || cclk !== 1'b1 || fclk !== 1'b1 || fwin !== 1'b0 ||
+        valid !== 1'b0 || sel_lo !== 8'b0001_0000 || sel_hi !== 8'b0001_0000 || range_sw !== range_hi)
+      fail($sformatf("1 ns after reset: smp %b smp_b %b cclk %b fclk %b fwin %b valid %b sel_lo %b sel_hi %b range_sw %b",
+                     smp, smp_b, cclk, fclk, fwin, valid, sel_lo, sel_hi, range_sw));
     moves_checked = 1'b1;
   endtask
 
@@ -219,7 +278,7 @@ module tb_guimon_ctrl;
   logic old_r;
 
   initial begin
-    // Power-up in reset: the pin undriven, then low.
+    // power-up in reset, the pin undriven at first
     rst_n = 1'bx;
     #1.0 rst_n = 1'b0;
     range_hi = 1'b1;
@@ -229,7 +288,7 @@ module tb_guimon_ctrl;
     moves_checked = 1'b1;
     repeat (2) frame(0.1031);
 
-    // 1. Code sweep in both ranges.
+    // code sweep: each code's centre and 1 uV inside each edge, both ranges
     for (int r = 1; r >= 0; r--) begin
       frame(0.1031);
       range_hi = r[0];
@@ -244,11 +303,10 @@ module tb_guimon_ctrl;
       frame(fs + 0.02);
     end
 
-    // 2. Bubbles: level f in a window c, one flash output inverted at j, a
-    //    0 with ones on both sides (j <= f - 2) or a 1 with zeros on both
-    //    sides (j >= f + 3); below q1 counts as a one, above q7 as a zero.
-    //    A flip at j = f - 1 or f + 2 leaves 1 0 1 or 0 1 0 at the edge, which
-    //    reads either way; it is an error of one code and not a bubble here.
+    // lone bubbles: level f, output j inverted, a 0 with ones on both sides (j <= f - 2) or
+    // a 1 with zeros on both sides (j >= f + 3); below q1 counts as a one, above q7 as a
+    // zero. A flip at j = f - 1 or f + 2 leaves 1 0 1 or 0 1 0 at the edge, which may read
+    // either way, and is covered by the patterns below.
     range_hi = 1'b1;
     repeat (3) frame(0.1031);
     for (int f = 0; f < 8; f++)
@@ -257,7 +315,12 @@ module tb_guimon_ctrl;
           frame((8 * ((f + j) % 8) + f + 0.5) * 0.8 / 64.0, 7'(1 << (j - 1)));
     frame(0.3031);
 
-    // 3. Reset in every phase, high and low half.
+    // all 128 flash patterns against the table, spread over windows and levels
+    for (int pat = 0; pat < 128; pat++) pattern_frame(pat, pat % 8, (pat / 8) % 8);
+    repeat (2) frame(0.3031);
+    check_wrong_outputs();
+
+    // reset in every phase, high and low half
     for (int p = 0; p < 8; p++)
       for (int half = 0; half < 2; half++) begin
         repeat (2) frame(0.0531 + 0.09 * p + 0.02 * half);
@@ -267,13 +330,12 @@ module tb_guimon_ctrl;
         vin = 0.7031 - 0.08 * p;
         repeat (2 + (p % 2)) @(posedge clk);
         #23.0 rst_n = 1'b1;
-        // The first frame after reset is not valid; the next one is.
         next_outputs(2, vld, rq);
         if (vld[0] !== 1'b0) fail($sformatf("reset in phase %0d: first frame after reset marked valid", p));
         if (vld[1] !== 1'b1) fail($sformatf("reset in phase %0d: second frame after reset not valid", p));
       end
 
-    // 4. Range flipped in every phase.
+    // range flipped in every phase: exactly one frame not valid, old tag before, new after
     for (int p = 0; p < 8; p++) begin
       repeat (2) frame(0.3031);
       wait_phase(p);
@@ -292,7 +354,7 @@ module tb_guimon_ctrl;
             fail($sformatf("range flip in phase %0d: frame %0d tagged %b", p, i, rq[i]));
     end
 
-    // A pulse on the pin inside one frame: that frame only, range kept.
+    // a pulse on the pin inside one frame: that frame not valid, range kept
     repeat (2) frame(0.3031);
     wait_phase(0);
     #10.0 old_r = range_hi;
@@ -307,16 +369,21 @@ module tb_guimon_ctrl;
 
     repeat (2) frame(0.3031);
 
-    // ---- figures
+    // figures
     failures += ana.errors;
     if (frames_compared < 100 || ana.coarse_fired == 0 || ana.flash_fired == 0)
       $fatal(1, "bench did not run its frames (%0d compared)", frames_compared);
+    if (patterns_compared != 128)
+      $fatal(1, "bench compared %0d flash patterns, not 128", patterns_compared);
     begin
       int n[2];
       n = '{0, 0};
       for (int r = 0; r < 2; r++) for (int k = 0; k < 64; k++) n[r] += seen[r][k];
       $display("# frames compared %0d, valid %0d, with a bubble %0d; codes seen: 0.5 V range %0d, 0.8 V range %0d; analog-side errors %0d",
                frames_compared, frames_valid, bubble_frames, n[0], n[1], ana.errors);
+      $display("# flash patterns compared %0d, missed %0d; double errors read as the thermometer they are a lone bubble of %0d",
+               patterns_compared, pattern_misses, double_as_lone);
+      $display("# cycles %0d", cycles);
       $display("failures = %0d", failures);
       $display("codes_checked = %0d", (n[0] < n[1]) ? n[0] : n[1]);
     end
