@@ -10,6 +10,43 @@ read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_SPEF)
 set_propagated_clock [all_clocks]
 
+# every driven net annotated from the SPEF; what remains unannotated must drive nothing
+set annotation_report $::env(FLOW_ANNOTATION)
+report_parasitic_annotation -report_unannotated > $annotation_report
+set channel [open $annotation_report]
+set annotation_text [read $channel]
+close $channel
+if { ![regexp {Found (\d+) unannotated drivers} $annotation_text -> unannotated] } {
+  puts "report_slack: no parasitic annotation report"
+  exit 1
+}
+set loaded_unannotated {}
+foreach line [split $annotation_text "\n"] {
+  if { ![regexp {^\s+(\S+)$} $line -> name] } { continue }
+  set pin [get_pins -quiet $name]
+  if { $pin ne "" } {
+    set nets [get_nets -quiet -of_objects $pin]
+  } elseif { [get_ports -quiet $name] ne "" } {
+    set nets [get_nets -quiet $name]
+  } else {
+    puts "report_slack: unannotated driver $name not found"
+    exit 1
+  }
+  foreach net $nets {
+    foreach load [get_pins -quiet -of_objects $net] {
+      if { [get_property $load direction] eq "input" } { lappend loaded_unannotated $name }
+    }
+    foreach port [get_ports -quiet -of_objects $net] {
+      if { [get_property $port direction] eq "output" } { lappend loaded_unannotated $name }
+    }
+  }
+}
+if { [llength $loaded_unannotated] > 0 } {
+  puts "report_slack: drivers with loads and no parasitics: [lsort -unique $loaded_unannotated]"
+  exit 1
+}
+puts "# SPEF read; $unannotated unannotated drivers, none with a load"
+
 # every endpoint and interface port constrained, one clock, no loop
 set setup_report $::env(FLOW_CHECK_SETUP)
 # check_setup returns 1 when it finds nothing to report

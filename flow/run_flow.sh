@@ -57,6 +57,7 @@ PY
 
 FLOW_ODB="$results/6_final.odb" FLOW_SDC="$root/flow/constraint.sdc" \
   FLOW_SPEF="$results/6_final.spef" FLOW_CHECK_SETUP="$work/check_setup.txt" \
+  FLOW_ANNOTATION="$work/annotation.txt" \
   SLOW_LIB="$libs/sky130_fd_sc_hd__ss_n40C_1v60.lib" \
   FAST_LIB="$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib" \
   SLOW_100C_LIB="$libs/sky130_fd_sc_hd__ss_100C_1v60.lib" \

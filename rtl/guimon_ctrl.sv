@@ -127,23 +127,17 @@ module guimon_ctrl (
   assign smp_b = ~track;
 
   // fine code
-  // A majority of three neighbours removes a lone bubble (below q1 reads as 1, above q7 as
-  // 0); the count of ones then keeps a double bubble within 2 codes of the edge, except two
-  // adjacent wrong outputs one output away from it, which read as the thermometer that they
-  // are a lone bubble of.
-  logic [8:0] therm;
-  logic [7:1] clean;
+  // The count of ones: k wrong outputs anywhere in the thermometer read within k codes of its
+  // edge. A majority of three before the count would read a lone bubble exactly but two
+  // adjacent wrong outputs one output from the edge 3 codes off (docs/notes/logic_signoff.md).
+  logic [7:1] q;
   logic [2:0] fine;
 
-  assign therm = {1'b0, q7, q6, q5, q4, q3, q2, q1, 1'b1};
-
-  for (genvar j = 1; j <= 7; j++) begin : g_majority
-    assign clean[j] = (therm[j-1] & therm[j]) | (therm[j] & therm[j+1]) | (therm[j-1] & therm[j+1]);
-  end
+  assign q = {q7, q6, q5, q4, q3, q2, q1};
 
   always_comb begin
     fine = 3'd0;
-    for (int j = 1; j <= 7; j++) fine = fine + 3'(clean[j]);
+    for (int j = 1; j <= 7; j++) fine = fine + 3'(q[j]);
   end
 
   // range

@@ -16,14 +16,14 @@ module tb_guimon_ctrl;
 
   // expected fine code of every flash pattern, indexed by {q7, ..., q1}
   int FINE_TABLE [128] = '{
-      0, 1, 1, 2, 0, 2, 3, 3, 0, 1, 2, 3, 2, 4, 4, 4,  // q7..q1 = 0000000 .. 0001111
-      0, 1, 1, 2, 1, 3, 4, 4, 2, 3, 4, 5, 3, 5, 5, 5,  // q7..q1 = 0010000 .. 0011111
-      0, 1, 1, 2, 0, 2, 3, 3, 1, 2, 3, 4, 3, 5, 5, 5,  // q7..q1 = 0100000 .. 0101111
-      2, 3, 3, 4, 3, 5, 6, 6, 3, 4, 5, 6, 4, 6, 6, 6,  // q7..q1 = 0110000 .. 0111111
-      0, 1, 1, 2, 0, 2, 3, 3, 0, 1, 2, 3, 2, 4, 4, 4,  // q7..q1 = 1000000 .. 1001111
-      1, 2, 2, 3, 2, 4, 5, 5, 3, 4, 5, 6, 4, 6, 6, 6,  // q7..q1 = 1010000 .. 1011111
-      2, 3, 3, 4, 2, 4, 5, 5, 3, 4, 5, 6, 5, 7, 7, 7,  // q7..q1 = 1100000 .. 1101111
-      3, 4, 4, 5, 4, 6, 7, 7, 4, 5, 6, 7, 5, 7, 7, 7   // q7..q1 = 1110000 .. 1111111
+      0, 1, 1, 2, 1, 2, 2, 3, 1, 2, 2, 3, 2, 3, 3, 4,  // q7..q1 = 0000000 .. 0001111
+      1, 2, 2, 3, 2, 3, 3, 4, 2, 3, 3, 4, 3, 4, 4, 5,  // q7..q1 = 0010000 .. 0011111
+      1, 2, 2, 3, 2, 3, 3, 4, 2, 3, 3, 4, 3, 4, 4, 5,  // q7..q1 = 0100000 .. 0101111
+      2, 3, 3, 4, 3, 4, 4, 5, 3, 4, 4, 5, 4, 5, 5, 6,  // q7..q1 = 0110000 .. 0111111
+      1, 2, 2, 3, 2, 3, 3, 4, 2, 3, 3, 4, 3, 4, 4, 5,  // q7..q1 = 1000000 .. 1001111
+      2, 3, 3, 4, 3, 4, 4, 5, 3, 4, 4, 5, 4, 5, 5, 6,  // q7..q1 = 1010000 .. 1011111
+      2, 3, 3, 4, 3, 4, 4, 5, 3, 4, 4, 5, 4, 5, 5, 6,  // q7..q1 = 1100000 .. 1101111
+      3, 4, 4, 5, 4, 5, 5, 6, 4, 5, 5, 6, 5, 6, 6, 7   // q7..q1 = 1110000 .. 1111111
   };
 
   int failures = 0;
@@ -187,43 +187,21 @@ module tb_guimon_ctrl;
   always @(negedge clk) begin #10.0; check_outputs(1'b1); end
 
   // every thermometer with no, one or two wrong outputs, against the decoded patterns: a
-  // clean thermometer and a lone bubble read exactly, one wrong output within 1 code, two
-  // within 2 codes unless the pattern is also a lone bubble of another thermometer and reads
-  // as that one
-  function automatic bit lone_bubble(input int ones, input int j);
-    return (j <= ones - 2) || (j >= ones + 3);
-  endfunction
-
-  int double_as_lone = 0;
-
+  // clean thermometer reads exactly, k wrong outputs within k codes
   task automatic check_wrong_outputs();
     for (int t = 0; t <= 7; t++)
       for (int a = 0; a <= 7; a++)
         for (int b = a; b <= 7; b++) begin
-          int    flips, pat, m, limit;
-          bit    exact, other;
+          int    flips, pat, m;
           string what;
           if (a == b && a != 0) continue;
           flips = (a != 0) + (b != 0);
           pat   = thermometer(t) ^ (a ? 1 << (a - 1) : 0) ^ (b ? 1 << (b - 1) : 0);
           m     = decoded[pat];
           what  = $sformatf("thermometer %0d with %0d wrong (q%0d q%0d)", t, flips, a, b);
-          if (m < 0) begin
-            fail($sformatf("%s: pattern %b not decoded", what, 7'(pat)));
-            continue;
-          end
-          exact = (flips == 0) || (flips == 1 && lone_bubble(t, b));
-          limit = exact ? 0 : flips;
-          other = 1'b0;
-          if (flips == 2)
-            for (int u = 0; u <= 7; u++)
-              for (int j = 1; j <= 7; j++)
-                if (u != t && lone_bubble(u, j) && pat == (thermometer(u) ^ (1 << (j - 1))) && m == u)
-                  other = 1'b1;
-          if (m > t + limit || m < t - limit) begin
-            if (other) double_as_lone++;
-            else fail($sformatf("%s: pattern %b reads %0d", what, 7'(pat), m));
-          end
+          if (m < 0) fail($sformatf("%s: pattern %b not decoded", what, 7'(pat)));
+          else if (m > t + flips || m < t - flips)
+            fail($sformatf("%s: pattern %b reads %0d", what, 7'(pat), m));
         end
   endtask
 
@@ -239,6 +217,16 @@ module tb_guimon_ctrl;
     bubble      = bub;
     pattern     = -1;
     fine_expect = -1;
+  endtask
+
+  // a lone bubble in window c: the model's thermometer of level f with bub inverted, read as
+  // the table gives
+  task automatic bubble_frame(input int c, input int f, input logic [7:1] bub);
+    wait_phase(5);
+    vin         = (8 * c + f + 0.5) * 0.8 / 64.0;
+    bubble      = bub;
+    pattern     = -1;
+    fine_expect = FINE_TABLE[int'(thermometer(f) ^ bub)];
   endtask
 
   // a flash pattern in window c: the model's thermometer of level f, with bubble making it
@@ -303,16 +291,15 @@ module tb_guimon_ctrl;
       frame(fs + 0.02);
     end
 
-    // lone bubbles: level f, output j inverted, a 0 with ones on both sides (j <= f - 2) or
-    // a 1 with zeros on both sides (j >= f + 3); below q1 counts as a one, above q7 as a
-    // zero. A flip at j = f - 1 or f + 2 leaves 1 0 1 or 0 1 0 at the edge, which may read
-    // either way, and is covered by the patterns below.
+    // lone bubbles away from the edge in every window: level f, output j inverted, a 0 with
+    // ones on both sides (j <= f - 2) or a 1 with zeros on both sides (j >= f + 3), below q1
+    // counting as a one and above q7 as a zero; each reads one code off the level
     range_hi = 1'b1;
     repeat (3) frame(0.1031);
     for (int f = 0; f < 8; f++)
       for (int j = 1; j <= 7; j++)
         if (j <= f - 2 || j >= f + 3)
-          frame((8 * ((f + j) % 8) + f + 0.5) * 0.8 / 64.0, 7'(1 << (j - 1)));
+          bubble_frame((f + j) % 8, f, 7'(1 << (j - 1)));
     frame(0.3031);
 
     // all 128 flash patterns against the table, spread over windows and levels
@@ -381,8 +368,7 @@ module tb_guimon_ctrl;
       for (int r = 0; r < 2; r++) for (int k = 0; k < 64; k++) n[r] += seen[r][k];
       $display("# frames compared %0d, valid %0d, with a bubble %0d; codes seen: 0.5 V range %0d, 0.8 V range %0d; analog-side errors %0d",
                frames_compared, frames_valid, bubble_frames, n[0], n[1], ana.errors);
-      $display("# flash patterns compared %0d, missed %0d; double errors read as the thermometer they are a lone bubble of %0d",
-               patterns_compared, pattern_misses, double_as_lone);
+      $display("# flash patterns compared %0d, missed %0d", patterns_compared, pattern_misses);
       $display("# cycles %0d", cycles);
       $display("failures = %0d", failures);
       $display("codes_checked = %0d", (n[0] < n[1]) ? n[0] : n[1]);
