@@ -1,11 +1,14 @@
-"""The datasheet's plots, from the records of a sign-off run (schematic netlists).
+"""The datasheet's plots, from the records of a sign-off run.
 
     python3 docs/plots.py [RUN]     RUN: build/signoff/guimon (a whole `signoff run`, default)
 
 Writes docs/img/transfer.png (conv08 and conv05 codes against the ideal transfer, per corner),
-docs/img/offset.png (cmp_offset's 30 trip points at tt) and docs/img/droop.png (the hold node in
-the four frames of the hold bench, per corner). Needs matplotlib. The PNGs are generated files:
-committed with this script, remade by running it on a new sign-off run.
+docs/img/offset.png (cmp_offset's 30 trip points at tt), docs/img/droop.png (the hold node in
+the four frames of the hold bench, per corner), and from the model benches' parameters at
+ss_cold docs/img/linearity.png (worst INL and DNL of the 500 draws, and the INL and DNL of the
+median draw) and docs/img/sndr.png (SNDR of the same draws). The converter benches simulate the
+flash bank as extracted and the other blocks as schematic. Needs matplotlib. The PNGs are
+generated files: committed with this script, remade by running it on a new sign-off run.
 """
 
 import glob
@@ -19,8 +22,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from guimon import droop, levels as lv                           # noqa: E402
-from guimon.measure import ideal_code, read_wrdata, sample_codes   # noqa: E402
+from guimon import droop, levels as lv, model                    # noqa: E402
+from guimon.measure import (dnl_inl, ideal_code, read_wrdata, sample_codes,  # noqa: E402
+                            transfer_from_histogram)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BITS = ["v(code%d)" % k for k in range(5, -1, -1)]
@@ -42,7 +46,7 @@ def transfer(run, out):
             path = os.path.join(run, "spec", bench, corner, "conv.txt")
             if os.path.exists(path):
                 ax.plot([v * 1e3 for v in vin], codes(path, VDD[corner]), mark, ms=5, mfc="none", label=corner)
-        ax.set_title("%s: 0 to %g V range (schematic)" % (bench, fs), fontsize=9)
+        ax.set_title("%s: 0 to %g V range (flash extracted)" % (bench, fs), fontsize=9)
         ax.set_xlabel("input, mV")
         ax.set_ylabel("code")
         ax.legend(fontsize=7)
@@ -61,7 +65,7 @@ def offset(run, out):
         return
     fig, ax = plt.subplots(figsize=(4.5, 3.2))
     ax.hist(vals, bins=12, color="C0")
-    ax.set_title("flash comparator offset, tt, %d samples: sigma %.2f mV (schematic)" % (len(vals), np.std(vals)), fontsize=8)
+    ax.set_title("flash comparator offset, tt, %d samples: sigma %.2f mV (extracted)" % (len(vals), np.std(vals)), fontsize=8)
     ax.set_xlabel("trip point hold - f4, mV")
     ax.set_ylabel("samples")
     fig.tight_layout()
@@ -82,10 +86,82 @@ def droop_plot(run, out):
     ax.set_xticklabels(["0.00625 V\nto 0.8", "0.79375 V\nto 0", "0.38125 V\nto 0", "0.38125 V\nto 0.8"], fontsize=7)
     ax.set_ylabel("droop, mV")
     ax.set_yscale("log")
-    ax.set_title("hold droop before the comparator edges (schematic)", fontsize=8)
+    ax.set_title("hold droop before the comparator edges (flash extracted)", fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
+
+
+def model_params(run, bench, corner="ss_cold"):
+    path = os.path.join(run, "spec", bench, corner, "parameters.json")
+    if not os.path.exists(path):
+        return None
+    with open(path) as f:
+        return model.Parameters.from_json(f.read())
+
+
+def one_draw(draws, k):
+    return model.Draws(*(getattr(draws, name)[k:k + 1] for name in
+                         ("string_error", "ladder_error", "coarse_offset", "flash_offset")))
+
+
+def linearity_plot(run, out):
+    """The 500 draws of model.yields (same seed): worst |INL| and |DNL| of each range, and the
+    INL and DNL of the draw with the median worst INL in the 0.8 V range."""
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.2))
+    median = None
+    for bench, fs, colour in (("model08", 0.8, "C0"), ("model05", 0.5, "C1")):
+        p = model_params(run, bench)
+        if p is None:
+            continue
+        draws = model.draw(p, 500, np.random.default_rng(1))
+        lin = model.linearity(p, draws)
+        inl = np.array([i for _, i, _ in lin])
+        dnl = np.array([d for _, _, d in lin])
+        bins = np.linspace(0, 1.5, 31)
+        axes[0].hist(inl, bins=bins, histtype="step", color=colour, label="0 to %g V" % fs)
+        axes[1].hist(dnl, bins=bins, histtype="step", color=colour, label="0 to %g V" % fs)
+        if bench == "model08":
+            k = int(np.argsort(inl)[len(inl) // 2])
+            median = (p, one_draw(draws, k))
+    for ax, what in ((axes[0], "worst |INL|"), (axes[1], "worst |DNL|")):
+        ax.axvline(1.0, color="r", lw=1)
+        ax.set_xlabel("%s, LSB" % what)
+        ax.set_ylabel("draws of 500")
+        ax.set_title("%s, model, ss_cold parameters" % what, fontsize=8)
+        ax.legend(fontsize=7)
+    if median is not None:
+        p, d = median
+        codes = model.convert(p, d, model.ramp(p), previous=model.ramp(p))[0]
+        t = transfer_from_histogram(np.bincount(codes, minlength=64), p.full_scale, model.BITS)
+        lin = dnl_inl(t, method="ideal")
+        axes[2].plot(np.arange(64), lin.inl, ".-", ms=3, lw=0.8, label="INL")
+        axes[2].plot(np.arange(64), lin.dnl, ".-", ms=3, lw=0.8, label="DNL")
+        axes[2].set_xlabel("code")
+        axes[2].set_ylabel("LSB")
+        axes[2].set_title("median draw, 0 to 0.8 V, model, ss_cold", fontsize=8)
+        axes[2].legend(fontsize=7)
+        axes[2].grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def sndr_plot(run, out):
+    fig, ax = plt.subplots(figsize=(4.5, 3.2))
+    for bench, fs, colour in (("model08", 0.8, "C0"), ("model05", 0.5, "C1")):
+        p = model_params(run, bench)
+        if p is None:
+            continue
+        y = model.yields(p, count=500, seed=1)
+        ax.hist(y.sndr_db, bins=np.linspace(30, 38, 33), histtype="step", color=colour,
+                label="0 to %g V" % fs)
+    ax.axvline(34.0, color="r", lw=1, label="34 dB")
+    ax.set_xlabel("SNDR, dB (99.6 kHz, 2 MS/s, 1024 samples)")
+    ax.set_ylabel("draws of 500")
+    ax.set_title("SNDR, model, ss_cold parameters", fontsize=8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
 
 
 def main(argv):
@@ -94,6 +170,8 @@ def main(argv):
     transfer(run, os.path.join(HERE, "img", "transfer.png"))
     offset(run, os.path.join(HERE, "img", "offset.png"))
     droop_plot(run, os.path.join(HERE, "img", "droop.png"))
+    linearity_plot(run, os.path.join(HERE, "img", "linearity.png"))
+    sndr_plot(run, os.path.join(HERE, "img", "sndr.png"))
 
 
 if __name__ == "__main__":
