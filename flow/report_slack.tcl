@@ -33,6 +33,8 @@ foreach line [split $annotation_text "\n"] {
     exit 1
   }
   foreach net $nets {
+    # an output pin left unconnected has no net
+    if { $net eq "NULL" } { continue }
     foreach load [get_pins -quiet -of_objects $net] {
       if { [get_property $load direction] eq "input" } { lappend loaded_unannotated $name }
     }

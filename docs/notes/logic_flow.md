@@ -47,15 +47,16 @@ the SPEF, when OpenSTA reports any warning (`[WARNING STA-`) in a flow step or i
 run, or when a log line warns about an SDC file, and when check_setup finds an unconstrained
 endpoint, an output without an output delay, an input without an input delay, an unclocked
 register, a loop or more than one clock at a register. The drivers that the SPEF leaves
-unannotated (10 in the last run) drive nothing: unused adder sums, a tie cell's unused output
+unannotated (9 in the last run) drive nothing: unused adder sums, a tie cell's unused output
 and the clock tree's dummy loads.
 OpenSTA drops a constraint that it cannot apply with a warning only, which is why a warning
 fails the run. Note that check_setup returns 1 when it finds nothing, so the slack script also
 fails on any text that it writes.
 
-Last run (signoff sim flow, one run, with the RTL of the logic sign-off repairs): route
-violations 0, setup slack 3.387 ns and hold slack 0.106 ns at the flow's corners, 3.641 ns and
-0.108 ns at 100 C, SPEF read. The setup path that binds is range_reg to range_sw at slow.
+Last run (signoff sim flow, one run, with the RTL of the logic sign-off repairs and the count
+of ones as the fine decoder): route violations 0, setup slack 3.383 ns and hold slack 0.093 ns
+at the flow's corners, 3.636 ns and 0.110 ns at 100 C, SPEF read. The setup path that binds
+runs from rst_sync_n to coarse_fall[0], a falling-edge register, at slow.
 
 ## Failures met on the way
 

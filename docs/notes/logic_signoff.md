@@ -36,9 +36,9 @@ cclk, fwin, fclk and the selects follows its clk edge by 0.39 to 0.71 ns, and fw
 0.14 ns before cclk falls. That order is made by the flash bank, which closes its tap-side
 switches only once the coarse comparator has isolated (docs/notes/fwin_order.md). The SDC now
 times every interface pin from the edge that launches it, and flow/run_flow.sh fails on any
-OpenSTA warning, a missing SPEF and any unconstrained endpoint. signoff sim flow: route
-violations 0, setup 3.387 ns and hold 0.106 ns at the flow's corners, 3.641 ns and 0.108 ns at
-100 C.
+OpenSTA warning, a missing SPEF and any unconstrained endpoint. signoff sim flow (with the
+count of ones as the decoder): route violations 0, setup 3.383 ns and hold 0.093 ns at the
+flow's corners, 3.636 ns and 0.110 ns at 100 C.
 
 ## The range synchroniser's first flop was unconstrained
 
