@@ -1,23 +1,17 @@
-* guimon_ctrl_cosim: the conversion control for the converter's transient benches.
-* The same RTL (rtl/guimon_ctrl.sv, compiled by make rtl into build/rtl/guimon_ctrl.vvp) runs in
-* Icarus inside ngspice's d_cosim, behind kit-cell drivers: every output reaches the analog
-* blocks through a sky130_fd_sc_hd__buf_2 (transistors, on vdd), so switch gates and clocks
-* see a real driver's edges and load. Inputs are read at mid-supply. With the logic as kit-cell
-* transistors (build/rtl/guimon_ctrl.spice) a conversion run took over 10 CPU-minutes; the
-* logic's own power is measured on those transistors by guimon.logic_power, the conv08 bench's
-* post script, and added to the converter's (docs/notes/cosim.md).
-* The bridges' own delays are set to 10 ps (XSPICE's default is 1 ns).
-* Same ports as guimon_ctrl; the benches include this file in its place.
+* the RTL runs in Icarus inside d_cosim because the kit-cell transistor netlist took over 10
+* CPU-minutes a conversion. the logic's own power is measured on those transistors by
+* guimon.logic_power and added to the converter's (docs/notes/cosim.md)
 .subckt guimon_ctrl clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7 smp smp_b sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk fwin range_sw code0 code1 code2 code3 code4 code5 valid range_q vdd vss
 aib [clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7] [d_clk d_rst_n d_range_hi d_cmp_c d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7] guimon_ctrl_in
+* inputs are read at mid-supply, and the bridge delays are 10 ps instead of the 1 ns default
 .model guimon_ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 actl [d_clk d_rst_n d_range_hi d_cmp_c d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7] [do_smp do_smp_b do_sel_lo0 do_sel_lo1 do_sel_lo2 do_sel_lo3 do_sel_lo4 do_sel_lo5 do_sel_lo6 do_sel_lo7 do_sel_hi1 do_sel_hi2 do_sel_hi3 do_sel_hi4 do_sel_hi5 do_sel_hi6 do_sel_hi7 do_sel_hi8 do_cclk do_fclk do_fwin do_range_sw do_code0 do_code1 do_code2 do_code3 do_code4 do_code5 do_valid do_range_q] guimon_ctrl_vvp
 .model guimon_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/guimon_ctrl.vvp"]
 aob [do_smp do_smp_b do_sel_lo0 do_sel_lo1 do_sel_lo2 do_sel_lo3 do_sel_lo4 do_sel_lo5 do_sel_lo6 do_sel_lo7 do_sel_hi1 do_sel_hi2 do_sel_hi3 do_sel_hi4 do_sel_hi5 do_sel_hi6 do_sel_hi7 do_sel_hi8 do_cclk do_fclk do_fwin do_range_sw do_code0 do_code1 do_code2 do_code3 do_code4 do_code5 do_valid do_range_q] [a_smp a_smp_b a_sel_lo0 a_sel_lo1 a_sel_lo2 a_sel_lo3 a_sel_lo4 a_sel_lo5 a_sel_lo6 a_sel_lo7 a_sel_hi1 a_sel_hi2 a_sel_hi3 a_sel_hi4 a_sel_hi5 a_sel_hi6 a_sel_hi7 a_sel_hi8 a_cclk a_fclk a_fwin a_range_sw a_code0 a_code1 a_code2 a_code3 a_code4 a_code5 a_valid a_range_q] guimon_ctrl_out
 .model guimon_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-* output drivers: buf_2 (A VGND VNB VPB VPWR X), the strength of the synthesised netlist's
-* drivers of the analog-facing outputs; code, valid and range_q get the same (each drives one
-* inv_1 in the benches)
+* output drivers
+* buf_2, the strength of the synthesised netlist's drivers of the analog-facing outputs, so switch
+* gates and clocks see a real driver's edges and load
 xb_smp a_smp vss vss vdd vdd smp sky130_fd_sc_hd__buf_2
 xb_smp_b a_smp_b vss vss vdd vdd smp_b sky130_fd_sc_hd__buf_2
 xb_sel_lo0 a_sel_lo0 vss vss vdd vdd sel_lo0 sky130_fd_sc_hd__buf_2

@@ -1,11 +1,6 @@
-* guimon_flash: the fine flash, 7 comparators on the ladder between vlo and vhi.
-* q_j = (hold > f_j), a thermometer code; all seven fire together on clk falling.
-* Each comparator isolates both of its inputs onto its own matched capacitors before it fires
-* (guimon_cmp), so the seven kicks never meet on the shared hold node. ton (fwin) keeps their
-* tap-side switches open while the SAR moves the window. The switches close only when ton is high
-* and the coarse comparator has isolated its own inputs (coarse_iso, its output isolated): the
-* capacitors still hold the last window and pull vlo by up to 89 mV when they rejoin the ladder,
-* and a coarse decision must never see that, whatever the skew between fwin and cclk.
+* the tap-side switches close only with ton (fwin) and coarse_iso both high. the capacitors still
+* hold the last window and pull vlo by up to 89 mV when they rejoin the ladder, and a coarse
+* decision must not see that, whatever the skew between fwin and cclk
 .subckt guimon_flash hold vlo vhi clk ton coarse_iso q1 q2 q3 q4 q5 q6 q7 vdd vss
 xlad vlo vhi f1 f2 f3 f4 f5 f6 f7 vss guimon_ladder
 xg1 ton coarse_iso taps_on vdd vss guimon_flash_and
@@ -18,7 +13,8 @@ xc6 hold f6 clk taps_on q6 iso6 vdd vss guimon_cmp
 xc7 hold f7 clk taps_on q7 iso7 vdd vss guimon_cmp
 .ends guimon_flash
 
-* taps_on: ton and coarse_iso, driving seven three-input NAND gates and a wire across the bank
+* taps_on driver
+* drives seven three-input NAND gates and a wire across the bank
 .subckt guimon_flash_and a b y vdd vss
 xp1 yb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the comparator's inverter pfet
 xp2 yb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xp1

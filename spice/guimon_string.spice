@@ -1,18 +1,7 @@
-* guimon_string: the reference string. 8 equal res_high_po segments from t8 down to t0 = vss,
-* under a series resistor Rs = 0.6 x (8 R) from vref to t8, made of the same unit; an lvt
-* transmission gate across Rs, on when range_hi = 1, gives the 0.8 V range (t8 = vref); off,
-* t8 = vref x 8 / 12.8 = 0.5 V for the 0.5 V range.
-* Unit: res_high_po w = 2.85 um, l = 7.54 um, 1.0 kOhm at tt (sizing/size.py): 8 kOhm string,
-* 100 uA and 80 uW from the 0.8 V reference in the 0.8 V range. Mismatch, the kit's sheet term
-* (2.06 % um / sqrt(W L)) and contact-head term together: 0.58 % a unit, 0.066 LSB sigma at the
-* worst tap (sizing/sizes.md); narrower units lose to the heads (w = 1.41 um: 0.16 LSB).
-* Range switch: the nfet carries the 100 uA. Its gate has 0.9 V over t8 at ss_cold (1.7 V, -40 C)
-* with its body 0.8 V below, so it is made 476 um wide: 7.9 Ohm with the pfet, 0.8 mV at t8 on
-* top of the reference's own 10 Ohm. At 420 um (9.1 Ohm) the top window's worst tap was 2.01 mV
-* off at ff, 1.7 V, 125 C with res and cap low, over the 2.0 mV of taps_top; at 476 um 1.93 mV.
-* The lvt pfet, well on vdd, passes 0.8 V at 0.59 kOhm there and keeps its 140 um, so
-* guimon_string_inv drives the same load as before.
-* Wire loads: 5 fF a tap (estimate). Junction areas: 0.29 um x W per finger edge.
+* t8 = vref x 8 / 12.8 = 0.5 V with the range switch off, and t8 = vref with it on.
+* units are 2.85 um wide because narrower ones lose to the contact heads (1.41 um gives 0.16 LSB
+* sigma at the worst tap against 0.066 LSB).
+* junction areas 0.29 um x W per finger edge
 .subckt guimon_string vref range_hi t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
 * eight segments
 xr1 t1 t0 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit: 1 kOhm, the string's R; 2.85 um wide against head mismatch
@@ -23,7 +12,9 @@ xr5 t5 t4 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xr6 t6 t5 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xr7 t7 t6 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xr8 t8 t7 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
-* Rs = 4.8 units: four in series, then one unit in parallel with four in series (0.8 unit)
+
+* series resistor Rs = 4.8 units
+* four in series, then one unit in parallel with four in series (0.8 unit)
 xs1 vref s1 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs2 s1 s2 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs3 s2 s3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
@@ -33,10 +24,17 @@ xs6 s4 p1 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs7 p1 p2 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs8 p2 p3 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
 xs9 p3 t8 vss sky130_fd_pr__res_high_po w=2.85 l=7.54 $ unit
-* range switch across Rs and its gate driver
+
+* range switch and its gate driver
+* the nfet carries the 100 uA with only 0.9 V of gate over t8 at ss_cold and its body 0.8 V below,
+* so it is 476 um wide. at 420 um the top window's worst tap was 2.01 mV off at ff, 1.7 V,
+* 125 C, over the 2.0 mV of taps_top, and at 476 um it is 1.93 mV. the pfet keeps its 140 um so
+* that guimon_string_inv drives the same load
 xin range_hi range_b vdd vss guimon_string_inv
 xsn vref range_hi t8 vss sky130_fd_pr__nfet_01v8_lvt w=476 l=0.15 nf=68 ad=71.4 as=73.4 pd=578 ps=593 $ 68 fingers of 7 um: 7.9 Ohm with xsp at ss_cold, 3.8 Ohm at tt
 xsp vref range_b t8 vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 nf=20 ad=21 as=23 pd=170 ps=186 $ 0.59 kOhm at ss_cold: not worth widening
+
+* wire loads, estimated
 cw1 t1 vss 5f
 cw2 t2 vss 5f
 cw3 t3 vss 5f
@@ -47,7 +45,7 @@ cw7 t7 vss 5f
 cw8 t8 vss 5f
 .ends guimon_string
 
-* range switch pfet gate driver: 0.2 pF of gate in ~1 ns
+* range switch pfet driver
 .subckt guimon_string_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives ~0.2 pF of gate
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet

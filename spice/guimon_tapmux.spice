@@ -1,14 +1,7 @@
-* guimon_tapmux: two one-level, one-hot 8:1 lvt transmission-gate multiplexers.
-* lo: vlo = t_k for sel_lo_k = 1 (k = 0..7); hi: vhi = t_k for sel_hi_k = 1 (k = 1..8).
-* The complements are made inside, one minimum inverter a gate.
-* The ladder's 1.5 uA crosses both switches of a window, so each gate is kept at or under
-* 0.26 kOhm at its own tap (0.4 mV). The nfets of t5..t8 are widened for this because the lvt
-* nfet loses its overdrive near 0.8 V at ss_cold and the lvt pfet, well on vdd, barely conducts
-* there (20 kOhm for 4 um at 0.8 V). A 4 um gate on t8 was 1.15 kOhm at ss_cold.
-* Settling: the string's Thevenin resistance is at most 2 kOhm, so (2.3 kOhm) x ~0.4 pF on vlo
-* settles to 0.5 mV in ~7 ns, within the 31 ns a coarse decision allows.
-* Junction areas: 0.29 um x W a diffusion strip; multi-finger nfets put their inner strips on
-* vlo or vhi. Wire loads: 10 fF on vlo and on vhi (estimate).
+* the ladder's 1.5 uA crosses both switches of a window, so each gate is kept at or under
+* 0.26 kOhm at its own tap (0.4 mV). the nfets of t5..t8 are widened because the lvt nfet loses
+* its overdrive near 0.8 V at ss_cold and the lvt pfet barely conducts there (20 kOhm for 4 um).
+* junction areas 0.29 um x W a strip, and multi-finger nfets put their inner strips on vlo or vhi
 .subckt guimon_tapmux t0 t1 t2 t3 t4 t5 t6 t7 t8 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 vlo vhi vdd vss
 * low multiplexer
 xil0 sel_lo0 sel_lo0_b vdd vss guimon_tapmux_inv
@@ -35,6 +28,7 @@ xpl6 t6 sel_lo6_b vlo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xil7 sel_lo7 sel_lo7_b vdd vss guimon_tapmux_inv
 xnl7 t7 sel_lo7 vlo vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 $ 0.17 kOhm at 0.7 V (ss_cold)
 xpl7 t7 sel_lo7_b vlo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpl0
+
 * high multiplexer
 xih1 sel_hi1 sel_hi1_b vdd vss guimon_tapmux_inv
 xnh1 t1 sel_hi1 vhi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.26 kOhm or less up to 0.4 V (ff_hot)
@@ -64,7 +58,7 @@ cw1 vlo vss 10f
 cw2 vhi vss 10f
 .ends guimon_tapmux
 
-* select complement: one minimum inverter (the lvt pfet gate is ~4 fF)
+* select complement
 .subckt guimon_tapmux_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x the nfet
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
