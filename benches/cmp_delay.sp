@@ -1,32 +1,27 @@
 cmp_delay: flash comparator decision time at 1 mV overdrive, 0.8 V common mode
-* guimon_flash with its inputs as in the converter: hold from vin through 10 kOhm and the
-* sampler (floating while the flash fires, coarse comparator on it too), the ladder on the
-* string through the tap multiplexer (window 7, the top segment). The reference is raised so
-* that the top fine tap f7 sits at 0.8 V: vref = 0.8 V x 0.8 / 0.7875.
-* Three frames of 500 ns, timed as the converter's: sample at 100 ns, fire the flash 281.25 ns
-* later (phase 4's falling edge) for 31.25 ns, track from 312.5 ns (phase 5).
-* Frame 1 sets q7 low (10 mV under f7), frame 2 puts the held input 1 mV over f7 (q7 rises),
-* frame 3 1 mV under it (q7 falls). The overdrive is held to 1 mV against the tap measured just
-* before each firing edge: three passes, each correcting the source by the last one's error.
-* Figure: tdec_ns, the slower of the two decisions, from fclk at mid-supply to q7 at mid-supply.
+* the reference is raised so that the top fine tap f7 of window 7 sits at 0.8 V
+* the overdrive is corrected in three passes against the tap read just before each firing edge
 .param vdd=1.8 vref=0.8
 .param vrefb={vref*0.8/0.7875}
 .param v2=0.801 v3=0.799
 vdd vdd 0 {vdd}
 vr vrs 0 {vrefb}
 rr vrs vref 10
-* input: through 10 kOhm; the level changes during tracking
+
+* input through 10 kOhm
 vin vins 0 pwl(0 0.79 415n 0.79 425n {v2} 915n {v2} 925n {v3})
 rin vins vin 10k
-* digital drives: 0.3 ns edges through 100 Ohm
+
+* digital drives
 vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.30n 0 412.5n 0 412.80n {vdd} 600n {vdd} 600.30n 0 912.5n 0 912.80n {vdd} 1100n {vdd} 1100.30n 0 1412.5n 0 1412.80n {vdd})
 rsmp smps smp 100
 vsmpb smpbs 0 pwl(0 0 100n 0 100.30n {vdd} 412.5n {vdd} 412.80n 0 600n 0 600.30n {vdd} 912.5n {vdd} 912.80n 0 1100n 0 1100.30n {vdd} 1412.5n {vdd} 1412.80n 0)
 rsmpb smpbs smp_b 100
 vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd} 881.25n {vdd} 881.55n 0 912.5n 0 912.80n {vdd} 1381.25n {vdd} 1381.55n 0 1412.5n 0 1412.80n {vdd})
 rfclk fclks fclk 100
-* fwin: the flash's tap-side switches close at phase 3, 94 ns before it fires, as in the converter;
-* coarse_iso high: the coarse comparator is isolated through phases 3 and 4
+
+* the tap-side switches close at phase 3, 94 ns before the flash fires, and coarse_iso is held
+* high as the coarse comparator is isolated through phases 3 and 4
 vfwin fwins 0 pwl(0 0 287.5n 0 287.80n {vdd} 412.5n {vdd} 412.80n 0 787.5n 0 787.80n {vdd} 912.5n {vdd} 912.80n 0 1287.5n 0 1287.80n {vdd} 1412.5n {vdd} 1412.80n 0)
 rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
@@ -36,12 +31,15 @@ vsel1 sels1 0 {vdd}
 rsel1 sels1 selon 100
 vsel0 offs 0 0
 rsel0 offs seloff 100
+
+* dut
 xsmp vin hold smp smp_b vdd 0 guimon_sampler
 xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
 xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon vlo vhi vdd 0 guimon_tapmux
 xcc hold vlo cclk vdd qc qiso vdd 0 guimon_cmp
 xfl hold vlo vhi fclk fwin vdd q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
-* each output loaded by the next stage's input
+
+* output loads
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
 xl3 q3 0 0 vdd vdd l3 sky130_fd_sc_hd__inv_1
@@ -50,10 +48,13 @@ xl5 q5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
 xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
 xlc qc 0 0 vdd vdd lc sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(hold) v(xfl.f7) v(q7) v(fclk) v(smp) v(vdd)
 let vhalf = 0
+
+* overdrive passes
 let nv2 = 0.801
 let nv3 = 0.799
 let pass = 0
@@ -74,6 +75,8 @@ while pass < 3
   end
   let pass = pass + 1
 end
+
+* decision time
 let vhalf = 0.5*v(vdd)[0]
 meas tran tck2 when v(fclk)=$&vhalf td=870n fall=1
 meas tran tq2 when v(q7)=$&vhalf td=870n rise=1

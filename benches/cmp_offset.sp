@@ -1,30 +1,27 @@
 cmp_offset: flash comparator input offset at 0.4 V common mode, untrimmed
-* guimon_flash with its inputs as in the converter: hold from vin through 10 kOhm and the
-* sampler, floating while the flash fires, with the coarse comparator on it too; the ladder on
-* the string through the tap multiplexer, window 3. The reference is raised so that the middle
-* fine tap f4 of window 3 sits at 0.4 V: vref = 0.4 V / (3.5 / 8).
-* One frame a trial, timed as the converter's: sample at 100 ns, fire the flash 281.25 ns later
-* (phase 4's falling edge). Twelve trials bisect the
-* held input against f4 (both read just before the firing edge) between -20 and +20 mV.
-* Figure: offset_mv, the difference hold - f4 at which comparator 4 trips (mid-bracket).
+* the reference is raised so that the middle fine tap f4 of window 3 sits at 0.4 V
+* twelve trials bisect hold - f4 between -20 and +20 mV, both read just before the firing edge
 .param vdd=1.8 vref=0.8
 .param vrefb={0.4/(3.5/8)}
 .param vx=0
 vdd vdd 0 {vdd}
 vr vrs 0 {vrefb}
 rr vrs vref 10
-* input: f4 as set by the string (the ideal value) plus the trial offset, through 10 kOhm
+
+* input, f4 plus the trial offset
 vin vins 0 {0.4+vx}
 rin vins vin 10k
-* digital drives: 0.3 ns edges through 100 Ohm
+
+* digital drives
 vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 412.5n 0 412.8n {vdd})
 rsmp smps smp 100
 vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 412.5n {vdd} 412.8n 0)
 rsmpb smpbs smp_b 100
 vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd})
 rfclk fclks fclk 100
-* fwin high from the start until the flash resets, so that the tap-side capacitors, which start
-* from the operating point and not from a previous window, settle on f4; coarse_iso high
+
+* fwin is high from the start so that the tap-side capacitors, which start from the operating
+* point and not from a previous window, settle on f4
 vfwin fwins 0 pwl(0 {vdd} 412.5n {vdd} 412.8n 0)
 rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
@@ -34,12 +31,15 @@ vsel1 sels1 0 {vdd}
 rsel1 sels1 selon 100
 vsel0 offs 0 0
 rsel0 offs seloff 100
+
+* dut
 xsmp vin hold smp smp_b vdd 0 guimon_sampler
 xstr vref range_hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 guimon_string
 xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff vlo vhi vdd 0 guimon_tapmux
 xcc hold vlo cclk vdd qc qiso vdd 0 guimon_cmp
 xfl hold vlo vhi fclk fwin vdd q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
-* each output loaded by the next stage's input
+
+* output loads
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
 xl3 q3 0 0 vdd vdd l3 sky130_fd_sc_hd__inv_1
@@ -48,9 +48,12 @@ xl5 q5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
 xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
 xlc qc 0 0 vdd vdd lc sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(hold) v(xfl.f4) v(q4) v(vdd)
+
+* bisection
 let lo = -20m
 let hi = 20m
 let dlo = -1
@@ -75,6 +78,8 @@ while k < 12
   end
   let k = k + 1
 end
+
+* bracket check
 if dlo = -1
   echo "bracket never closed below"
   quit 1

@@ -1,7 +1,4 @@
 conv05: guimon_adc in the 0.5 V range on the twelve levels scaled by 0.5 / 0.8
-* The body, its timing and conditions: conv_frame.inc. Figures: max_err_lsb and the codes
-* (guimon.conv_post), kick_mv (guimon.kick), power_uw (guimon.logic_power: this deck's analog_power_uw
-* plus the logic's own from its transistors).
 .param fsv=0.5 rngv=0
 .include ../spice/guimon_ctrl_cosim.spice
 .include levels.inc

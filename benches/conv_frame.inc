@@ -1,22 +1,6 @@
-* conv_frame.inc: the conversion bench body shared by conv08, conv05 and skew (their decks set
-* fsv and rngv, include the logic and the source vins, and include this). guimon_adc converts
-* fifteen levels, one frame each, after the frame that follows reset (never marked valid). Each
-* level is switched 4 ns after the flash has fired, while the sampler is still open, so it
-* settles through 10 kOhm for the whole 187.5 ns of tracking (phases 5 to 7) before its
-* sampling edge.
-* Timing: clk rises at 10 ns + k x 62.5 ns; rst_n is released at 80 ns; the frame after reset
-* samples at 385 ns, the k-th level (k = 0..14) at 885 ns + k x 500 ns.
-* Conditions: reference from vref through 10 Ohm; clock and digital inputs with 0.3 ns edges
-* through 100 Ohm; each digital output loaded by a sky130_fd_sc_hd__inv_1.
-* The logic runs as RTL in d_cosim behind kit-cell drivers (spice/guimon_ctrl_cosim.spice).
-* The measures below read frames 1, 2, 12 and 14, so every deck's order has fifteen levels.
-* Records: conv.txt (codes, valid, range_q), kick.txt (each comparator's isolated inputs and
-* clocks; the drawn flash's inner nodes go by their flat names, xc1_ip) and logic_in.txt (the comparator outputs), read by the bench's post scripts.
-* Figures here: settle_mv, the largest tracking residual over frames 1, 2, 12 and 14 (in the
-* order of levels.inc, the steps of 0.4 V or more), and
-* analog_power_uw, the mean of vdd i(vdd) + vref i(vref) over the twelve whole
-* frames from the first valid sample: every analog block, the logic's output drivers and the
-* output loads. guimon.logic_power adds the logic's own, from its transistors, for power_uw.
+* each level is switched 4 ns after the flash has fired, while the sampler is still open, so it
+* settles through 10 kOhm for the whole 187.5 ns of tracking before its sampling edge.
+* the measures read frames 1, 2, 12 and 14, so every order of levels must have fifteen
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
 .param kfs={fsv/0.8}
@@ -55,7 +39,7 @@ let pw = -(v(vdd)*i(vdd) + v(vref)*i(vr))
 meas tran pavg avg pw from=885n to=6885n
 let analog_power_uw = pavg*1e6
 print analog_power_uw
-* tracking residual: source minus hold 0.5 ns before the sampling edge
+* tracking residual, 0.5 ns before each sampling edge
 meas tran src1 find v(vins) at=1384.5n
 meas tran hold1 find v(xdut.hold) at=1384.5n
 meas tran src2 find v(vins) at=1884.5n

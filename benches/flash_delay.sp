@@ -1,11 +1,6 @@
 flash_delay: decision time of the flash bank alone at 1 mV overdrive, 0.8 V common mode
-* guimon_flash with ideal window ends through 10 Ohm (vlo 0.7 V, vhi chosen so that f7 sits at
-* 0.8 V) and hold driven through 1 kOhm. Three frames of 500 ns, clocked as the converter's:
-* the tap-side switches close 94 ns before the firing edge, the flash evaluates for 31.25 ns.
-* Frame 1 sets q7 low (10 mV under f7), frame 2 puts hold 1 mV over f7 (q7 rises), frame 3 1 mV
-* under it (q7 falls); each overdrive is corrected against the tap read just before firing, in
-* three passes. Figure: tdec_ns, the slower of the two decisions, fclk at mid-supply to q7 at
-* mid-supply.
+* ideal window ends through 10 Ohm, with vhi chosen so that f7 sits at 0.8 V
+* the overdrive is corrected in three passes against the tap read just before each firing edge
 .param vdd=1.8
 .param v2=0.801 v3=0.799
 vdd vdd 0 {vdd}
@@ -18,6 +13,8 @@ vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd} 881.25n
 rfclk fclks fclk 100
 vfwin fwins 0 pwl(0 0 287.5n 0 287.80n {vdd} 412.5n {vdd} 412.80n 0 787.5n 0 787.80n {vdd} 912.5n {vdd} 912.80n 0 1287.5n 0 1287.80n {vdd} 1412.5n {vdd} 1412.80n 0)
 rfwin fwins fwin 100
+
+* dut and output loads
 xfl hold vlo vhi fclk fwin vdd q1 q2 q3 q4 q5 q6 q7 vdd 0 guimon_flash
 xl1 q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
@@ -26,9 +23,12 @@ xl4 q4 0 0 vdd vdd l4 sky130_fd_sc_hd__inv_1
 xl5 q5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
 xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(hold) v(xfl.f7) v(q7) v(fclk) v(vdd)
+
+* overdrive passes
 let nv2 = 0.801
 let nv3 = 0.799
 let pass = 0
@@ -49,6 +49,8 @@ while pass < 3
   end
   let pass = pass + 1
 end
+
+* decision time
 let vhalf = 0.5*v(vdd)[0]
 meas tran tck2 when v(fclk)=$&vhalf td=870n fall=1
 meas tran tq2 when v(q7)=$&vhalf td=870n rise=1

@@ -1,17 +1,7 @@
 hold: hold-node droop of guimon_adc over a conversion, the source moved after sampling
-* guimon_adc in the 0.8 V range converts four frames after the frame that follows reset:
-* 0.00625 V, 0.79375 V, 0.38125 V and 0.38125 V. Each level is switched in just after the
-* previous flash has fired, before tracking starts; 2 ns after its sampling edge (just after the
-* 1 ns reference reading) the source steps to the far end of the range and stays there until
-* the next level: 0.00625 V to
-* 0.8 V, 0.79375 V to 0 V, and the middle level once to 0 V and once to 0.8 V. So the open
-* sampler holds the whole range across it, hot leakage included, while the comparators fire
-* and the window moves across the string.
-* Timing as conv_frame.inc: clk rises at 10 ns + k x 62.5 ns, rst_n released at 80 ns; the
-* four frames sample at 885, 1385, 1885 and 2385 ns.
-* Record hold.txt (hold, smp and the two comparator clocks), read by guimon.droop: for each
-* frame, the largest |v(hold) - v(hold) 1 ns after smp falls| just before each falling edge of
-* cclk (three) and fclk (one). Figure: droop_mv.
+* each level is switched in just after the previous flash has fired, and 2 ns after its
+* sampling edge the source steps to the far end of the range, so the open sampler holds the
+* whole range across it while the comparators fire
 .include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
@@ -24,11 +14,15 @@ vrst rsts 0 pwl(0 0 80n 0 80.3n {vdd})
 rrst rsts rst_n 100
 vrng rngs 0 {vdd}
 rrng rngs range_hi 100
+
+* source, stepped away after each sampling edge
 vin vins 0 pwl(0 0.4 670n 0.4 671n 0.00625 887n 0.00625 888n 0.8
 + 1170n 0.8 1171n 0.79375 1387n 0.79375 1388n 0
 + 1670n 0 1671n 0.38125 1887n 0.38125 1888n 0
 + 2170n 0 2171n 0.38125 2387n 0.38125 2388n 0.8)
 rin vins vin 10k
+
+* dut and output loads
 xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
 xl0 code0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
 xl1 code1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
@@ -38,6 +32,7 @@ xl4 code4 0 0 vdd vdd l4 sky130_fd_sc_hd__inv_1
 xl5 code5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xlv valid 0 0 vdd vdd lv sky130_fd_sc_hd__inv_1
 xlr range_q 0 0 vdd vdd lr sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 set wr_singlescale

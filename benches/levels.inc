@@ -1,7 +1,5 @@
-* levels.inc: the conversion benches' source, the fifteen levels of guimon.levels.BENCH_ORDER_08
-* scaled by kfs: 0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703, 0.28125, 0.697,
-* 0.38125, 0.58125, 0.8, 0.397, 0, 0.403 V. Full-scale steps up and down come first, then large
-* alternating steps; each level 3 mV from a coarse edge follows a step of at least 0.4 V.
+* full-scale steps come first, then large alternating steps. each level 3 mV from a coarse edge
+* follows a step of at least 0.4 V
 vin vins 0 pwl(0 {0.4*kfs} 670n {0.4*kfs}
 + 671n {0.00625*kfs} 1170n {0.00625*kfs} 1171n {0.79375*kfs} 1670n {0.79375*kfs}
 + 1671n {0.00625*kfs} 2170n {0.00625*kfs} 2171n {0.06875*kfs} 2670n {0.06875*kfs}

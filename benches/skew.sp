@@ -1,15 +1,11 @@
 skew: guimon_adc at ss_cold with fwin 1 ns ahead of every other output of the logic
-* The logic is build/rtl/guimon_ctrl_skew.vvp (benches/skew_ctrl.sv around the same RTL): fwin
-* leads cclk, fclk, the selects and the sampler by 1 ns at every edge. The flash's tap-side
-* capacitors, still holding the previous window, must not rejoin the ladder before the coarse
-* comparator has isolated vlo. Levels sit 18.75 to 31.25 mV from a coarse edge right after a
-* frame at the other end of the range, where the capacitors pull vlo across that gap. With the
-* tap-side switches on fwin alone (the planted fault coarse_iso_tied), 0.38125 V read 32, ideal
-* 30 (signoff sim skew, ss_cold, schematic).
-* Order: 0.00625, 0.38125, 0.00625, 0.36875, 0.79375, 0.41875, 0.8, 0.43125, 0.00625, 0.21875, 0.79375, 0.58125, 0.00625, 0.68125, 0 V.
-* Body: conv_frame.inc. Figure: max_err_lsb (guimon.conv_post with this order).
+* fwin leads every other logic output by 1 ns (benches/skew_ctrl.sv). levels sit 18.75 to
+* 31.25 mV from a coarse edge right after a frame at the other end of the range, where the
+* tap-side capacitors would pull vlo across that gap if they rejoined the ladder too early
 .param fsv=0.8 rngv=1
 .include ../build/rtl/guimon_ctrl_cosim_skew.spice
+
+* source
 vin vins 0 pwl(0 {0.4*kfs} 670n {0.4*kfs}
 + 671n {0.00625*kfs} 1170n {0.00625*kfs} 1171n {0.38125*kfs} 1670n {0.38125*kfs}
 + 1671n {0.00625*kfs} 2170n {0.00625*kfs} 2171n {0.36875*kfs} 2670n {0.36875*kfs}
@@ -19,5 +15,6 @@ vin vins 0 pwl(0 {0.4*kfs} 670n {0.4*kfs}
 + 5671n {0.79375*kfs} 6170n {0.79375*kfs} 6171n {0.58125*kfs} 6670n {0.58125*kfs}
 + 6671n {0.00625*kfs} 7170n {0.00625*kfs} 7171n {0.68125*kfs} 7670n {0.68125*kfs}
 + 7671n {0*kfs})
+
 .include conv_frame.inc
 .end

@@ -1,5 +1,3 @@
-// guimon_ctrl with every output but fwin 1 ns late, for the skew bench: fwin
-// leads cclk, the selects and the sampler by 1 ns at every edge.
 `timescale 1ns / 1ps
 
 module guimon_ctrl_skew (
@@ -25,6 +23,7 @@ module guimon_ctrl_skew (
       .code0(early[21]), .code1(early[22]), .code2(early[23]), .code3(early[24]),
       .code4(early[25]), .code5(early[26]), .valid(early[27]), .range_q(early[28]));
 
+  // every output but fwin 1 ns late
   assign #1 late = early;
 
   assign {range_q, valid, code5, code4, code3, code2, code1, code0, range_sw, fclk, cclk,

@@ -1,6 +1,5 @@
 taps: fine-tap error of the two end windows in the 0.8 V range, string through tap multiplexer to ladder
-* The flash and coarse comparators are left out. At DC their tap-side inputs are open switches
-* or capacitors and draw no current, so each fine tap carries only the ladder.
+* the comparators are left out because at DC their tap-side inputs draw no current
 .param vdd=1.8 vref=0.8
 .param top_window=0
 vdd vdd 0 {vdd}

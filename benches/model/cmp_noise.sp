@@ -1,9 +1,7 @@
 model cmp_noise: input-referred noise density of one comparator while its pair integrates
-* An estimate, since ngspice has no periodic noise analysis: the comparator evaluating (clk low),
-* both isolated inputs held at vcm, and dp and dn held at vint (within the integration ramp,
-* below the latch's turn-on) through noiseless 100 Ohm resistors, so that the pair carries the
-* tail current in saturation as it does before the latch takes over. The input-referred density
-* is taken against a source on the inp side.
+* ngspice has no periodic noise analysis, so this is an estimate. dp and dn are held at vint
+* through noiseless resistors, below the latch's turn-on, so that the pair carries the tail
+* current in saturation as it does before the latch takes over
 .include @@header@@
 .include @@netlist@@
 .param vdd=@@vdd@@ vcm=@@vcm@@ vint=@@vint@@
@@ -12,6 +10,8 @@ vdd vdd 0 {vdd}
 vck clk 0 0
 vcm inp 0 {vcm}
 xdut inp inp clk vdd q iso vdd 0 guimon_cmp
+
+* input-referred against a source on the inp side
 vip xdut.ip 0 dc {vcm} ac 1
 vin xdut.in 0 {vcm}
 rdp xdut.dp dps 100 noisy=0

@@ -1,8 +1,6 @@
 model cmp_share: one comparator's trip point, and its shift for a threshold step on each device
-* guimon_cmp with both inputs from sources through 1 kOhm at common mode vcm; one decision a
-* trial, clk falling at 5 ns. Twelve trials bisect inp - inn between -40 and +40 mV. Then each
-* listed device's delvto is raised by dvth in turn and the trip point found again: its shift
-* over dvth is the device's input-referred share.
+* the trip point is found by bisection, then again with each listed device's delvto raised by
+* dvth. the shift over dvth is the device's input-referred share
 .include @@header@@
 .include @@netlist@@
 .include @@cells@@
@@ -16,9 +14,12 @@ vck cks 0 pwl(0 {vdd} 5n {vdd} 5.3n 0)
 rck cks clk 100
 xdut inp inn clk vdd q iso vdd 0 guimon_cmp
 xl q 0 0 vdd vdd l sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(q) v(clk) v(xdut.rst) v(xdut.op) v(xdut.on)
+
+* trip point
 let nominal = 0
 let trip = 0
 let tint = 0
@@ -43,6 +44,8 @@ end
 let trip = (lo + hi)/2
 print trip
 set tripv = "$&trip"
+
+* integration time at the trip point
 let vpx = @@vcm@@ + trip/2
 let vnx = @@vcm@@ - trip/2
 alter vp dc = $&vpx
@@ -53,6 +56,8 @@ meas tran t_latch when v(xdut.op)=@@tenth@@ rise=1
 meas tran t_latch2 when v(xdut.on)=@@tenth@@ rise=1
 let tint = min(t_latch, t_latch2) - t_tail
 print tint
+
+* device shares
 @@devices@@
 .endc
 .end

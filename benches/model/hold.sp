@@ -1,8 +1,6 @@
 model hold: the hold node through the frames of a few levels, the converter's own blocks
-* guimon_adc with its logic replaced by the frame's edges as sources behind kit buf_2 drivers
-* (the edges of the RTL: cclk low from each coarse decision to phase 5, the flash firing at phase
-* 4's falling edge, the windows of the ideal SAR decisions). Each level is switched 4 ns after the
-* flash has fired and tracked through 10 kOhm; the first sampling edge is at 400 ns.
+* the logic is replaced by the frame's edges as sources behind kit buf_2 drivers, with the
+* windows of the ideal SAR decisions
 .include @@header@@
 .include @@netlist@@
 .include @@cells@@
@@ -14,6 +12,7 @@ model hold: the hold node through the frames of a few levels, the converter's ow
 + code0 code1 code2 code3 code4 code5 valid range_q vdd vss
 @@drivers@@
 .ends guimon_ctrl
+
 vdd vdd 0 {vdd}
 vr vrs 0 {vref}
 rr vrs vref 10
