@@ -1,4 +1,3 @@
-"""Guimon measurement code: input levels, record reading and code checks for the
-6-bit coarse-fine monitor converter's benches (numpy only)."""
+"""Guimon bench measurements."""
 
 __all__ = ["levels", "measure"]

@@ -1,33 +1,4 @@
-"""Post-process a Guimon conversion bench record.
-
-    python3 -m guimon.conv_post --range 0.8|0.5 --file PATH [--order ...] [--count N]
-
-The record is an ngspice wrdata file written with `set wr_singlescale` and
-`set wr_vecnames`:
-
-    wrdata PATH v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(range_q)
-
-i.e. a header line of names, then time and the eight values on each line. The
-k-th valid pulse's code (sampled in the middle of the pulse) is paired with the
-k-th level of the order; the levels are given in the 0.8 V range and scaled to
-the range converted. Printed, one `name = number` a line:
-
-    max_err_lsb = worst |code - ideal| over the levels, in LSB
-    worst_k     = the position in the order of that worst level
-    code_<k>    = the code of the k-th level, k = 0 .. N-1
-    bubbles     = frames whose flash outputs were not a thermometer code (with --comparators)
-
-Fails (exit 1, message on stderr) if the record is missing, garbled or
-truncated, a bit or range_q is undecided, fewer valid codes than levels were
-found (or more, unless --allow-extra), or range_q disagrees with --range.
-range_q high means the 0.8 V range, as range_hi does (--range-q-high changes that).
-
---comparators names the bench's record of the comparator outputs (logic_in.txt:
-cmp_c, then the flash outputs q1 .. q7, written as the codes are). It must span
-the code record. It fails the run when an output never crosses vdd/2 both ways
-from the first valid pulse on (a stuck comparator), or when a flash output is
-undecided at a valid pulse's middle, where the flash outputs are sampled.
-"""
+"""python3 -m guimon.conv_post --range 0.8|0.5 --file PATH [--order ...] [--count N]"""
 
 import argparse
 import sys

@@ -1,18 +1,6 @@
 """Hold-node droop over a conversion, from the hold bench's record.
 
     python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--vdd V]
-
-The record (wrdata with wr_singlescale and wr_vecnames) holds v(xdut.hold), v(xdut.smp) and
-the comparator clocks v(xdut.cclk) and v(xdut.fclk). A frame starts where smp falls (the
-sampling edge). Its reference is the hold node REF_DELAY after that edge; the droop of the
-frame is the largest |hold - reference| read READ_EARLY before each of its comparator
-evaluation edges, the falling edges of cclk (three coarse decisions) and fclk (the flash) that
-follow the sampling edge by less than FRAME. The first `skip` frames (the one after reset) are
-not judged. Printed, `name = number`:
-
-    droop_mv      the largest droop over the judged frames, in mV
-    droop_<k>_mv  the droop of judged frame k
-Fails if a frame lacks its three coarse and one flash edge, or fewer frames than asked are found.
 """
 
 import argparse
@@ -21,6 +9,8 @@ import sys
 from guimon.kick import falling_edges, value_at
 from guimon.measure import RecordError, figure_line, read_wrdata
 
+# hold is referred to its value REF_DELAY after smp falls and read READ_EARLY before each
+# comparator edge of the frame
 REF_DELAY = 1e-9
 READ_EARLY = 0.2e-9
 FRAME = 300e-9

@@ -1,20 +1,6 @@
 """Kickback at the comparators' decisions, from a conversion bench record.
 
     python3 -m guimon.kick --file PATH --lsb LSB_V [--vdd V]
-
-The record (wrdata with wr_singlescale and wr_vecnames) holds the coarse and flash clocks and,
-for each comparator, its two isolated input nodes ip and in:
-
-    v(xdut.cclk) v(xdut.fclk) v(xdut.xcc.ip) v(xdut.xcc.in) v(xdut.xfl.xc1_ip) ... v(xdut.xfl.xc7_in)
-
-A comparator decides at each falling edge of its clock. Its differential input d = ip - in is
-read just before the edge (d0, at edge - BEFORE) and during the evaluation, after the input pair
-has turned on (d1, at edge + AFTER). The kick of a decision is d1 - d0: what the comparator's
-own turn-on did to the difference it decides on. Decisions far from a trip point do not care,
-so only those with |d0| under one LSB are counted. Printed, `name = number`:
-
-    kick_mv      the largest |d1 - d0| of those decisions, in mV
-    kick_count   how many decisions were counted
 """
 
 import argparse
@@ -24,6 +10,7 @@ import numpy as np
 
 from guimon.measure import RecordError, figure_line, read_wrdata
 
+# the input difference is read before the clock edge and again once the pair has turned on
 BEFORE = 0.5e-9
 AFTER = 1.0e-9
 CLOCKS = ("v(xdut.cclk)", "v(xdut.fclk)")

@@ -1,16 +1,4 @@
-"""Input levels of the Guimon conversion benches.
-
-The twelve levels of the 0.8 V range sit half an LSB into a code (LSB = 12.5 mV)
-or 3 mV either side of a coarse edge (0.4 V and 0.7 V); the 0.5 V range uses
-the same levels scaled by 0.5/0.8, so the ideal codes are the same.
-
-The conversion benches convert fifteen frames in BENCH_ORDER_08: full-scale
-steps up and down, then large alternating steps. Each level 3 mV from a coarse
-edge follows a step of at least 0.4 V, so tracking is judged where it matters;
-0.397 V and 0.403 V take the full-scale ends (0.8 V and 0 V) before them.
-
-Run as `python3 -m guimon.levels [--range 0.8|0.5]` to print the levels.
-"""
+"""python3 -m guimon.levels [--range 0.8|0.5]"""
 
 import argparse
 import sys
@@ -19,9 +7,12 @@ REFERENCE_FULL_SCALE = 0.8
 FULL_SCALES = (0.8, 0.5)
 BITS = 6
 
+# half an LSB into a code, or 3 mV either side of a coarse edge (0.4 V and 0.7 V)
 LEVELS_08 = (0.00625, 0.06875, 0.16875, 0.28125, 0.38125, 0.397, 0.403,
              0.58125, 0.697, 0.703, 0.74375, 0.79375)
 IDEAL_CODES = (0, 5, 13, 22, 30, 31, 32, 46, 55, 56, 59, 63)
+# each level 3 mV from a coarse edge follows a step of at least 0.4 V, so tracking is judged
+# where it matters
 BENCH_ORDER_08 = (0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703,
                   0.28125, 0.697, 0.38125, 0.58125, 0.8, 0.397, 0.0, 0.403)
 

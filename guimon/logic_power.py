@@ -1,19 +1,6 @@
 """The logic's own power, from its kit-cell transistors, for a conversion bench run.
 
     python3 -m guimon.logic_power --dir RUN_DIR [--vdd V] [--range-hi 1|0]
-
-The conversion benches simulate the logic as RTL in d_cosim (its output drivers and loads as
-transistors), so their analog_power_uw lacks the power of the logic itself. This runs the logic
-alone as the synthesised netlist of sky130_fd_sc_hd cells (build/rtl/guimon_ctrl.spice), in the
-same corner's models (the model lines that head RUN_DIR/run.sp), with the bench's clock, reset
-and range pin, and the comparator outputs of that very run replayed from RUN_DIR/logic_in.txt.
-Its outputs are left unloaded: the bench's own drivers already carry the loads, so the logic's
-port buffers count twice, a small excess on the safe side. Averaged over the first two valid
-frames (885 to 1885 ns). Printed, `name = number`:
-
-    logic_power_uw   the logic's mean power from vdd, in uW
-    power_uw         analog_power_uw of RUN_DIR/run.log plus logic_power_uw
-Fails if a file is missing, ngspice fails, or a figure is absent.
 """
 
 import argparse
@@ -101,6 +88,8 @@ def deck(header, vdd, range_hi, waves):
     pins = ports(netlist)
     if pins[-2:] != ["vdd", "vss"] or any(name not in pins for name in DRIVEN):
         raise RecordError("%s: guimon_ctrl's ports are not the ones expected: %s" % (netlist, " ".join(pins)))
+    # outputs are left unloaded. the bench's own drivers already carry the loads, so the port
+    # buffers count twice, a small excess on the safe side
     nodes = [("0" if p == "vss" else p if p in DRIVEN or p == "vdd" else "o_" + p) for p in pins]
     lines.append("xctl %s guimon_ctrl" % " ".join(nodes))
     lines += [".control", "set num_threads=1", "save i(vdd) v(vdd)", "tran 1n %g 0 2n" % STOP,

@@ -1,17 +1,4 @@
-"""Measurements on Guimon bench records.
-
-- ideal_code: the ideal 6-bit quantiser, floor(2^bits x vin / full scale), clipped.
-- read_wrdata: an ngspice `wrdata` record, in either layout (time/value pairs, or
-  one time column with `set wr_singlescale`), with or without a `wr_vecnames` header.
-- sample_codes: the output code at the middle of each `valid` pulse.
-- code_errors, worst: |code - ideal| per level and the worst of a list.
-- Transfer, transfer_from_edges, transfer_from_histogram, dnl_inl: DNL, INL and
-  missing codes from the code transition voltages or from a ramp or sine histogram.
-
-Every unreadable, incomplete or ambiguous record raises RecordError; nothing is
-guessed or skipped silently. Figures for the sign-off tool are printed as
-`name = number` lines (see figure_line).
-"""
+"""Measurements on Guimon bench records."""
 
 import math
 from dataclasses import dataclass, field
@@ -25,7 +12,7 @@ class RecordError(Exception):
     """A bench record is missing, garbled, incomplete or undecided."""
 
 
-# --- the ideal quantiser ------------------------------------------------------------------
+# the ideal quantiser
 def ideal_code(vin, full_scale, bits=6):
     """floor(2^bits x vin / full_scale), clipped to 0 .. 2^bits - 1.
 
@@ -61,7 +48,7 @@ def figure_line(name, value):
     return "%s = %.6g" % (name, v)
 
 
-# --- records ------------------------------------------------------------------------------
+# records
 def _norm(name):
     return "".join(str(name).split()).lower()
 
@@ -167,7 +154,7 @@ def read_wrdata(path, names, end_time=None, header="auto", time_tol=1e-12):
     return out
 
 
-# --- codes --------------------------------------------------------------------------------
+# codes
 def _crossings(t, v, level, rising):
     """Times where v crosses level upwards (rising) or downwards, by linear interpolation."""
     above = v >= level
@@ -249,7 +236,7 @@ def worst(values):
     return best, vals[best]
 
 
-# --- static linearity ---------------------------------------------------------------------
+# static linearity
 @dataclass
 class Transfer:
     """Code transition voltages T_1 .. T_{2^bits - 1}: T_k is where code k begins."""

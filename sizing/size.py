@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""Guimon block sizes from the sizing tables.
+"""python3 sizing/size.py
 
-Reads sizing/tables/*.csv (written by sizing/sweep.py) and the kit's matching
-constants, computes the sizes below, prints each with its reason and writes
-sizing/sizes.md (generated; do not edit it by hand).
-
-  comparator input pair (pfet_01v8_lvt): W, L, fingers, gate capacitance
-  pair headroom at ss, 1.7 V, -40 C, 0.8 V common mode, well on the common source
-  lvt transmission gates: sampler, tap mux, range switch
-  res_high_po string (8 segments) and ladder (8 segments)
-  hold capacitor and tracking settling
-
-Every budget and choice is a named constant in the block below.
-Exit status: 0 when every rule is met, 1 when a rule cannot be met (the
-report says which), 2 when an input is missing or unreadable.
+Exits with 1 when a rule cannot be met and with 2 when an input is missing or unreadable.
 """
 
 import csv
@@ -22,7 +10,7 @@ import os
 import re
 import sys
 
-# ===== budgets and choices: the lead's to change =========================================
+# budgets and choices
 VDD_MIN = 1.7              # V, slow corner supply
 VREF = 0.8                 # V, 0.8 V range full scale (the reference)
 BITS = 6
@@ -89,7 +77,6 @@ HOLD_LOAD_PER_CMP = 0.15e-12  # F: the isolated input, 0.13 pF MIM and its gate 
                            # input network (e.g. an isolation switch and a matched capacitor)
 HOLD_C_STEP = 10e-15       # F, hold capacitor rounded down to this
 T_NOISE_K = 300.15         # K, for kT/C
-# ==========================================================================================
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TABLES = os.path.join(HERE, "tables")
@@ -101,7 +88,7 @@ class InputError(RuntimeError):
     pass
 
 
-# --- inputs -------------------------------------------------------------------------------
+# inputs
 def read_table(name):
     path = os.path.join(TABLES, name)
     if not os.path.isfile(path):
@@ -167,7 +154,7 @@ def nfet_geom_factor(w, l):
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
 
-# --- helpers ------------------------------------------------------------------------------
+# helpers
 def interp(x, xs, ys):
     pts = sorted(zip(xs, ys))
     for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
@@ -221,7 +208,7 @@ class Report:
         print("RULE NOT MET: %s" % what)
 
 
-# --- the sizing ---------------------------------------------------------------------------
+# the sizing
 def size_all(rep):
     kit = kit_constants()
     vth = read_table("vth_vs_l.csv")

@@ -1,30 +1,7 @@
 #!/usr/bin/env python3
 """Guimon sizing sweeps: device tables from the sky130A models through ngspice.
 
-Writes small ngspice decks, runs them in batch mode (one thread each, at most
-two at a time) and reduces the results to CSV tables in sizing/tables/.
-
-Conditions: tt, 1.8 V, 27 C and ss, 1.7 V, -40 C (the resistor and capacitor
-table adds the kit's hh and ll libraries, whose resistor and capacitor
-parameters are the high and low corners).
-
-Tables (each file's first line says it is generated here):
-  mos_<device>.csv    gm/ID, ID/W, gm/gds, fT, Cgg against |Vgs| at |Vds| 0.6 V
-  vth_vs_l.csv        constant-current Vth (100 nA x W/L at |Vds| 0.85 V) and
-                      the model's own vth against L
-  pmos_headroom.csv   pfet_01v8_lvt Vsg against current density, well on the
-                      source (and 0.2 V above it for contrast), L = 1, 2
-  inverter_fo4.csv    nfet_01v8/pfet_01v8 inverter FO4 delay against Wp/Wn
-  latch_tau.csv       cross-coupled inverter regeneration time constant
-  tg_ron.csv          lvt transmission-gate on-resistance against passed voltage
-  passives.csv        res_high_po fixed-width units and MiM capacitor values
-
-Device conventions: all voltages in the tables are magnitudes (|Vgs|, |Vds|);
-the body is on the source unless a column says otherwise; W and L in um.
-pfet_01v8_lvt has no model bin below L = 0.35 um in this kit, so its shortest
-L is 0.35 um wherever the others use 0.15 um.
-
-Usage: python3 sizing/sweep.py [--jobs 1|2] [--work DIR] [--keep]
+    python3 sizing/sweep.py [--jobs 1|2] [--work DIR] [--keep]
 """
 
 import argparse
@@ -40,7 +17,7 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 TABLES = os.path.join(HERE, "tables")
 
-# --- sweep settings -----------------------------------------------------------------------
+# sweep settings
 CONDITIONS = (            # (name, model library section, vdd, temperature)
     ("tt", "tt", 1.8, 27.0),
     ("ss", "ss", 1.7, -40.0),
@@ -53,7 +30,7 @@ DEVICES = {               # name: (polarity, shortest L in the kit's bins)
     "nfet_01v8": ("n", 0.15),
     "pfet_01v8": ("p", 0.15),
     "nfet_01v8_lvt": ("n", 0.15),
-    "pfet_01v8_lvt": ("p", 0.35),
+    "pfet_01v8_lvt": ("p", 0.35),   # no model bin below 0.35 um in this kit
 }
 GMID_L = (0.15, 0.5, 1.0, 2.0, 4.0)   # the shortest is replaced by the device's minimum
 GMID_W = 5.0
@@ -170,7 +147,7 @@ def save_lines(vecs, per_line=6):
     return ["save " + " ".join(vecs[i:i + per_line]) for i in range(0, len(vecs), per_line)]
 
 
-# --- deck runner --------------------------------------------------------------------------
+# deck runner
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR_PATTERNS = (r"^\s*Error", r"could not find a valid modelname", r"singular matrix",
                   r"Timestep too small", r"simulation\(s\) aborted", r"no simulations run")
@@ -262,7 +239,7 @@ def log_interp_v(vgs, ids, target):
     return None
 
 
-# --- MOS characterisation -----------------------------------------------------------------
+# MOS characterisation
 def mos_instances(dev):
     pol, lmin = DEVICES[dev]
     insts = []            # (name, l, vbs, role)
@@ -352,7 +329,7 @@ def reduce_mos(dev, cond, paths):
     return gm_rows, vth_rows, head_rows
 
 
-# --- inverter FO4 and latch ---------------------------------------------------------------
+# inverter FO4 and latch
 def inv(name, a, y, vdd, wn, wp, l):
     return "\n".join([mos(name + "n", y, a, "0", "0", "nfet_01v8", wn, l),
                       mos(name + "p", y, a, vdd, vdd, "pfet_01v8", wp, l)])
@@ -456,7 +433,7 @@ def reduce_latch(cond, paths):
     return rows
 
 
-# --- transmission gate --------------------------------------------------------------------
+# transmission gate
 def tg_deck(cond):
     cname, lib, vdd, temp = cond
     lines = [header(lib, temp, "guimon sizing: lvt transmission gate at %s" % cname)]
@@ -496,7 +473,7 @@ def reduce_tg(cond, paths):
     return rows
 
 
-# --- passives -----------------------------------------------------------------------------
+# passives
 def passives_deck(cond):
     cname, lib, vdd, temp = cond
     lines = [header(lib, temp, "guimon sizing: res_high_po units and MiM capacitor at %s" % cname)]
@@ -542,7 +519,7 @@ def reduce_passives(cond, paths):
     return rows
 
 
-# --- output -------------------------------------------------------------------------------
+# output
 def fmt(x):
     if isinstance(x, str):
         return x

@@ -29,7 +29,7 @@ def clock(t, falls, low=31e-9):
     return v
 
 
-# --- kick -----------------------------------------------------------------------------------
+# kick
 def kick_record(tmp_path, steps):
     """Coarse clock falls at 100 ns, flash at 300 ns. steps: {comparator: (d0, jump)} where
     comparator 0 is the coarse one and 1..7 the flash; d = ip - in steps by jump at the edge."""
@@ -85,7 +85,7 @@ def test_kick_cli_missing_and_garbled(tmp_path):
     assert kick.main(["--file", os.path.join(CASES, "kick_garbled.txt"), "--lsb", "0.0125"]) == 1
 
 
-# --- droop ----------------------------------------------------------------------------------
+# droop
 def droop_record(tmp_path, frames, skip_frame=True):
     """frames: list of (hold at 1 ns, [hold just before each of the 4 edges]). A frame samples at
     100 ns + k x 500 ns; coarse edges 31, 94, 156 ns later, the flash 250 ns later."""
@@ -148,7 +148,7 @@ def test_droop_cli_missing_and_garbled(tmp_path):
     assert droop.main(["--file", os.path.join(CASES, "hold_garbled.txt")]) == 1
 
 
-# --- logic_power helpers --------------------------------------------------------------------
+# logic_power helpers
 def test_digital_pwl_edges():
     t = np.array([0, 1e-9, 2e-9, 3e-9, 4e-9])
     v = np.array([0, 0, 1.8, 1.8, 0])

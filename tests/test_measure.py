@@ -30,7 +30,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# --- the ideal quantiser ------------------------------------------------------------------
+# the ideal quantiser
 @pytest.mark.parametrize("fs", [0.8, 0.5])
 def test_ideal_code_at_coarse_edges(fs):
     for k in range(8):
@@ -76,7 +76,7 @@ def test_ideal_code_rejects_bad_arguments():
         ideal_code(float("nan"), 0.8)
 
 
-# --- levels -------------------------------------------------------------------------------
+# levels
 @pytest.mark.parametrize("fs", [0.8, 0.5])
 def test_levels_give_their_ideal_codes(fs):
     assert lv.ideal_codes(fs) == lv.IDEAL_CODES
@@ -100,7 +100,7 @@ def test_bench_order():
     assert lv.ideal_codes(0.8, lv.BENCH_ORDER_08) == (0, 63, 0, 5, 59, 13, 56, 22, 55, 30, 46, 63, 31, 0, 32)
 
 
-# --- records ------------------------------------------------------------------------------
+# records
 def test_both_layouts_read_alike():
     a = read_wrdata(case("pairs2.txt"), ["v(a)", "v(b)"])
     b = read_wrdata(case("single2.txt"), ["v(a)", "v(b)"])
@@ -144,7 +144,7 @@ def test_header_must_name_the_vectors():
         read_wrdata(case("single2.txt"), ["v(a)", "v(b)"], header="forbid")
 
 
-# --- sampling -----------------------------------------------------------------------------
+# sampling
 def test_codes_sampled_mid_pulse():
     # bits sit at half supply around both edges of each valid pulse and are right only in
     # the middle: sampling at either edge would find them undecided
@@ -215,7 +215,7 @@ def test_missing_wave_fails():
         sample_codes(w, 1.8, ["v(c)"], "v(a)")
 
 
-# --- errors and worst ---------------------------------------------------------------------
+# errors and worst
 def test_code_errors_known():
     levels = [0.00625, 0.397, 0.403, 0.79375]
     assert code_errors([0, 31, 32, 63], levels, 0.8) == [0, 0, 0, 0]
@@ -255,7 +255,7 @@ def test_figure_line_format():
         figure_line("x", float("inf"))
 
 
-# --- static linearity ---------------------------------------------------------------------
+# static linearity
 FS = 0.8
 Q = FS / 64
 
@@ -374,7 +374,7 @@ def test_sine_histogram_of_ideal_quantiser():
         transfer_from_histogram(counts, FS, kind="sine")
 
 
-# --- the conversion post-processor --------------------------------------------------------
+# the conversion post-processor
 def write_conv_record(path, codes, vdd=1.8, range_q=1.8, frame=500e-9, reverse_bits=False,
                       stop_frac=None):
     """A made-up bench record: bits change 300 ns into a frame, valid is high 400..460 ns."""

@@ -126,7 +126,7 @@ def width_problems(paths):
     return problems
 
 
-# --- the product --------------------------------------------------------------------------
+# the product
 def test_sizes_md_matches_size_py():
     size = load_size()
     got = sized()
@@ -177,7 +177,7 @@ def test_every_res_high_po_has_a_kit_width():
     assert width_problems(paths) == []
 
 
-# --- the checks catch a changed netlist ---------------------------------------------------
+# the checks catch a changed netlist
 def edited_copy(tmp_path, name, old, new):
     source = os.path.join(SPICE, name)
     copy = tmp_path / name
