@@ -21,15 +21,9 @@ module guimon_ctrl (
     output logic range_q
 );
 
-  // Every output is a register or a gate of registers, and no clk reaches a gate, so each
-  // output moves only a clock-to-output delay after the clk edge named beside it. The
-  // comparators evaluate while their clock is low and keep their decision through reset,
-  // so each decision is captured at the rising edge that resets its comparator.
-
   // reset synchroniser
-  // range_live_n rises one edge after rst_sync_n, so that the range register has loaded
-  // the synchronised pin at least once before it takes over the switch, even when clk
-  // first rises after rst_n has been released.
+  // range_live_n rises one edge after rst_sync_n so that the range register has loaded the
+  // synchronised pin at least once before it takes over the switch
   logic rst_meta, rst_sync_n, range_live_n;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -41,9 +35,7 @@ module guimon_ctrl (
   always_ff @(posedge clk) {range_sync, range_meta} <= {range_meta, range_hi};
 
   // phase counter, held in phase 5 by reset
-  // Phase k starts at a rising edge. Frame: sample at phase 0's rising edge, coarse bits at
-  // the falling edges of phases 0..2, flash at phase 4's falling edge, code out and
-  // tracking from phase 5's rising edge.
+  // phase k starts at a rising edge, and the sample is taken at phase 0's
   logic [2:0] ph;
   logic       end_frame;
   assign end_frame = (ph == 3'd4);
@@ -53,9 +45,9 @@ module guimon_ctrl (
     else             ph <= ph + 3'd1;
 
   // SAR
-  // The one-hot window register is the SAR register: win[k] = 1 puts vlo on tap k and vhi
-  // on tap k+1. It holds the trial in phases 0..2, the coarse code c in phases 3 and 4, and
-  // 4 elsewhere. It moves at rising edges only.
+  // the one-hot window register is the SAR register, and win[k] puts vlo on tap k and vhi on
+  // tap k+1. each decision is read at the rising edge that resets its comparator, because the
+  // comparators keep their decision through reset
   logic [7:0] win;
   logic [2:0] trial, trial_next;
   logic       b2, b1;
@@ -79,12 +71,10 @@ module guimon_ctrl (
     else             win <= 8'b1 << trial_next;
 
   // comparator clocks and fwin
-  // cclk is low, and fwin high, in the low halves of phases 0 and 1 and from phase 2's
-  // falling edge to phase 5's rising edge; the coarse comparator thus stays isolated while
-  // the flash's tap-side capacitors settle on the final window. fclk is low in the low half
-  // of phase 4. Each low pulse is a rising-edge register ANDed with a falling-edge one, so
-  // that at every clk edge only one input of a term moves while the other holds it steady:
-  // no clock-gate race, and no glitch.
+  // the coarse comparator stays isolated from phase 2's falling edge to phase 5's rising edge
+  // while the flash's tap-side capacitors settle on the final window. each low pulse is a
+  // rising-edge register ANDed with a falling-edge one, so only one input of a term moves at any
+  // clk edge and no clock reaches a gate, which keeps the clocks free of glitches
   logic [1:0] coarse_rise, coarse_fall;
   logic       coarse_hold, win_final, flash_rise, flash_fall, coarse_eval;
 
@@ -127,9 +117,8 @@ module guimon_ctrl (
   assign smp_b = ~track;
 
   // fine code
-  // The count of ones: k wrong outputs anywhere in the thermometer read within k codes of its
-  // edge. A majority of three before the count would read a lone bubble exactly but two
-  // adjacent wrong outputs one output from the edge 3 codes off (docs/notes/logic_signoff.md).
+  // a count of ones reads k wrong outputs within k codes of the edge. a majority of three ahead
+  // of the count would read two adjacent wrong outputs 3 codes off (docs/notes/logic_signoff.md)
   logic [7:1] q;
   logic [2:0] fine;
 
@@ -141,9 +130,9 @@ module guimon_ctrl (
   end
 
   // range
-  // The switch follows the pin while reset holds; afterwards the range register drives it,
-  // loaded at phase 5's rising edge. A frame is not valid when it is the first after reset
-  // or when the synchronised pin has differed from the register since it was loaded.
+  // the switch follows the pin while reset holds, then the range register loaded at phase 5.
+  // a frame is not valid when it is the first after reset or when the synchronised pin has
+  // differed from the register since it was loaded
   logic range_reg, frame_bad;
 
   always_ff @(posedge clk)

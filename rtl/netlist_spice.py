@@ -2,19 +2,6 @@
 """Write a transistor-level SPICE subcircuit of a Yosys-mapped sky130_fd_sc_hd netlist.
 
     netlist_spice.py JSON KIT_SPICE OUT_SPICE [--top guimon_ctrl]
-
-JSON is Yosys's write_json of the mapped design; KIT_SPICE is the kit's
-sky130_fd_sc_hd.spice, read only for each cell's .subckt port order and
-transistor count (its cell definitions are not copied: the simulator is given the kit's
-cells). Each instance is written as
-
-    Xname <pins in the kit's port order> sky130_fd_sc_hd__<cell>
-
-with VPWR and VPB on vdd, VGND and VNB on vss. The subcircuit's ports are the
-fixed order below, then vdd vss. The script fails on anything it cannot map:
-an unknown cell, a cell pin it does not connect, a constant net, a fill, tap,
-decap or diode cell, or an output to an analog switch that is not driven by
-a cell of drive strength 2 or more.
 """
 
 import argparse
@@ -30,7 +17,7 @@ PORTS = (
     "cclk fclk fwin range_sw code0 code1 code2 code3 code4 code5 valid range_q"
 ).split()
 
-# Outputs that drive analog switches: each must end in a cell of drive >= 2.
+# outputs to analog switches, each driven by a cell of drive strength 2 or more
 ANALOG_DRIVES = ["smp", "smp_b", "cclk", "fclk", "fwin", "range_sw"] + \
     [f"sel_lo{k}" for k in range(8)] + [f"sel_hi{k}" for k in range(1, 9)]
 

@@ -1,15 +1,3 @@
-# rtl/rtl.mk: synthesis of guimon_ctrl to the kit's sky130_fd_sc_hd cells and
-# its transistor-level SPICE subcircuit. Included from the top Makefile; paths
-# count from the repository root.
-#
-#   make rtl         build/rtl/guimon_ctrl.v      Yosys netlist of kit cells
-#                    build/rtl/guimon_ctrl.json   the same, for the netlister
-#                    build/rtl/guimon_ctrl.spice  .subckt guimon_ctrl ... vdd vss
-#                    build/rtl/stat.txt           cell count and area
-#   make rtl-clean   removes build/rtl
-#
-# Needs yosys (read_slang built in), python3 and PDK_ROOT (sky130A).
-
 RTL_BUILD     := build/rtl
 RTL_KIT_SPICE  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RTL_YOSYS     ?= yosys
@@ -19,7 +7,7 @@ RTL_PYTHON    ?= python3
 
 rtl: $(RTL_BUILD)/guimon_ctrl.spice $(RTL_BUILD)/guimon_ctrl.v
 
-# Yosys's abc hangs where TERM is unset and TMPDIR is long: TMPDIR=/tmp.
+# abc hangs where TERM is unset and TMPDIR is long, so TMPDIR is set to /tmp
 $(RTL_BUILD)/guimon_ctrl.v $(RTL_BUILD)/guimon_ctrl.json &: rtl/guimon_ctrl.sv rtl/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "rtl: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(RTL_BUILD)
@@ -34,7 +22,7 @@ $(RTL_BUILD)/guimon_ctrl.spice: $(RTL_BUILD)/guimon_ctrl.json rtl/netlist_spice.
 rtl-clean:
 	rm -rf $(RTL_BUILD)
 
-# The same RTL compiled for ngspice's d_cosim (Icarus), for the converter's transient benches.
+# d_cosim build
 .PHONY: rtl-cosim
 rtl: $(RTL_BUILD)/guimon_ctrl.vvp
 rtl-cosim: $(RTL_BUILD)/guimon_ctrl.vvp
@@ -42,8 +30,7 @@ $(RTL_BUILD)/guimon_ctrl.vvp: rtl/guimon_ctrl.sv
 	@mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -s guimon_ctrl -o $@ rtl/guimon_ctrl.sv
 
-# The skew bench's logic: the same RTL with every output but fwin 1 ns late, and its d_cosim
-# subcircuit, spice/guimon_ctrl_cosim.spice pointed at that build.
+# skew bench logic and its d_cosim subcircuit
 rtl: $(RTL_BUILD)/guimon_ctrl_skew.vvp $(RTL_BUILD)/guimon_ctrl_cosim_skew.spice
 $(RTL_BUILD)/guimon_ctrl_skew.vvp: rtl/guimon_ctrl.sv benches/skew_ctrl.sv
 	@mkdir -p $(RTL_BUILD)

@@ -1,14 +1,9 @@
-# Synthesis of guimon_ctrl to sky130_fd_sc_hd (typical Liberty), for the
-# converter's transistor benches. Run by 'make rtl' (rtl/rtl.mk):
-#   yosys -c rtl/synth.tcl   with env OUT (output folder) and PDK_ROOT.
-# Writes $OUT/guimon_ctrl.v, $OUT/guimon_ctrl.json and $OUT/stat.txt.
 yosys -import
 
 set out $::env(OUT)
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# Cells kept out of the netlist: no fill, tap, decap, diode or probe cells,
-# no low-power (lpflow) cells with their own supplies, no scan cells.
+# cells kept out of the netlist
 set dont_use {
   *__fill_* *__tap* *__decap_* *__diode_* *__probe*
   *__lpflow_* *__sdf* *__sedf* *__sdlclkp*
@@ -16,7 +11,7 @@ set dont_use {
 set dont_use_args {}
 foreach c $dont_use { lappend dont_use_args -dont_use $c }
 
-# The kit's cells as black boxes, so that checks see their pin directions.
+# kit cells as black boxes, so that checks see their pin directions
 read_liberty -lib $lib
 read_slang rtl/guimon_ctrl.sv
 hierarchy -check -top guimon_ctrl
@@ -25,9 +20,8 @@ dfflibmap -liberty $lib {*}$dont_use_args
 abc -liberty $lib {*}$dont_use_args
 opt_clean
 
-# Each output that drives an analog switch ends in its own buf_2: the
-# comparator clocks, the sampler's pair, the window selects (sel_hi(k+1) is
-# the same net as sel_lo(k) inside) and the range switch.
+# each output to an analog switch gets its own buf_2, even where sel_hi(k+1) and sel_lo(k)
+# are the same net inside
 iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X \
   w:smp w:smp_b w:cclk w:fclk w:fwin w:range_sw w:sel_lo* w:sel_hi*
 opt_clean -purge
