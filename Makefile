@@ -1,7 +1,3 @@
-# Guimon: build, convert and test.
-#   make            the logic netlist (build/rtl), the sizing tables and the flash bank's GDS
-#   make convert    the converter at typical on the twelve levels: codes against ideal
-#   make test       what CI runs: build, pytest, signoff run on each configuration, pending list
 SHELL := /bin/bash
 PYTHON ?= python3
 
@@ -11,11 +7,11 @@ include rtl/rtl.mk
 
 all: rtl layout
 
-# the drawn flash bank: build/gds/guimon_flash.gds (never committed)
+# flash bank GDS, never committed
 layout:
 	$(PYTHON) layout/guimon_flash.py
 
-# the layout's pictures in the docs (the bank and one comparator), read from that GDS with KLayout's Python module
+# layout pictures for the docs, read from that GDS with KLayout
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/guimon_flash.gds guimon_flash docs/img/guimon_flash_layout.png
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/guimon_flash.gds guimon_cmp docs/img/guimon_cmp_layout.png

@@ -1,15 +1,4 @@
-"""The datasheet's plots, from the records of a sign-off run.
-
-    python3 docs/plots.py [RUN]     RUN: build/signoff/guimon (a whole `signoff run`, default)
-
-Writes docs/img/transfer.png (conv08 and conv05 codes against the ideal transfer, per corner),
-docs/img/offset.png (cmp_offset's 30 trip points at tt), docs/img/droop.png (the hold node in
-the four frames of the hold bench, per corner), and from the model benches' parameters at
-ss_cold docs/img/linearity.png (worst INL and DNL of the 500 draws, and the INL and DNL of the
-median draw) and docs/img/sndr.png (SNDR of the same draws). The converter benches simulate the
-flash bank as extracted and the other blocks as schematic. Needs matplotlib. The PNGs are
-generated files: committed with this script, remade by running it on a new sign-off run.
-"""
+"""python3 docs/plots.py [RUN]     RUN: build/signoff/guimon (a whole `signoff run`, default)"""
 
 import glob
 import os

@@ -1,5 +1,3 @@
-# figures of the routed guimon_ctrl; run by flow/run_flow.sh
-
 define_corners slow fast slow_100c fast_100c
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)

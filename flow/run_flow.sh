@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# guimon_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, sky130hd); run from the
-# repository root
+# run from the repository root
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"

@@ -231,10 +231,10 @@ AXIS = WIDTH / 2
 FINGER_W, PAIR_L, SD_PAIR = 5.0, 1.0, 0.29
 FINGERS = 14             # a row: six fingers of each device and a dummy at each end
 PAIR_LENGTH = (FINGERS + 1) * SD_PAIR + FINGERS * PAIR_L
-# rows: the pair's two rows and the channel between them. The lower row's A bars and the
-# upper row's B bars face the channel, a cs poly shield between them; the other bars face out.
-# Each bar's line runs on met2 over it, on a met1 shield on vdd; turned over about the
-# channel's middle, A becomes B and ip in
+# rows: the pair's two rows and the channel between them. the lower row's A bars and the
+# upper row's B bars face the channel with a cs poly shield between them, and each bar's line
+# runs on met2 over it on a met1 shield on vdd. turned over about the channel's middle, A
+# becomes B and ip becomes in
 CHANNEL_H, SHIELD = 1.77, 0.4
 VSS_BOTTOM, VDD_LOW = 0.27, 0.87
 ROW1 = 1.735

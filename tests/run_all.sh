@@ -1,8 +1,6 @@
 #!/usr/bin/env bash
-# The project's test command (make test): builds from source, runs pytest, then signoff run,
-# whole, on each configuration in signoff/, and prints signoff/pending and the duration.
-# Run from the repository root. Exits non-zero on any failure; SIGNOFF OPEN (everything that
-# failed is on the pending list) exits 0, and only SIGNOFF PASS is signed off.
+# SIGNOFF OPEN exits 0 when everything that failed is on the pending list, but only SIGNOFF
+# PASS is signed off
 set -euo pipefail
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 start=$(date +%s)

@@ -1,8 +1,4 @@
-"""Known-answer tests of guimon.measure, guimon.levels and guimon.conv_post.
-
-Small made-up records live in tests/cases/; the fifteen-frame bench records
-are written by write_conv_record() into pytest's tmp_path at test time.
-"""
+"""Known-answer tests of guimon.measure, guimon.levels and guimon.conv_post."""
 
 import math
 import os

@@ -1,8 +1,6 @@
 `timescale 1ns/1ps
 
-// Behavioural analog side for the logic benches: taps at k FS / 8, comparators that decide
-// at the falling edge of their clock and answer T_DEC later. errors counts every use that
-// the real circuit would not survive.
+// errors counts every use that the real circuit would not survive
 module guimon_analog_model #(
     parameter real T_DEC    = 5.0,   // ns
     parameter real T_SETTLE = 25.0,  // ns, least settling before a decision
