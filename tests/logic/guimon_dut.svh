@@ -1,6 +1,6 @@
-// Included inside a bench module that declares clk, rst_n, range_hi, vin, bubble and
+// included inside a bench module that declares clk, rst_n, range_hi, vin, bubble and
 // moves_checked, and the parameters TCK, CLK_START (ns before clk starts to toggle) and
-// MAX_CYCLES.
+// MAX_CYCLES
 
   logic       cmp_c;
   logic [7:1] q;
