@@ -36,7 +36,7 @@ CROSSINGS = ff_hot_lowv ss_cold_highv tt_rc_high tt_rc_low
 CROSSING_BENCHES ?= cmp_delay hold taps
 
 .PHONY: crossings
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSINGS); do \
@@ -48,7 +48,7 @@ crossings: rtl
 
 # the converter at tt with the logic as its transistors; outside CI
 .PHONY: conv-gates
-conv-gates: rtl
+conv-gates: rtl layout
 	mkdir -p build/gates
 	/usr/bin/time -v signoff sim benches/gates.toml conv_gates --corner tt --samples 0 \
 	  > build/gates/conv_gates.log 2>&1
