@@ -11,11 +11,13 @@ xn vin smp hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48
 xp vin smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ equal width: injection of xn partly cancelled
 
 * dummies
-* full size, because with 10 kOhm behind vin nearly all the released channel charge goes to hold.
-* half-size dummies left a pedestal of -6.1 mV at 0 V and -0.2 mV at 0.8 V, and full size leaves
-* +2.3 to +2.9 mV over the range (docs/notes/pedestal.md)
-xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ dummy: as xn
-xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ dummy: as xp
+* half size, because the whole charge that they would take up lands first on the 0.2 pF of xch
+* and reaches the comparators' isolation capacitors through their input switches about 3 ns
+* later at ss_cold. full-size dummies flatten the pedestal (+2.3 to +2.9 mV over the range
+* against -6.1 to -0.2 mV, tt) but leave hold 7.7 mV above its settled value 1 ns after
+* sampling 0.79375 V at ss_cold (hold_droop, docs/notes/pedestal.md)
+xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xn
+xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xp
 
 * hold capacitor
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.2 pF: alone on hold only in phase 4, after the flash has sampled; kT/C 0.04 mV with the comparators' caps
