@@ -37,17 +37,19 @@ its figures. Nothing is read from another bench's run.
 
 ## Validation
 
-On the twelve levels of the 0.8 V range at tt the model codes eleven as the transistors do (the
-agree bench, signoff sim agree, tt). The one that differs is 0.697 V, 3 mV under the coarse edge
-at 0.7 V, which the model reads as 55 and the transistors as 56. There the third coarse decision
-is decided by about half a millivolt.
+On the twelve levels of the 0.8 V range at tt the model codes every one as the transistors do
+(the agree bench, signoff sim agree, tt), 0.403 V included, which both read one code low. With
+full-size sampler dummies (docs/notes/pedestal.md) one level differed: 0.697 V, 3 mV under the
+coarse edge at 0.7 V, read as 55 by the model and 56 by the transistors, where the third coarse
+decision is decided by about half a millivolt.
 
 The offset sigma from the shares is 1.87 mV at tt (schematic comparator), against 2.13 mV from
 30 Monte Carlo samples of the extracted bank (cmp_offset). Thirty samples estimate a sigma within
 about 13 % (one sigma), so the two agree within that sampling error. With every offset scaled by
-2.13 / 1.87 the 0.8 V range's yields stay at 1.0, and at 1.5 times the offset they are 0.984
-(linearity), 0.986 (SNDR) and 0.99 (no missing code), run with the parameters of signoff sim
-model08 at ss_cold.
+2.13 / 1.87 the 0.8 V range's yields are 0.998 (linearity), 1.0 (SNDR) and 1.0 (no missing
+code), and at 1.5 times the offset 0.96, 0.992 and 0.99, with the parameters of signoff sim
+model08 at ss_cold. The 0.5 V range's stretch yield (no missing code) falls from 0.926 to 0.902
+with the same scaling.
 
 ## Failures met on the way
 
@@ -57,7 +59,8 @@ model08 at ss_cold.
   phases 0, 1 and 2 (t0 + (k + 0.5) x 62.5 ns) and the flash at t0 + 4.5 x 62.5 ns, which the
   bench now uses.
 - **The pedestal.** The hold bench showed a signal-dependent pedestal of half an LSB, which the
-  conversion benches did not see (docs/notes/pedestal.md).
+  conversion benches did not see. Full-size dummies that flattened it failed hold_droop, so it
+  stays, and the model carries it (docs/notes/pedestal.md).
 - **The decoder.** The model first decoded with a majority of three before the count of ones,
   which its own bubble test found reading two adjacent wrong outputs 3 codes off. The logic and
   the model both use the plain count now (docs/notes/logic_signoff.md).
