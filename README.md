@@ -18,7 +18,7 @@ comparator's offset.
                                            │ inn = vlo   │ inn_j = f_j
           10 Ohm  guimon_string            │             │
  vref ───/\/\──── Rs (4.8 k) ──┬── t8     vlo ◄─────────┤ vlo (ladder bottom)
- range_hi ──────[TG 420 um]────┘  8 x 1 k vhi ◄─────────┘ vhi (ladder top)
+ range_hi ──────[TG 476 um]────┘  8 x 1 k vhi ◄─────────┘ vhi (ladder top)
                                t8 .. t0 ──► guimon_tapmux: vlo = tap c, vhi = tap c+1
                                                  ▲ sel_lo0..7, sel_hi1..8 (one-hot)
  clk, rst_n, range_hi ──► guimon_ctrl (rtl/guimon_ctrl.sv) ── smp, cclk, fclk, fwin, range_sw
@@ -36,51 +36,64 @@ reaches a coarse decision.
 ## Results
 
 The flash bank (its seven comparators and the ladder) is **extracted** from its drawn layout
-(capacitance, Magic); every other block is **schematic**. All figures come from the whole
-`signoff run signoff/guimon.toml` that `.ci/run` made in a fresh clone with an empty HOME on this
-revision's circuit (SIGNOFF OPEN: every failure is on the pending list; signoff/guimon_flash.toml
-ended in SIGNOFF PASS), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
--40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). The conversion benches convert
-fifteen frames, and each level 3 mV from a coarse edge follows a step of at least 0.4 V. That
-`.ci/run` took 3,125 s on this 8-core machine (other runs sharing it), the planted faults'
-reruns included.
+(capacitance, Magic), and every other block is **schematic**. The model rows are **model**
+figures: guimon/model.py with parameters that its own bench simulated at the row's corner from
+the same netlists. Every figure comes from the whole `signoff run` of each configuration that
+`.ci/run` made in a fresh clone with an empty HOME on this revision (signoff/guimon.toml ended in SIGNOFF OPEN, with every failure on the pending list, and signoff/guimon_flash.toml in SIGNOFF PASS), one ngspice
+thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff,
+1.9 V, 125 C, low R and C). That `.ci/run` took 4,136 s on this 8-core machine, the planted faults'
+reruns included, with one conv-gates run sharing the machine.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 1 / 0 / 1 LSB | tt / ss_cold / ff_hot | met |
+| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | met |
 | conv08_mismatch: the same, three fixed-seed mismatch samples | <= 1 LSB | 1, 1, 1 LSB | tt | met |
 | conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 1 LSB | tt | met |
 | conv05_corners (the project's own): conv05 at every corner | <= 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | met |
-| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 133.3 uW | tt | met |
+| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 135.4 uW | tt | met |
 | hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 1.23 / 0.99 / 1.35 mV | tt / ss_cold / ff_hot | met |
 | cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 2.13 mV | tt | met |
-| cmp_offset_stretch | <= 1.5 mV | 2.13 mV | tt | missed (stretch, gates nothing) |
+| cmp_offset_stretch | <= 1.5 mV | 2.13 mV | tt | missed (stretch, gates nothing; pending) |
 | cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.37 ns | ss_cold | met |
 | flash_decision (the project's own, signoff/guimon_flash.toml): the bank alone, 1 mV | <= 5 ns | 2.20 / 4.45 / 1.63 ns | tt / ss_cold / ff_hot | met |
+| model08_linearity: 500 draws, no missing code and \|INL\| <= 1 LSB (model) | >= 0.95 | 1.000 | ss_cold | met |
+| model08_sndr: the same draws, SNDR >= 34 dB at 99.6 kHz (model) | >= 0.95 | 1.000 | ss_cold | met |
+| model05_missing_stretch: 0.5 V range, no missing code (model) | >= 0.90 | 0.926 | ss_cold | met (stretch) |
+| model_agreement, model_agreement_size: model against transistors on the twelve levels | <= 1 level, <= 1 LSB | 0 levels, 0 LSB | tt | met |
 | skew_order (the project's own): fwin 1 ns ahead of every other logic output | <= 1 LSB | 0 LSB | ss_cold | met |
 | tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.50 / 1.35 / 0.24 mV | tt / ss_cold / ff_hot | met |
-| taps_top (the project's own): worst fine tap of windows 0 and 7 | <= 2.0 mV | 1.58 / 1.93 / 1.68 mV | tt / ss_cold / ff_hot | met |
-| model08_linearity, model08_sndr, model_agreement, model_agreement_size | | not measured | | pending: the model is not built |
+| taps_top (the project's own): worst fine tap of windows 0 and 7 | <= 2.0 mV | 1.54 / 1.84 / 1.63 mV | tt / ss_cold / ff_hot | met |
 | logic_bench, logic_bench_reach, logic_reset (Icarus) | 0 / >= 64 / 0 | 0 / 64 / 0 | one run | met |
-| flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 18.37 ns / 0.102 ns | slow and fast | met |
+| flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 3.38 ns / 0.093 ns | slow and fast | met |
 
-Every 1 LSB error above is a level next to a coarse edge read one code off, which the
-architecture allows (a coarse error next to an edge costs one code); no conversion run shows a
-bubble. signoff's own tables label every converter figure "schematic"; the benches' netlists
-hold the flash bank as Magic extracted it.
+The 1 LSB errors are of two kinds. At tt and ss_cold, and in two of the mismatch samples, the
+worst level is one 3 mV from a coarse edge (0.403 or 0.703 V) read one code off, which the
+coarse-fine architecture allows. At ff_hot, in the third mismatch sample and in the 0.5 V range
+at every corner, it is 0.06875 V (mid-code 5), read as 4: the sampler's pedestal, -6.1 mV near
+0 V at tt (docs/notes/pedestal.md), takes that level half an LSB down in the 0.8 V range and
+0.8 LSB in the 0.5 V range. The pedestal's signal-dependent part, 5.9 mV over the range, is over
+the architecture's 1 mV budget and stands in signoff/pending. signoff's own tables label every converter figure "schematic"
+and every model figure too; the benches' netlists hold the flash bank as Magic extracted it.
 
-Recorded, not rows (same runs): power 115.1 uW at ss_cold and 269.1 uW at ff_hot; kick_mv, the
+Recorded, not rows (same runs): power 116.6 uW at ss_cold and 272.0 uW at ff_hot; kick_mv, the
 largest change of a comparator's isolated differential input across its own turn-on among the
-decisions within 1 LSB of their trip point, 20.1 / 3.5 / 18.5 mV in the 0.8 V range. The planted
-fault top_switch_small (the top tap switch copied from the one below) is caught by taps_top and
-ladder_tap_open by LVS; coarse_iso_tied (the flash's tap-side switches on fwin alone) is no
-longer caught by skew_order with the drawn bank and stands as a listed miss. The plots
-([transfer](docs/img/transfer.png), [offset](docs/img/offset.png),
-[hold droop](docs/img/droop.png), docs/plots.py) and the datasheet
-([docs/datasheet.md](docs/datasheet.md)) still show the first cut's run.
+decisions within 1 LSB of their trip point, 20.1 / 3.5 / 18.5 mV in the 0.8 V range; from the
+model benches at ss_cold, the comparator's offset sigma from the kit's matching constants and
+simulated device shares (1.97 mV at 0.4 V common mode, 2.60 mV at 0.25 V), its `.noise`
+estimate (0.115 mV rms), the 0.5 V range's linearity and SNDR yields (0.390 and 0.752, which no
+row judges), and the logic's slack at the kit's 100 C corners (setup 3.64 ns, hold 0.110 ns).
 
-The rows still open, and everything of the specification not built yet, stand in
-[signoff/pending](signoff/pending), with their reasons; CI prints it.
+Four planted faults are each a patch that signoff applies to a copy: top_switch_small (the top
+tap switch copied from the one below) is caught by taps_top, string_unit_short (one string unit
+typed 5.74 um long for 7.54 um) by model08_linearity, fine_bits_swapped (the fine code's low bits
+swapped at the output register) by logic_bench, and ladder_tap_open (a routing loop that stops
+one tap short) by LVS in signoff/guimon_flash.toml. A fifth, coarse_iso_tied (the flash's
+tap-side switches on fwin alone), is no longer caught by skew_order with the drawn bank and
+stands as a listed miss. The datasheet ([docs/datasheet.md](docs/datasheet.md)) gives both ranges
+and the model's distributions; its plots are made by docs/plots.py from the same run.
+
+The rows still open stand in [signoff/pending](signoff/pending) with their reasons, and CI prints
+it.
 
 ## Two commands
 
@@ -130,35 +143,27 @@ pair at L = 1 um and the shielded gate lines mended both (docs/notes/flash_layou
     make crossings    # each block's shortest bench at the four crossings (docs/crossings.md)
     make conv-gates   # conv08 at tt with the logic as its kit-cell transistors
 
-One conv-gates run (schematic, tt, the logic as 122 kit cells of 1419 transistors) converted
-every level of the fifteen frames at its ideal code, max_err_lsb 0, settle_mv 0.84 mV, analog
-power 122.0 uW, in 2,548 CPU-seconds on one thread (44 minutes of wall time beside other runs).
-It ran with this revision's logic, sampler, comparator and flash; the ladder unit and the upper
-tap switches were still being resized while it ran, so its circuit is not exactly this one.
+One conv-gates run of this revision (tt, the flash bank extracted, the logic as its 129 kit cells
+of 1621 transistors) converted the fifteen frames to the same codes as conv08 with the logic in
+d_cosim: max_err_lsb 1 at 0.403 V, 3 mV above the coarse edge at 0.4 V, settle_mv 0.49 mV,
+power 133.8 uW with the logic's transistors in the same run (135.4 uW in conv08). It took 4,485
+CPU-seconds on one thread (1 h 20 min of wall time, beside a `.ci/run`).
 
-## CPU time of the benches at tt
+## Time of the benches
 
-One ngspice thread each, measured with `signoff sim` on this machine (8 cores, other runs
-sharing them); user CPU of the whole run, the kit's model load included. These were measured on
-the first cut, when conv08 and conv05 converted 13 frames (7.3 us); they now convert 15 (8.3 us)
-and were not timed again, nor were the new benches skew (a 15-frame conversion at ss_cold) and
-taps (two operating points).
+Wall time of one `signoff sim` run of each bench on this machine, one ngspice thread a run, with
+three to five other runs sharing the 8 cores. Each includes the kit's model load and, for the
+converter benches, the flash bank's extracted netlist.
 
-| bench | corner | CPU (one thread) | what runs |
+| bench | corner | wall time | what runs |
 |---|---|---|---|
-| conv08 | tt | 248 s + 73 s | 13 frames + reset (7.3 us) with the logic in d_cosim; then guimon.logic_power's 1.9 us of the logic as 1406 transistors |
-| conv05 | tt | 236 s | the same frames in the 0.5 V range |
-| hold | tt | 84 s | 4 frames + reset (2.7 us) |
-| cmp_offset | tt | 79 s a sample (30 samples in the row) | 12 one-frame trials of the flash bisecting comparator 4's trip point |
-| cmp_delay | ss_cold | 45 s | 3 frames, three passes that set the overdrive |
-| logic | none | a few seconds | the two Icarus benches |
-| flow | none | about 2 min | the stock OpenROAD flow, 2 threads |
+| conv08 | tt | 15 min (the nominal run and its three mismatch samples at once) | 15 frames + reset (8.3 us) with the logic in d_cosim, then the logic's power as its transistors |
+| model08, model05 | ss_cold | 5.5 min each | the block simulations (resistors, eight operating points, 17 bisections of the comparator, `.noise`, a five-frame hold transient), then 500 draws |
+| agree | tt | 19 min | the model bench's simulations and its own 15-frame conversion |
+| logic | none | under 2 s | the two Icarus benches |
 
-Measured by re-running each run's deck from the whole sign-off run with /usr/bin/time (user +
-system). With the logic as 1406 kit-cell transistors, a conv08 run took over 25 CPU-minutes
-(stopped there): docs/notes/cosim.md. A whole `signoff run` took 10 min 46 s on 8 cores (79
-CPU-minutes) on the first cut; `.ci/run` in all took 824 s and 1,820 s on schematic revisions,
-and 3,125 s with the flash bank extracted (this revision).
+A whole `.ci/run` took 824 s and 1,820 s on schematic revisions, 3,125 s with the flash bank
+extracted, and 4,136 s with the model benches added (this revision).
 
 ## Layout of the repository
 
@@ -166,11 +171,11 @@ and 3,125 s with the flash bank extracted (this revision).
 |---|---|
 | `spice/` | one hand-written subcircuit a block: guimon_sampler, guimon_string, guimon_tapmux, guimon_cmp, guimon_ladder, guimon_flash, the top guimon_adc, and guimon_ctrl_cosim (the logic in d_cosim behind kit-cell drivers) |
 | `rtl/` | guimon_ctrl.sv (synthesisable SystemVerilog), its Yosys script and SPICE netlister (`make rtl`) |
-| `benches/` | plain ngspice decks: conv08, conv05, skew (body in conv_frame.inc, levels in levels.inc), hold, cmp_offset, cmp_delay, taps, flash_delay; conv_gates and the configurations for the targets outside CI (gates.toml, crossings.toml) |
-| `guimon/` | product Python: levels and ideal codes, codes/INL/DNL from records, kick, droop, the logic's power |
+| `benches/` | plain ngspice decks: conv08, conv05, skew (body in conv_frame.inc, levels in levels.inc), hold, cmp_offset, cmp_delay, taps, flash_delay; the model's block simulations (`benches/model/`, filled in by guimon.model_bench); conv_gates and the configurations for the targets outside CI (gates.toml, crossings.toml) |
+| `guimon/` | product Python: the error and noise model (model.py), its bench (model_bench.py) and the agreement bench (agree.py), the kit's matching constants (kit.py), levels and ideal codes, codes, INL and DNL from records, kick, droop, the logic's power |
 | `sizing/` | ngspice sweeps of the kit's devices (`sizing/tables/`, generated by sweep.py) and size.py |
-| `tests/` | pytest cases of the measurement code (`tests/cases/`: made-up records), the logic's Icarus benches (`tests/logic/`) |
-| `flow/` | the logic through the kit's stock OpenROAD flow (sky130hd), slow and fast corners |
+| `tests/` | pytest cases of the measurement code and the model (`tests/cases/`: made-up records and parameters), the logic's Icarus benches (`tests/logic/`), the planted faults (`tests/faults/`) |
+| `flow/` | the logic through the kit's stock OpenROAD flow (sky130hd), its constraints, and the slack run at the flow's two corners and the kit's 100 C corners |
 | `layout/` | guimon_flash.py (the drawn flash bank, gdstk) and plot.py (its pictures, KLayout) |
 | `signoff/` | guimon.limits.toml (the locked limits, unchanged), guimon.toml (blocks and benches), guimon_flash.toml (the drawn bank), pending |
-| `docs/` | datasheet, design review table, design notes (`docs/notes/`) |
+| `docs/` | datasheet, its plots (plots.py), design review table, crossings, design notes (`docs/notes/`) |

@@ -37,7 +37,19 @@ the first nanosecond. signoff sim hold at ss_cold, on copies with only the dummi
 | 6 um | 0.99 mV |
 | 8 um | 2.74 mV |
 | 12 um | 7.70 mV (.ci/run) |
+| nfet 6 / 0.5 um, pfet 6 / 0.35 um | 5.19 mV |
+| nfet 6 / 0.5 um, pfet 6 / 0.7 um | 5.23 mV |
+
+The last two rows are dummies of half width and twice the length, which take up the whole
+channel charge with only half the overlap of a full-size dummy. On the model's hold bench at tt
+they flatten the pedestal to +1.04 .. +2.30 mV and +1.00 .. +2.59 mV over the five levels, but
+near 0.8 V they leave about +2.3 mV, which fails hold_droop for the reason above.
 
 **Kept.** Half-size dummies (6 um). The pedestal of -6.1 to -0.2 mV over the 0.8 V range stays
-as a gain error of about half an LSB. The model takes it from its hold bench at each corner, so
-the model rows include it, and the conversion rows meet their limits with it.
+as a gain error of about half an LSB, over the architecture's 1 mV budget for its
+signal-dependent part, and stands in signoff/pending. The model takes it from its hold bench at
+each corner, so the model rows include it, and the conversion rows meet their limits with it,
+although it takes 0.06875 V, half an LSB into code 5, to code 4 at ff_hot and in the 0.5 V range
+(.ci/run). A pedestal that is flat and near zero at the top of the range needs the net charge
+near 0.8 V nulled, for example by sizing the pfet dummy on its own against the nfet's half-width
+dummy, or a faster path from xch to the isolation capacitors at ss_cold; neither has been run.
