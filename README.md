@@ -41,8 +41,8 @@ figures: guimon/model.py with parameters that its own bench simulated at the row
 the same netlists. Every figure comes from the whole `signoff run` of each configuration that
 `.ci/run` made in a fresh clone with an empty HOME on this revision (signoff/guimon.toml ended in SIGNOFF OPEN, with every failure on the pending list, and signoff/guimon_flash.toml in SIGNOFF PASS), one ngspice
 thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff,
-1.9 V, 125 C, low R and C). That `.ci/run` took 4,136 s on this 8-core machine, the planted faults'
-reruns included, with one conv-gates run sharing the machine.
+1.9 V, 125 C, low R and C). That `.ci/run` took 3,656 s on this 8-core machine, the planted faults'
+reruns included, with nothing else running.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ One conv-gates run of this revision (tt, the flash bank extracted, the logic as 
 of 1621 transistors) converted the fifteen frames to the same codes as conv08 with the logic in
 d_cosim: max_err_lsb 1 at 0.403 V, 3 mV above the coarse edge at 0.4 V, settle_mv 0.49 mV,
 power 133.8 uW with the logic's transistors in the same run (135.4 uW in conv08). It took 4,485
-CPU-seconds on one thread (1 h 20 min of wall time, beside a `.ci/run`).
+CPU-seconds on one thread (1 h 20 min of wall time, beside another `.ci/run`).
 
 ## Time of the benches
 
@@ -163,7 +163,7 @@ converter benches, the flash bank's extracted netlist.
 | logic | none | under 2 s | the two Icarus benches |
 
 A whole `.ci/run` took 824 s and 1,820 s on schematic revisions, 3,125 s with the flash bank
-extracted, and 4,136 s with the model benches added (this revision).
+extracted, and 3,656 s with the model benches added (this revision).
 
 ## Layout of the repository
 
