@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -17,6 +18,12 @@ def kit_file(*parts):
     path = os.path.join(root, "sky130A", "libs.tech", "combined", "continuous", *parts)
     if not os.path.isfile(path):
         raise KitError("kit file not found: %s" % path)
+    return _read(path)
+
+
+# models_fet.spice is 2 MB, and each device's sigma reads it
+@functools.lru_cache(maxsize=None)
+def _read(path):
     with open(path) as f:
         return f.read()
 

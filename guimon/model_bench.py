@@ -54,6 +54,11 @@ class Corner:
                 raise BenchError("no %s" % path)
 
 
+def range_pin(full_scale):
+    """range_hi of the converter for a full scale: 1 selects the 0.8 V range."""
+    return 1 if full_scale > 0.65 else 0
+
+
 def fill(template, **values):
     with open(os.path.join(DECKS, template)) as f:
         text = f.read()
@@ -177,15 +182,19 @@ def taps(corner, full_scale, string, ladder):
     """Operating point of each window; the switches' resistances follow from it."""
     log = spice(corner, "model_taps", fill("taps.sp", header=corner.header, netlist=corner.netlist,
                                              vdd=corner.vdd, vref=corner.vref,
-                                             range_hi=1 if full_scale > 0.65 else 0))
+                                             range_hi=range_pin(full_scale)))
     names = ["vref"] + ["t%d" % k for k in range(1, 9)] + model.LADDER_NODES
+    volts = {n: printed(log, "v(%s)" % n, "taps") for n in names}
+    amps = {n: printed(log, "i(%s)" % n, "taps") for n in ("vr", "vml")}
+    if min(len(x) for x in list(volts.values()) + list(amps.values())) < model.SEGMENTS:
+        raise BenchError("taps: fewer than %d windows printed" % model.SEGMENTS)
     op, lo, hi, g_switch = [], [], [], []
     g_rs = _series_conductance(string)
     for c in range(model.SEGMENTS):
-        v = {n: printed(log, "v(%s)" % n, "taps")[c] for n in names}
+        v = {n: volts[n][c] for n in names}
         v["t0"] = 0.0
-        i_top = -printed(log, "i(vr)", "taps")[c]
-        i_ladder = -printed(log, "i(vml)", "taps")[c]
+        i_top = -amps["vr"][c]
+        i_ladder = -amps["vml"][c]
         if not (i_top > 0 and i_ladder > 0):
             raise BenchError("taps: window %d draws %g A from vref, %g A through the ladder" % (c, i_top, i_ladder))
         lo.append((v["vlo"] - v["t%d" % c]) / i_ladder)
@@ -367,7 +376,7 @@ def hold(corner, full_scale):
     record = os.path.join(corner.dir, "model_hold.txt")
     spice(corner, "model_hold", fill("hold.sp", header=corner.header, netlist=corner.netlist, cells=corner.cells,
                                        adc=os.path.join(ROOT, "spice", "guimon_adc.spice"),
-                                       vdd=corner.vdd, vref=corner.vref, range_hi=1 if full_scale > 0.65 else 0,
+                                       vdd=corner.vdd, vref=corner.vref, range_hi=range_pin(full_scale),
                                        drivers=frame_edges(levels_v, full_scale, corner.vdd),
                                        vin=" ".join(points), stop="%.4gn" % (stop * 1e9), out=record))
     try:
