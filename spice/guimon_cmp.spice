@@ -17,9 +17,9 @@ xg2 rstb rst vdd vss guimon_cmp_drv
 
 * isolation gates, iso = clk & ckd
 * both sides go through the same three-input NAND so that they open together. the inn side also
-* needs ton: the flash gates ton with fwin and the coarse comparator's isolated output, because
-* its tap-side capacitors would otherwise pull vlo 13 mV short of the tap 31 ns after a
-* two-segment move in the 0.5 V range (docs/notes/vlo_settling.md)
+* needs ton, which keeps the tap-side capacitors off the ladder while the SAR moves the window
+* (docs/notes/vlo_settling.md). the flash makes ton from fwin and the coarse comparator's isolated
+* output, so the capacitors rejoin only once vlo is isolated (docs/notes/fwin_order.md)
 xg3 clk ckd vdd isob vdd vss guimon_cmp_nand3
 xg4 isob iso vdd vss guimon_cmp_inv
 xg7 clk ckd ton isotb vdd vss guimon_cmp_nand3

@@ -30,3 +30,12 @@ done
 echo "== signoff/pending"
 cat signoff/pending
 echo "== duration: $(( $(date +%s) - start )) s"
+
+# user and system time of every process that this script waited for, the simulations included
+# (times runs in this shell, since in a pipeline it would see only its own subshell)
+times_file=$(mktemp)
+times > "$times_file"
+read -r child_user child_system < <(tail -n 1 "$times_file")
+rm -f "$times_file"
+cpu_seconds() { awk -v t="$1" 'BEGIN { split(t, p, "m"); sub("s", "", p[2]); print p[1] * 60 + p[2] }'; }
+echo "== cpu: $(awk -v u="$(cpu_seconds "$child_user")" -v s="$(cpu_seconds "$child_system")" 'BEGIN { printf "%.0f s (%.1f CPU-minutes)", u + s, (u + s) / 60 }')"
