@@ -1,28 +1,31 @@
 cmp_offset: flash comparator input offset at 0.4 V common mode, untrimmed
 * the reference is raised so that the middle fine tap f4 of window 3 sits at 0.4 V
-* twelve trials bisect hold - f4 between -20 and +20 mV, both read just before the firing edge
+* nine trials bisect hold - f4 between -20 and +20 mV, both read just before the firing edge, to a
+* bracket of 0.08 mV
+* everything starts settled at the operating point, so the sampler opens 20 ns in and the
+* comparator fires half a clock cycle later: the droop over that time is in the hold - f4 read
 .param vdd=1.8 vref=0.8
 .param vrefb={0.4/(3.5/8)}
-.param vx=0
 vdd vdd 0 {vdd}
 vr vrs 0 {vrefb}
 rr vrs vref 10
 
-* input, f4 plus the trial offset
-vin vins 0 {0.4+vx}
+* input, f4 plus the trial offset; each trial alters the source and starts from a new operating
+* point, since a reset would read the kit's models again
+vin vins 0 0.4
 rin vins vin 10k
 
 * digital drives
-vsmp smps 0 pwl(0 {vdd} 100n {vdd} 100.3n 0 412.5n 0 412.8n {vdd})
+vsmp smps 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 82.5n 0 82.8n {vdd})
 rsmp smps smp 100
-vsmpb smpbs 0 pwl(0 0 100n 0 100.3n {vdd} 412.5n {vdd} 412.8n 0)
+vsmpb smpbs 0 pwl(0 0 20n 0 20.3n {vdd} 82.5n {vdd} 82.8n 0)
 rsmpb smpbs smp_b 100
-vfclk fclks 0 pwl(0 {vdd} 381.25n {vdd} 381.55n 0 412.5n 0 412.80n {vdd})
+vfclk fclks 0 pwl(0 {vdd} 51.25n {vdd} 51.55n 0 82.5n 0 82.80n {vdd})
 rfclk fclks fclk 100
 
 * fwin is high from the start so that the tap-side capacitors, which start from the operating
 * point and not from a previous window, settle on f4
-vfwin fwins 0 pwl(0 {vdd} 412.5n {vdd} 412.8n 0)
+vfwin fwins 0 pwl(0 {vdd} 82.5n {vdd} 82.8n 0)
 rfwin fwins fwin 100
 vcclk cclk 0 {vdd}
 vrng rngs 0 {vdd}
@@ -59,14 +62,14 @@ let hi = 20m
 let dlo = -1
 let dhi = 1
 let k = 0
-while k < 12
+while k < 9
   let x = (lo + hi)/2
-  alterparam vx = $&x
-  reset
-  tran 1n 420n
-  meas tran hq find v(hold) at=380n
-  meas tran fq find v(xfl.f4) at=380n
-  meas tran qq find v(q4) at=410n
+  let vinx = 0.4 + x
+  alter vin dc = $&vinx
+  tran 1n 90n
+  meas tran hq find v(hold) at=50n
+  meas tran fq find v(xfl.f4) at=50n
+  meas tran qq find v(q4) at=80n
   let vhalf = 0.5*v(vdd)[0]
   let d = hq - fq
   if qq > vhalf

@@ -17,6 +17,10 @@ xl q 0 0 vdd vdd l sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* the shares are trip-point shifts of a few mV, so this deck keeps the tighter tolerance that the
+* converter benches gave up (docs/notes/numerics.md): at reltol=1e-3 the latch pfets' share
+* reads 2 % higher; the deck takes about a minute either way
+option reltol=1e-4
 save v(q) v(clk) v(xdut.rst) v(xdut.op) v(xdut.on)
 
 * trip point

@@ -88,8 +88,8 @@ tap switch copied from the one below) is caught by taps_top, string_unit_short (
 typed 5.74 um long for 7.54 um) by model08_linearity, fine_bits_swapped (the fine code's low bits
 swapped at the output register) by logic_bench, and ladder_tap_open (a routing loop that stops
 one tap short) by LVS in signoff/guimon_flash.toml. A fifth, coarse_iso_tied (the flash's
-tap-side switches on fwin alone), is no longer caught by skew_order with the drawn bank and
-stands as a listed miss. The datasheet ([docs/datasheet.md](docs/datasheet.md)) gives both ranges
+tap-side switches on fwin alone), is caught by rejoin_vlo: with the bank drawn, skew_order's
+conversion no longer sees it (docs/notes/rejoin.md). The datasheet ([docs/datasheet.md](docs/datasheet.md)) gives both ranges
 and the model's distributions; its plots are made by docs/plots.py from the same run.
 
 The rows still open stand in [signoff/pending](signoff/pending) with their reasons, and CI prints

@@ -10,4 +10,72 @@ two consecutive time points were identical across a decision and the latch then 
 The same sweep with a 20 ps maximum step, or with `reltol=1e-4 trtol=1`, is monotonic, and the
 two agree on the trip point to 0.25 mV.
 
-**Fix.** `[spice] options = "reltol=1e-4 trtol=1"` in signoff/guimon.toml, for every bench.
+**Fix then.** `[spice] options = "reltol=1e-4 trtol=1"` in signoff/guimon.toml, for every bench.
+
+# Conversion runs too long for the sign-off's 30 minutes a run
+
+**Seen.** With `reltol=1e-4 trtol=1` a conversion run (conv08, tt) took 19 minutes alone on one
+thread, and 26 to 28.5 minutes with the other conversions of a `.ci/run` beside it; the agree
+bench took 29 min 14 s of the 30. A `.ci/run` alone on 8 cores took 106 minutes and
+536 CPU-minutes.
+
+**Where the time goes.** `perf` on conv08 at tt: about 88 % of the time in ngspice itself,
+device evaluation and the sparse solver; the logic (d_cosim) and the writing of vectors are
+small. The deck is 37,480 time points, 121,316 Newton iterations and 7,572 rejected steps at
+`reltol=1e-4`.
+
+**Levers, each on conv08 at tt, one ngspice thread, user CPU time on a machine loaded with five
+to eight other runs (so the seconds compare with each other, not with a run alone).**
+
+| lever | time | what it cost |
+|---|---|---|
+| as it was, `reltol=1e-4 trtol=1` | 1294 to 1450 s | (37,480 points, 121,316 iterations) |
+| `trtol=7` instead of 1 | the same | nothing, and nothing gained: the step here is set by reltol |
+| `reltol=1e-3` | 793 s | same fifteen codes; power 118.90 against 118.85 uW, settle_mv 0.50 both, kick_mv 19.84 against 20.09 mV (21,296 points, 70,799 iterations) |
+| `reltol=1e-3` and `klu` (solver) | about 27 % less again | the same iterations within 0.2 % and the same codes and settle_mv; on a 1.7 us deck 190 s against 261 s with the default sparse solver |
+| `bypass=1` | 351 s | settle_mv 0.786 against 0.50 mV: a figure moved, rejected |
+| `method=gear` | 1704 s | slower, rejected |
+| `tmax` 5 ns | 1140 s | more rejected steps, rejected |
+| `reltol=5e-4` and `klu` | 82,262 iterations | 16 % more work than 1e-3 for no change in a figure |
+| saved vectors | not changed | the conversion decks already save only the fourteen vectors that their measures and records read (`save` in benches/conv_frame.inc) |
+| extracted capacitances under 0.1 fF dropped (1,162 of 2,073) | about 6 % | not adopted: small gain, and a changed extraction |
+| parallel fingers of the extracted flash merged (727 to 447 devices) | about half, on the 1.7 us deck | not adopted: the kit draws mismatch per device from its own w, l and mult, so merged fingers change the mismatch samples; Magic's own merge writes M=12, which shares one draw among twelve fingers and is wrong for matching |
+| the logic's time step in d_cosim | not tried | perf puts about 88 % of the time in ngspice's own code, so the logic's share is at most the rest |
+| the deck's length | not changed | fifteen frames of 500 ns after a settling frame, each level once after the step that tests it; fewer frames would drop levels or steps that rows judge |
+
+**Check against the decisions the tight tolerance was set for.** The comparator of
+cmp_offset's deck (tt, 0.4 V common mode) swept in 0.25 mV steps from 0 to 8.75 mV of
+differential input: the decisions are monotonic at `reltol=1e-4`, 1e-4 with klu, 5e-4 with klu
+and 1e-3 with klu. The trip point moves with the tolerance, 0.24 mV at 1e-4, 0.18 mV at 5e-4 and
+0.12 mV at 1e-3, by 0.12 mV in all, against the 2 mV within which decisions must keep their order;
+repeated runs at 1e-3 scatter it by about 0.05 mV. trtol stays at 1 (ngspice's default is 7);
+it costs nothing here.
+
+**Fix.** `[spice] options = "reltol=1e-3 trtol=1 klu"` in signoff/guimon.toml. The flash bank's
+own configuration, signoff/guimon_flash.toml, keeps `reltol=1e-4`: its benches are short.
+benches/model/cmp_noise.sp sets `.option sparse`, because `.noise` under KLU gives wrong figures.
+
+# The other long benches
+
+**cmp_offset.** Each of its 30 samples bisected the offset in twelve trials of a 420 ns
+transient, each trial after a `reset`, about 4 minutes a sample. Three changes, each checked on
+the same seeds at tt (`signoff sim signoff/guimon.toml cmp_offset --corner tt`):
+
+| change | CPU time of the 30 samples | sigma | what it cost |
+|---|---|---|---|
+| as it was: twelve trials of 420 ns, sampler opening at 100 ns, after `reset` | 3,782 s (at `reltol=1e-3 klu`) | 2.166 mV | |
+| nine trials (bracket 0.08 mV, not 0.01 mV), sampler opening at 20 ns, 90 ns a trial | 2,588 s | 2.164 mV | the bracket, a twentieth of the 1.6 mV of sigma's own sampling spread in 30 samples |
+| the input source altered between trials (`alter vin dc`) instead of a parameter and `reset`, which read the kit's models again every trial | 1,011 s | 2.160 mV | nothing: samples 1 to 4 read -1.812, 2.864, -2.712 and 0.480 mV, and the same deck with `reset` -1.812, 2.864, -2.791 and 0.480 mV, within the bracket |
+
+Everything starts settled at the operating point, so 20 ns before the sampler opens is enough;
+the droop of hold over the half clock cycle to the decision is in the hold - f4 read, as before.
+
+**Model decks.** benches/model/cmp_share.sp and benches/model/hold.sp set `reltol=1e-4` for
+themselves: their figures are trip-point shifts and hold errors of fractions of a mV. With the
+whole configuration at 1e-3 the latch pfets' share read 2 % higher and the hold errors moved by
+up to 0.13 mV; model08 at ss_cold read offset sigma 1.994 against 1.965 mV and model05's
+linearity yield 0.378 against 0.390. With those two decks at 1e-4 (the rest at 1e-3 and KLU)
+model08 reads 1.965 mV, INL 95th percentile 0.8125 against 0.797 LSB, DNL 0.641 against
+0.656 LSB, SNDR 5th percentile 35.97 against 35.97 dB, both yields 1.000; model05 reads 0.390,
+0.754 against 0.752 and 0.924 against 0.926: the parameters move by microvolts, and one draw
+of the 500 crosses a limit. model05 took 492 CPU-seconds against 692, model08 427 against 501.
