@@ -43,13 +43,37 @@ to eight other runs (so the seconds compare with each other, not with a run alon
 | the logic's time step in d_cosim | not tried | perf puts about 88 % of the time in ngspice's own code, so the logic's share is at most the rest |
 | the deck's length | not changed | fifteen frames of 500 ns after a settling frame, each level once after the step that tests it; fewer frames would drop levels or steps that rows judge |
 
-**Check against the decisions the tight tolerance was set for.** The comparator of
-cmp_offset's deck (tt, 0.4 V common mode) swept in 0.25 mV steps from 0 to 8.75 mV of
-differential input: the decisions are monotonic at `reltol=1e-4`, 1e-4 with klu, 5e-4 with klu
-and 1e-3 with klu. The trip point moves with the tolerance, 0.24 mV at 1e-4, 0.18 mV at 5e-4 and
-0.12 mV at 1e-3, by 0.12 mV in all, against the 2 mV within which decisions must keep their order;
-repeated runs at 1e-3 scatter it by about 0.05 mV. trtol stays at 1 (ngspice's default is 7);
-it costs nothing here.
+The times in this table are sound for comparing levers with each other; its figures may come
+from decks run by hand without the sign-off's .spiceinit (the trap below), so the fix rests on
+the codes and figures of the next paragraph, which signoff ran.
+
+**Codes, old settings against new.** conv08 run through `signoff sim` with `reltol=1e-4 trtol=1`
+and with `reltol=1e-3 trtol=1 klu`, the same build, reads the same fifteen codes in each pair:
+tt 0,63,0,5,59,13,56,22,55,30,46,63,31,0,31; ss_cold the same; ff_hot 0,63,0,4,59,12 and the
+rest the same; mismatch samples 1, 2 and 3 at tt 0,63,0,5,59,13,55,22,55,30,46,63,31,0,31,
+then tt's codes, then 0,63,0,4,59,12,55,21,55,29,46,63,31,0,31. conv05 reads the same codes at
+all three corners with KLU and with the sparse solver at 1e-3 (tt 0,63,0,4,59,12,55,21,55,29,46,
+63,31,0,31). Figures of the same runs: settle_mv 0.50 / 1.3447 / 0.2369 mV against
+0.50 / 1.3451 / 0.2368 mV; analog power at tt 118.90 against 118.85 uW, at ff_hot 249.0 against
+248.9 uW. The old settings took 652 to 669 CPU-seconds a run with six runs side by side, the new
+307 s with four.
+
+**A trap met on the way.** The same decks run by hand with `ngspice -b run.sp` read other codes
+in the mismatch samples (sample 2 gave 4 and 12 where the sign-off reads 5 and 13) and other
+offsets in cmp_offset (sample 4 -3.56 mV against 0.48 mV): signoff starts ngspice with
+`SPICE_USERINIT_DIR` on its own .spiceinit, which sets `ngbehavior=hsa`, and without it the
+kit's models evaluate otherwise. A deck rerun by hand is compared only when it is started with
+that variable on the run's `spice` folder (build/signoff/NAME/spice).
+
+**Check against the decisions the tight tolerance was set for.** cmp_offset's deck for its
+mismatch sample 1 (tt, 0.4 V common mode, run with the sign-off's .spiceinit), the input stepped
+from 0 to 4.5 mV in 0.25 mV steps, hold - f4 from -2.6 to +1.9 mV at the decision: the decisions
+are monotonic at `reltol=1e-4` (sparse solver, as it was), 1e-4 with klu, 5e-4 with klu and 1e-3
+with klu, and all four turn between the same two steps (0.75 and 1.0 mV of input). The hold - f4
+that they read at the last step that decides low moves with the tolerance, -1.81 mV at 1e-4,
+-1.84 mV at 1e-4 with klu, -1.86 mV at 5e-4 and -1.88 mV at 1e-3, by 0.07 mV in all, against the
+2 mV within which decisions must keep their order. trtol stays at 1 (ngspice's default is 7); it
+costs nothing here.
 
 **Fix.** `[spice] options = "reltol=1e-3 trtol=1 klu"` in signoff/guimon.toml. The flash bank's
 own configuration, signoff/guimon_flash.toml, keeps `reltol=1e-4`: its benches are short.
