@@ -49,6 +49,10 @@ xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
 xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
 xlc qc 0 0 vdd vdd lc sky130_fd_sc_hd__inv_1
 
+* a decision time from 1 mV of overdrive, read to 10 ps; this short deck keeps the settings that
+* the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md)
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
 save v(hold) v(xfl.f7) v(q7) v(fclk) v(smp) v(vdd)

@@ -52,6 +52,10 @@ xl6 q6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
 xl7 q7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
 xlc qc 0 0 vdd vdd lc sky130_fd_sc_hd__inv_1
 
+* the trip point moves by 0.07 mV between reltol=1e-4 and 1e-3, so the offset keeps the settings
+* that the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md)
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
 save v(hold) v(xfl.f4) v(q4) v(vdd)

@@ -33,6 +33,10 @@ xl5 code5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xlv valid 0 0 vdd vdd lv sky130_fd_sc_hd__inv_1
 xlr range_q 0 0 vdd vdd lr sky130_fd_sc_hd__inv_1
 
+* the droop is a fraction of a mV read to tens of uV, so this short deck keeps the settings that
+* the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md)
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
 set wr_singlescale

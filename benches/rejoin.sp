@@ -81,6 +81,10 @@ rrst rst_n vdd 100
 rrng range_hi 0 100
 xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
 
+* vlo's error is a fraction of a mV read to uV; this short deck keeps the settings that the
+* conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md)
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
 save v(xdut.vlo) v(xdut.hold) v(xdut.xcc.in) v(xdut.xcc.ip) v(xdut.coarse_iso) v(xdut.cmp_c)

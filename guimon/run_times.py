@@ -3,7 +3,7 @@
 signoff writes each step's command line to LOG.cmd as it starts the step, and the step writes
 LOG as it goes, so a step lasts from LOG.cmd's modification time to LOG's. A run folder
 (spec/BENCH/POINT, or a planted fault's rerun) lasts from its first step's start to its last
-step's end. The times are wall times on whatever else was running beside them.
+step's end; a folder inside another run folder is counted in that one. The times are wall times on whatever else was running beside them.
 
     python3 -m guimon.run_times build/signoff/guimon [more folders]
 
@@ -27,6 +27,9 @@ def run_folders(root):
         first, last = spans.get(cmd.parent, (start, end))
         spans[cmd.parent] = (min(first, start), max(last, end))
     for folder, (start, end) in sorted(spans.items()):
+        # a planted fault's rerun (faults/NAME/run/...) lies inside its fault's own step
+        if any(parent in spans for parent in folder.parents):
+            continue
         yield folder, start, end
 
 

@@ -39,3 +39,13 @@ def test_an_empty_run_fails(tmp_path):
     (tmp_path / "guimon").mkdir()
     with pytest.raises(SystemExit):
         run_times.main([str(tmp_path / "guimon")])
+
+
+def test_a_fault_counts_once(tmp_path, capsys):
+    root = tmp_path / "guimon"
+    step(root / "faults" / "coarse_iso_tied", "run.log", 0, 47)
+    step(root / "faults" / "coarse_iso_tied" / "run" / "spec" / "rejoin" / "ss_cold", "run.log", 2, 45)
+    run_times.main([str(root)])
+    out = capsys.readouterr().out
+    assert "| guimon | faults/coarse_iso_tied | - | 1 | 47 | 47 |" in out
+    assert "all: 1 runs, 47 s" in out

@@ -15,12 +15,13 @@ rck cks clk 100
 xdut inp inn clk vdd q iso vdd 0 guimon_cmp
 xl q 0 0 vdd vdd l sky130_fd_sc_hd__inv_1
 
+* the shares are trip-point shifts of a few mV, so this deck keeps the settings that the
+* conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md): at
+* reltol=1e-3 the latch pfets' share reads 2 % higher; the deck takes about a minute either way
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
-* the shares are trip-point shifts of a few mV, so this deck keeps the tighter tolerance that the
-* converter benches gave up (docs/notes/numerics.md): at reltol=1e-3 the latch pfets' share
-* reads 2 % higher; the deck takes about a minute either way
-option reltol=1e-4
 save v(q) v(clk) v(xdut.rst) v(xdut.op) v(xdut.on)
 
 * trip point

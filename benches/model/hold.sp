@@ -22,12 +22,13 @@ vrng range_hi 0 {rng*vdd}
 vin vins 0 pwl(@@vin@@)
 rin vins vin 10k
 xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range_q vdd 0 guimon_adc
+* the hold errors are fractions of a mV on a pedestal of a few mV, so this deck keeps the settings
+* that the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md):
+* at reltol=1e-3 they move by up to 0.13 mV and the 0.5 V range's yields by up to 0.012
+* (here in the netlist: an `option` in the control block does not give the same run)
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
-* the hold errors are fractions of a mV on a pedestal of a few mV, so this deck keeps the tighter
-* tolerance that the converter benches gave up (docs/notes/numerics.md): at reltol=1e-3 they move
-* by up to 0.13 mV and the 0.5 V range's yields by up to 0.012
-option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(vins) v(xdut.hold)

@@ -75,8 +75,11 @@ that they read at the last step that decides low moves with the tolerance, -1.81
 2 mV within which decisions must keep their order. trtol stays at 1 (ngspice's default is 7); it
 costs nothing here.
 
-**Fix.** `[spice] options = "reltol=1e-3 trtol=1 klu"` in signoff/guimon.toml. The flash bank's
-own configuration, signoff/guimon_flash.toml, keeps `reltol=1e-4`: its benches are short.
+**Fix.** `[spice] options = "reltol=1e-3 trtol=1 klu"` in signoff/guimon.toml, for the
+conversion decks (conv08, conv05, skew, the agree bench's conversion) and the model's other
+decks; the short decks whose figures are fractions of a mV keep the old settings in their own
+netlists (below). The flash bank's own configuration, signoff/guimon_flash.toml, keeps
+`reltol=1e-4`: its benches are short.
 benches/model/cmp_noise.sp sets `.option sparse`, because `.noise` under KLU gives wrong figures.
 
 # The other long benches
@@ -88,18 +91,31 @@ the same seeds at tt (`signoff sim signoff/guimon.toml cmp_offset --corner tt`):
 | change | CPU time of the 30 samples | sigma | what it cost |
 |---|---|---|---|
 | as it was: twelve trials of 420 ns, sampler opening at 100 ns, after `reset` | 3,782 s (at `reltol=1e-3 klu`) | 2.166 mV | |
-| nine trials (bracket 0.08 mV, not 0.01 mV), sampler opening at 20 ns, 90 ns a trial | 2,588 s | 2.164 mV | the bracket, a twentieth of the 1.6 mV of sigma's own sampling spread in 30 samples |
+| nine trials (bracket 0.08 mV, not 0.01 mV), sampler opening at 20 ns, 90 ns a trial | 2,588 s | 2.164 mV | the bracket, against a standard error of about 0.28 mV on a sigma from 30 samples |
 | the input source altered between trials (`alter vin dc`) instead of a parameter and `reset`, which read the kit's models again every trial | 1,011 s | 2.160 mV | nothing: samples 1 to 4 read -1.812, 2.864, -2.712 and 0.480 mV, and the same deck with `reset` -1.812, 2.864, -2.791 and 0.480 mV, within the bracket |
 
 Everything starts settled at the operating point, so 20 ns before the sampler opens is enough;
 the droop of hold over the half clock cycle to the decision is in the hold - f4 read, as before.
 
-**Model decks.** benches/model/cmp_share.sp and benches/model/hold.sp set `reltol=1e-4` for
-themselves: their figures are trip-point shifts and hold errors of fractions of a mV. With the
-whole configuration at 1e-3 the latch pfets' share read 2 % higher and the hold errors moved by
-up to 0.13 mV; model08 at ss_cold read offset sigma 1.994 against 1.965 mV and model05's
-linearity yield 0.378 against 0.390. With those two decks at 1e-4 (the rest at 1e-3 and KLU)
-model08 reads 1.965 mV, INL 95th percentile 0.8125 against 0.797 LSB, DNL 0.641 against
-0.656 LSB, SNDR 5th percentile 35.97 against 35.97 dB, both yields 1.000; model05 reads 0.390,
-0.754 against 0.752 and 0.924 against 0.926: the parameters move by microvolts, and one draw
-of the 500 crosses a limit. model05 took 492 CPU-seconds against 692, model08 427 against 501.
+**The short decks keep the old settings.** A `.ci/run` with every deck at `reltol=1e-3` and KLU
+signed off, but the figures of the short decks moved: hold_droop 1.17 / 1.01 / 1.39 mV against
+1.23 / 0.99 / 1.35 mV (tt / ss_cold / ff_hot), cmp_decision 4.34 against 4.37 ns, cmp_offset
+2.160 against 2.13 mV, rejoin_vlo 0.121 against 0.119 mV, model05's no-missing-code yield 0.924
+against 0.926. These figures are fractions of a mV, or a decision from 1 mV of overdrive, where
+the tolerance of each Newton solution (reltol times the largest node voltage, about 0.2 mV at
+1e-4 and 2 mV at 1e-3) is part of the figure. So hold.sp, cmp_delay.sp, rejoin.sp,
+cmp_offset.sp and the model's cmp_share.sp and hold.sp carry `.option reltol=1e-4 sparse` in
+their netlists: the settings of the whole configuration before, after the configuration's own
+line. Each of the six then reads as before (`signoff sim signoff/guimon.toml BENCH`, one corner
+each): hold_droop 1.2255 mV at tt, cmp_decision 4.368 ns at ss_cold, rejoin_vlo 0.1188 mV at
+ss_cold, cmp_offset 2.126 mV (the new bisection: 2.13 mV before), model08 at ss_cold offset
+sigma 1.9651 mV, INL 95th percentile 0.797 LSB, DNL 0.656 LSB, SNDR 5th percentile 35.967 dB,
+yields 1 and 1, model05 yields 0.390, 0.752 and 0.926, INL 1.407 LSB, SNDR 32.824 dB, each the
+figure of the `.ci/run` with the old settings.
+
+Two steps on the way did not: `option reltol=1e-4` in the control block, after the netlist was
+read at 1e-3, gave cmp_decision 4.344 ns and model08 INL 0.8125 LSB (the same line in the
+netlist gives 4.368 ns and 0.797 LSB); and reltol=1e-4 with KLU gave cmp_decision 4.34 ns,
+cmp_offset 2.127 mV and model05 yield 0.924, so these decks keep the sparse solver too.
+At 1e-4 and sparse, cmp_offset's 30 samples took 2,647 CPU-seconds beside five other benches
+(1,011 s at 1e-3 with KLU, about 7,000 s as it was).
