@@ -108,7 +108,7 @@ to leave the reset level. The model adds it to every decision.
 | figure | value | source |
 |---|---|---|
 | hold droop before each comparator edge, source stepped to the far end | 1.23 / 0.99 / 1.35 mV at tt / ss_cold / ff_hot | extracted |
-| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.50 / 1.35 / 0.24 mV at tt / ss_cold / ff_hot | extracted |
+| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.50 / 1.34 / 0.24 mV at tt / ss_cold / ff_hot | extracted |
 | tracking residual of a full-scale step | 1.50 mV (0.8 V range), 0.45 mV (0.5 V range), ss_cold | model bench |
 | pedestal, hold before the first decision against the tracked value | -6.1 mV at 0 V to -0.2 mV at 0.8 V, tt | model bench (docs/notes/pedestal.md) |
 
@@ -122,9 +122,9 @@ about half an LSB that the model includes.
 
 | corner | mean power at 2 MS/s, vdd and vref, logic included | source |
 |---|---|---|
-| tt | 135.4 uW (logic 16.6 uW) | extracted |
+| tt | 135.5 uW (logic 16.6 uW) | extracted |
 | ss_cold | 116.6 uW (logic 13.1 uW) | extracted |
-| ff_hot | 272.0 uW (logic 23.1 uW) | extracted |
+| ff_hot | 272.1 uW (logic 23.1 uW) | extracted |
 
 The converter's testbenches run the logic as RTL behind kit-cell drivers, and its own power is a
 transistor run of the synthesised netlist with the same comparator outputs.

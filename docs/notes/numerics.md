@@ -56,7 +56,13 @@ all three corners with KLU and with the sparse solver at 1e-3 (tt 0,63,0,4,59,12
 63,31,0,31). Figures of the same runs: settle_mv 0.50 / 1.3447 / 0.2369 mV against
 0.50 / 1.3451 / 0.2368 mV; analog power at tt 118.90 against 118.85 uW, at ff_hot 249.0 against
 248.9 uW. The old settings took 652 to 669 CPU-seconds a run with six runs side by side, the new
-307 s with four.
+307 s with four. One recorded figure moved: kick_mv, the largest change of a comparator's
+isolated input difference between 0.5 ns before and 1 ns after its clock edge among the
+decisions within 1 LSB, read 19.84 / 1.69 / 17.75 mV (tt / ss_cold / ff_hot) against
+20.09 / 3.50 / 18.47 mV. It is read by linear interpolation between time points in the middle of
+the pair's turn-on, where the steps at 1e-3 are longer, and at ss_cold it is the largest of a few
+decisions of about 2 to 3 mV; no row judges it, and a bench made for the kick would have to fix
+its own time step.
 
 **A trap met on the way.** The same decks run by hand with `ngspice -b run.sp` read other codes
 in the mismatch samples (sample 2 gave 4 and 12 where the sign-off reads 5 and 13) and other
