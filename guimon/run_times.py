@@ -3,7 +3,8 @@
 signoff writes each step's command line to LOG.cmd as it starts the step, and the step writes
 LOG as it goes, so a step lasts from LOG.cmd's modification time to LOG's. A run folder
 (spec/BENCH/POINT, or a planted fault's rerun) lasts from its first step's start to its last
-step's end; a folder inside another run folder is counted in that one. The times are wall times on whatever else was running beside them.
+step's end; a folder inside another run folder is counted in that one. The times are wall
+times, with whatever else was running beside them.
 
     python3 -m guimon.run_times build/signoff/guimon [more folders]
 
@@ -43,7 +44,7 @@ def main(argv=None):
             raise SystemExit(f"run_times: {root} is not a folder")
         for folder, start, end in run_folders(root):
             parts = folder.relative_to(root).parts
-            # spec/BENCH/POINT for the rows' runs; anything else (faults, LVS, DRC) by its path
+            # spec/BENCH/POINT for the rows' runs; anything else (faults, extraction, DRC) by its path
             if len(parts) == 3 and parts[0] == "spec":
                 bench, point = parts[1], parts[2]
             else:

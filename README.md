@@ -41,8 +41,8 @@ figures: guimon/model.py with parameters that its own bench simulated at the row
 the same netlists. Every figure comes from the whole `signoff run` of each configuration that
 `.ci/run` made in a fresh clone with an empty HOME on this revision (signoff/guimon.toml and
 signoff/guimon_flash.toml each ended in SIGNOFF PASS; the stretch and design-target rows that they
-do not gate stand on the pending list), one ngspice thread a run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff,
-1.9 V, 125 C, low R and C). That `.ci/run` took 1,525 s on this 8-core machine with nothing else
+do not gate stand on the pending list), one ngspice thread a run. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). That `.ci/run` took 1,525 s on this 8-core machine with nothing else
 running, the planted faults' reruns included, and 8,627 CPU-seconds (143.8 CPU-minutes, user and
 system time of everything that it started); [Time of the benches](#time-of-the-benches) gives
 each run.
@@ -82,8 +82,8 @@ and every model figure too; the benches' netlists hold the flash bank as Magic e
 Recorded, not rows (same runs): power 116.6 uW at ss_cold and 272.1 uW at ff_hot; kick_mv, the
 largest change of a comparator's isolated differential input across its own turn-on among the
 decisions within 1 LSB of their trip point, 19.8 / 1.7 / 17.7 mV in the 0.8 V range (20.1 / 3.5 /
-18.5 mV at the old tolerance: the figure reads a difference of two nodes within one time step, so
-it follows the step; no row judges it); from the
+18.5 mV at the old tolerance: it is interpolated between time points in the middle of the pair's
+turn-on, so it follows the time step; no row judges it); from the
 model benches at ss_cold, the comparator's offset sigma from the kit's matching constants and
 simulated device shares (1.97 mV at 0.4 V common mode, 2.60 mV at 0.25 V), its `.noise`
 estimate (0.115 mV rms), the 0.5 V range's linearity and SNDR yields (0.390 and 0.752, which no
