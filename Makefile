@@ -3,12 +3,16 @@ PYTHON ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all convert test sizing layout layout-png clean
+.PHONY: all deps convert test plots sizing layout layout-png clean
 
 all: rtl layout
 
+# the registry packages that the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # flash bank GDS, never committed
-layout:
+layout: deps
 	$(PYTHON) layout/guimon_flash.py
 
 # layout pictures for the docs, read from that GDS with KLayout
@@ -21,12 +25,17 @@ sizing:
 
 CONVERT_RUN = build/signoff/guimon.sim.conv08/spec/conv08/tt
 
-convert: rtl layout
+convert: deps rtl layout
 	signoff sim signoff/guimon.toml conv08 --corner tt --samples 0
 	$(PYTHON) -m guimon.conv_post --range 0.8 --file $(CONVERT_RUN)/conv.txt --table
 
-test:
+test: deps
 	bash tests/run_all.sh
+
+# the datasheet's plots, from a whole signoff run (RUN, the folder of signoff/guimon.toml's run)
+RUN ?= build/signoff/guimon
+plots: deps
+	$(PYTHON) docs/plots.py $(RUN)
 
 clean:
 	rm -rf build
