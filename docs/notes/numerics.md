@@ -125,3 +125,41 @@ netlist gives 4.368 ns and 0.797 LSB); and reltol=1e-4 with KLU gave cmp_decisio
 cmp_offset 2.127 mV and model05 yield 0.924, so these decks keep the sparse solver too.
 At 1e-4 and sparse, cmp_offset's 30 samples took 2,647 CPU-seconds beside five other benches
 (1,011 s at 1e-3 with KLU, about 7,000 s as it was).
+
+# The offset bench at three common modes
+
+**Seen.** cmp_offset's 30 samples took 2,111 CPU-seconds in the `.ci/run` of the run-time change,
+the largest item of the run. Two more rows on the same bench, at 0.03 V and 0.75 V common mode,
+would have added about 70 CPU-minutes to a run of about 150, against CI's 180.
+
+**Changes.** Each trial is a 46 ns transient instead of 90 ns: the sampler opens at 5 ns, fclk
+falls at 36.25 ns, hold and f4 are read at 35 ns and q4 at 45 ns, 8.75 ns after the edge, which
+covers the 5 ns decision at ss_cold. Seven trials from +-20 mV bracket the trip point to 0.31 mV
+instead of nine to 0.08 mV. The deck solves with KLU at `reltol=1e-4` instead of the sparse
+solver at the same tolerance. The common mode and the window are deck parameters (`cm`, `win`),
+so the three rows share one deck.
+
+**Cost and accuracy.** The same ten seeds at tt, 0.4 V common mode, on the extracted bank, old
+deck (revision before the change) against new (`signoff sim signoff/guimon.toml cmp_offset
+--corner tt --samples 10 -j 2`):
+
+| sample | old (mV) | new (mV) | new - old (mV) |
+|---|---|---|---|
+| 1 | -1.735 | -1.804 | -0.068 |
+| 2 | 2.864 | 2.952 | +0.088 |
+| 3 | -2.649 | -2.547 | +0.102 |
+| 4 | 0.468 | 0.648 | +0.181 |
+| 5 | 2.335 | 2.232 | -0.103 |
+| 6 | -0.992 | -1.031 | -0.039 |
+| 7 | 0.434 | 0.379 | -0.055 |
+| 8 | 1.128 | 1.248 | +0.120 |
+| 9 | -3.270 | -3.317 | -0.047 |
+| 10 | 2.066 | 2.042 | -0.024 |
+| sigma | 2.141 | 2.153 | |
+
+Every difference lies within the half-brackets added (0.155 mV for the new deck, 0.04 mV for the
+old), and the sigma moves by 0.012 mV, against a standard error of about 0.5 mV on a sigma from
+ten samples and 0.28 mV from thirty. The samples took 28 CPU-seconds each against 58 when run
+alone, signoff's own set-up of a run included; on a machine loaded with eight other simulations
+they took 39 to 58 s of wall time against 60 to 79 s. In the same run the rows at 0.03 V and
+0.75 V read 4.34 and 1.61 mV sigma of ten with the comparator of that revision.
