@@ -106,10 +106,13 @@ it.
     make convert    # the converter at typical on the twelve levels: codes against ideal
     make test       # what CI runs: build, pytest, signoff run on each configuration, the pending list
 
-Both build what they need from source (`make rtl`: Yosys synthesis of the logic to
-sky130_fd_sc_hd and its transistor netlist, and the Icarus build for d_cosim). `.ci/run`
-installs what comes from a registry (pytest, numpy, gdstk; make and patch from Debian where missing)
-and calls `make test`.
+Each does its own set-up. `make deps`, which both run first, installs the registry packages that
+the project imports (requirements.txt: gdstk, numpy, pytest, matplotlib) with the Python that
+runs `make`; then each builds what it needs from source (`make rtl`: Yosys synthesis of the logic
+to sky130_fd_sc_hd and its transistor netlist, and the Icarus build for d_cosim; `make layout`:
+the flash bank's GDS). `.ci/run` installs make and patch from Debian where missing and calls
+`make test`. `make plots RUN=folder` remakes docs/img/ from the run folder of a whole `signoff
+run signoff/guimon.toml` (build/signoff/guimon by default), after the same `make deps`.
 
 **signoff** is a tool the project needs: the project's sign-off (`signoff help`). It runs the
 project's benches at every corner and sample that the locked limits give and holds each figure to
