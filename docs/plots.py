@@ -91,7 +91,7 @@ def model_params(run, bench, corner="ss_cold"):
 
 def one_draw(draws, k):
     return model.Draws(*(getattr(draws, name)[k:k + 1] for name in
-                         ("string_error", "ladder_error", "coarse_offset", "flash_offset")))
+                         ("string_error", "ladder_error", "coarse_vth", "flash_vth")))
 
 
 def linearity_plot(run, out):
@@ -103,7 +103,7 @@ def linearity_plot(run, out):
         p = model_params(run, bench)
         if p is None:
             continue
-        draws = model.draw(p, 500, np.random.default_rng(1))
+        draws, _ = model.seeded_draws(p, 500, 1)
         lin = model.linearity(p, draws)
         inl = np.array([i for _, i, _ in lin])
         dnl = np.array([d for _, _, d in lin])
@@ -135,6 +135,31 @@ def linearity_plot(run, out):
     fig.savefig(out, dpi=80)
 
 
+def common_mode_plot(run, out):
+    """Offset sigma of one comparator against its common mode, from each model run's shares."""
+    fig, ax = plt.subplots(figsize=(4.5, 3.2))
+    drawn = False
+    for bench, fs, style in (("model08", 0.8, "-"), ("model05", 0.5, "--")):
+        for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
+            p = model_params(run, bench, corner)
+            if p is None:
+                continue
+            sigma = [p.offset_sigma(k) * 1e3 for k in range(len(p.common_modes))]
+            ax.plot(p.common_modes * 1e3, sigma, style + "o", color=colour, ms=3, label="%s, %s" % (bench, corner))
+            drawn = True
+    if not drawn:
+        plt.close(fig)
+        return
+    ax.axhline(2.5, color="r", lw=1, label="2.5 mV")
+    ax.set_xlabel("common mode, mV")
+    ax.set_ylabel("offset sigma, mV")
+    ax.set_title("comparator offset from device shares (model benches, schematic comparator)", fontsize=7)
+    ax.legend(fontsize=6)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def sndr_plot(run, out):
     fig, ax = plt.subplots(figsize=(4.5, 3.2))
     for bench, fs, colour in (("model08", 0.8, "C0"), ("model05", 0.5, "C1")):
@@ -161,6 +186,7 @@ def main(argv):
     droop_plot(run, os.path.join(HERE, "img", "droop.png"))
     linearity_plot(run, os.path.join(HERE, "img", "linearity.png"))
     sndr_plot(run, os.path.join(HERE, "img", "sndr.png"))
+    common_mode_plot(run, os.path.join(HERE, "img", "offset_cm.png"))
 
 
 if __name__ == "__main__":

@@ -35,6 +35,50 @@ def _vector(table, key, where, length, low=-math.inf, high=math.inf):
     return np.array([_number({key: v}, key, where, low, high) for v in table[key]])
 
 
+def comparator_table(table):
+    """The comparator's trip point and each device's share at every simulated common mode."""
+    where = "comparator"
+    if not isinstance(table, dict):
+        raise ParameterError("%s: not a table" % where)
+    modes = table.get("common_modes")
+    if not isinstance(modes, list) or len(modes) < 2:
+        raise ParameterError("%s: common_modes must list at least two" % where)
+    modes = _vector(table, "common_modes", where, len(modes), -0.1, 2.0)
+    if np.any(np.diff(modes) <= 0):
+        raise ParameterError("%s: common_modes must rise" % where)
+    trips = _vector(table, "trips", where, len(modes), -0.02, 0.02)
+    devices = table.get("devices")
+    if not isinstance(devices, list) or not devices:
+        raise ParameterError("%s: no devices with shares" % where)
+    names, sigmas, shares = [], [], []
+    for d in devices:
+        if not isinstance(d, dict) or not isinstance(d.get("name"), str):
+            raise ParameterError("%s: bad device %r" % (where, d))
+        at = "comparator device %s" % d["name"]
+        sigmas.append(_number(d, "vth_sigma", at, 0.0, 0.1))
+        shares.append(_vector(d, "shares", at, len(modes), -3.0, 3.0))
+        names.append(d["name"])
+    reference = table.get("reference")
+    if not isinstance(reference, int) or isinstance(reference, bool) or not 0 <= reference < len(modes):
+        raise ParameterError("%s: reference must index common_modes" % where)
+    out = {"common_modes": modes, "trips": trips, "shares": np.array(shares).T,
+           "vth_sigma": np.array(sigmas), "device_names": names, "reference": reference}
+    if "offset_sigma" in table:
+        stated = _number(table, "offset_sigma", where, 0.0, 0.05)
+        sigma = _root_sum_square(out["shares"][reference] * out["vth_sigma"])
+        if abs(stated - sigma) > 1e-9 + 1e-6 * sigma:
+            raise ParameterError("%s: offset_sigma %g V is not the shares' %g V" % (where, stated, sigma))
+    return out
+
+
+def _root_sum_square(values):
+    # summed in order, as the bench sums its offset sigma, so the two agree to the last bit
+    total = 0.0
+    for v in values:
+        total += float(v) ** 2
+    return math.sqrt(total)
+
+
 @dataclass
 class Resistor:
     a: str
@@ -111,8 +155,12 @@ class Parameters:
     temp_c: float
     network: Network
     op_taps: dict              # window -> {node: volts}, the operating point the network must give
-    offset_sigma: float        # V, one comparator, from the kit's constants and device shares
-    offset_mean: float         # V, the comparator's own trip point without mismatch
+    common_modes: np.ndarray   # V, rising: where the comparator's shares were simulated
+    trips: np.ndarray          # V, the trip point without mismatch at each common mode
+    shares: np.ndarray         # common modes x devices: trip shift per volt of each device's Vth
+    vth_sigma: np.ndarray      # V, each device's threshold mismatch sigma from the kit
+    device_names: list
+    reference: int             # the common mode at which the rotated draw is aligned
     noise_sigma: float         # V rms, .noise estimate at the decision point
     hold_levels: np.ndarray    # V, inputs at which the hold errors were simulated
     hold_errors: np.ndarray    # V, levels x 4: hold minus its value before sampling, at each decision
@@ -158,7 +206,7 @@ class Parameters:
         op_taps = {}
         for c, row in enumerate(w["op"]):
             op_taps[c] = {n: _number(row, n, "windows op %d" % c, -0.1, 2.0) for n in LADDER_NODES}
-        cmp_ = p["comparator"]
+        table = comparator_table(p["comparator"])
         hold = p["hold"]
         levels = np.array(hold.get("levels", []), dtype=float) if isinstance(hold.get("levels"), list) else None
         if levels is None or len(levels) < 2 or np.any(np.diff(levels) <= 0):
@@ -170,13 +218,16 @@ class Parameters:
         return cls(
             corner=str(p["corner"]), full_scale=fs, temp_c=_number(p, "temp_c", where, -60, 160),
             network=network, op_taps=op_taps,
-            offset_sigma=_number(cmp_, "offset_sigma", "comparator", 0.0, 0.05),
-            offset_mean=_number(cmp_, "offset_mean", "comparator", -0.02, 0.02),
-            noise_sigma=_number(cmp_, "noise_sigma", "comparator", 0.0, 0.01),
+            noise_sigma=_number(p["comparator"], "noise_sigma", "comparator", 0.0, 0.01), **table,
             hold_levels=levels, hold_errors=errors,
             track_ratio=_number(hold, "track_ratio", "hold", 0.0, 0.5),
             c_hold=_number(hold, "c_hold", "hold", 1e-15, 1e-10),
             c_isolation=_number(hold, "c_isolation", "hold", 1e-15, 1e-10))
+
+    def offset_sigma(self, mode=None):
+        """Offset sigma of one comparator at common mode index mode (the reference if None)."""
+        k = self.reference if mode is None else mode
+        return _root_sum_square(self.shares[k] * self.vth_sigma)
 
 
 @dataclass
@@ -184,30 +235,75 @@ class Draws:
     """One set of random draws: a row for each of the converter copies simulated."""
     string_error: np.ndarray       # relative, draws x string resistors
     ladder_error: np.ndarray       # relative, draws x ladder units
-    coarse_offset: np.ndarray      # V, draws
-    flash_offset: np.ndarray       # V, draws x 7
+    coarse_vth: np.ndarray         # V, draws x comparator devices
+    flash_vth: np.ndarray          # V, draws x 7 x comparator devices
 
     @property
     def count(self):
-        return len(self.coarse_offset)
+        return len(self.coarse_vth)
 
 
-def draw(params, count, rng, offset_scale=1.0):
+def device_thresholds(params, z_reference, z_rest):
+    """Threshold deviations of each comparator's devices, volts.
+
+    The standard normal z_reference sets the offset at the reference common mode, where a
+    comparator's offset is its sigma times z_reference, and z_rest (... x devices) fills the
+    directions that leave that offset alone. The thresholds that result are independent, each
+    with its kit sigma.
+    """
+    weight = params.shares[params.reference] * params.vth_sigma
+    norm = float(np.sqrt(np.sum(weight ** 2)))
+    if norm == 0.0:
+        return z_rest * params.vth_sigma
+    u = weight / norm
+    y = u * z_reference[..., None] + z_rest - u * (z_rest @ u)[..., None]
+    return y * params.vth_sigma
+
+
+def draw(params, count, rng, offset_scale=1.0, rest_rng=None):
+    """Random draws; rng gives the resistors and each comparator's offset at the reference common
+    mode in the order of a single-sigma draw, rest_rng the rest of each comparator's devices."""
     net = params.network
     s_sigma = np.array([r.sigma for r in net.string])
     l_sigma = np.array([r.sigma for r in net.ladder])
-    sigma = params.offset_sigma * offset_scale
-    return Draws(rng.standard_normal((count, len(s_sigma))) * s_sigma,
-                 rng.standard_normal((count, len(l_sigma))) * l_sigma,
-                 params.offset_mean + sigma * rng.standard_normal(count),
-                 params.offset_mean + sigma * rng.standard_normal((count, FINE - 1)))
+    rest_rng = rest_rng if rest_rng is not None else np.random.default_rng(0)
+    string_error = rng.standard_normal((count, len(s_sigma))) * s_sigma
+    ladder_error = rng.standard_normal((count, len(l_sigma))) * l_sigma
+    coarse = rng.standard_normal(count)
+    flash = rng.standard_normal((count, FINE - 1))
+    devices = len(params.vth_sigma)
+    coarse_vth = device_thresholds(params, coarse, rest_rng.standard_normal((count, devices)))
+    flash_vth = device_thresholds(params, flash, rest_rng.standard_normal((count, FINE - 1, devices)))
+    return Draws(string_error, ladder_error, coarse_vth * offset_scale, flash_vth * offset_scale)
+
+
+def seeded_draws(params, count, seed, offset_scale=1.0):
+    """The draws of yields(seed), and the generator that its noise then continues from."""
+    rng = np.random.default_rng(seed)
+    return draw(params, count, rng, offset_scale, np.random.default_rng([seed, 1])), rng
 
 
 def nominal(params, count=1):
     net = params.network
-    zero = np.zeros(count)
+    devices = len(params.vth_sigma)
     return Draws(np.zeros((count, len(net.string))), np.zeros((count, len(net.ladder))),
-                 zero + params.offset_mean, np.zeros((count, FINE - 1)) + params.offset_mean)
+                 np.zeros((count, devices)), np.zeros((count, FINE - 1, devices)))
+
+
+def offsets(params, vth, common_mode):
+    """Trip points of comparators with device deviations vth (... x devices) at common_mode
+    (an array that vth's leading axes broadcast against). The trip point and each device's share
+    are interpolated linearly between the simulated common modes and held beyond the ends."""
+    modes = params.common_modes
+    position = np.interp(common_mode, modes, np.arange(len(modes)))
+    lower = np.minimum(np.floor(position).astype(int), len(modes) - 2)
+    fraction = position - lower
+    at_modes = np.broadcast_to(vth @ params.shares.T, np.shape(common_mode) + modes.shape)
+    low = np.take_along_axis(at_modes, lower[..., None], -1)[..., 0]
+    high = np.take_along_axis(at_modes, lower[..., None] + 1, -1)[..., 0]
+    trips = params.trips
+    # low + f (high - low) keeps a flat table exactly flat
+    return (trips[lower] + fraction * (trips[lower + 1] - trips[lower])) + (low + fraction * (high - low))
 
 
 def window_taps(params, draws):
@@ -220,6 +316,13 @@ def window_taps(params, draws):
         for j in range(1, FINE):
             fine[:, c, j - 1] = v["f%d" % j]
     return vlo, fine
+
+
+def trip_points(params, draws, vlo, fine):
+    """Where each comparator trips in each window, each at its own tap's common mode: the coarse
+    comparator draws x 8, the flash draws x 8 x 7."""
+    return (vlo + offsets(params, draws.coarse_vth[:, None, :], vlo),
+            fine + offsets(params, draws.flash_vth[:, None, :, :], fine))
 
 
 def decode(q):
@@ -237,10 +340,11 @@ def convert(params, draws, vin, previous=None, rng=None):
 
     Each decision sees the held input: the source minus the tracking residual of the step
     from the previous sample, plus the hold node's error at that decision, plus kT/C. A
-    comparator trips where its input passes its tap plus its offset; with rng the decision
-    also gets the comparator's noise and the kT/C of its isolation capacitors.
+    comparator trips where its input passes its tap plus its offset at that tap's common mode;
+    with rng the decision also gets the comparator's noise and the kT/C of its isolation
+    capacitors.
     """
-    vlo, fine = window_taps(params, draws)
+    coarse_trip, fine_trip = trip_points(params, draws, *window_taps(params, draws))
     vin = np.broadcast_to(np.asarray(vin, float), (draws.count,) + np.shape(vin)[-1:]).copy()
     samples = vin.shape[1]
     held = vin.copy()
@@ -261,7 +365,7 @@ def convert(params, draws, vin, previous=None, rng=None):
     step = 4
     for decision in range(3):
         seen = held + hold_error(params, vin, decision) + noise(held.shape)
-        above = seen > vlo[rows, trial] + draws.coarse_offset[:, None]
+        above = seen > coarse_trip[rows, trial]
         step //= 2
         if decision < 2:
             trial = np.where(above, trial + step, trial - step)
@@ -269,7 +373,7 @@ def convert(params, draws, vin, previous=None, rng=None):
             trial = np.where(above, trial, trial - 1)
     seen = held + hold_error(params, vin, 3)
     seen = seen[..., None] + noise(held.shape + (FINE - 1,))
-    q = seen > fine[rows, trial] + draws.flash_offset[:, None, :]
+    q = seen > fine_trip[rows, trial]
     return SEGMENTS * trial + decode(q)
 
 
@@ -334,8 +438,7 @@ class Yields:
 
 
 def yields(params, count=500, seed=1, offset_scale=1.0, sndr_min=34.0, inl_max=1.0):
-    rng = np.random.default_rng(seed)
-    draws = draw(params, count, rng, offset_scale)
+    draws, rng = seeded_draws(params, count, seed, offset_scale)
     lin = linearity(params, draws)
     missing = np.array([m for m, _, _ in lin])
     inl = np.array([i for _, i, _ in lin])

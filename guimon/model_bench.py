@@ -17,7 +17,12 @@ STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # comparator share and noise
-SHARE_STEP = 0.02          # V of delvto a device
+SHARE_STEP = 0.02          # V of delvto a device, or its kit sigma where that is larger
+SHARE_BISECTIONS = 12      # of the 80 mV window: 0.02 mV
+SHARE_NEAR = 0.002         # V each side of the neighbouring common mode's result
+SHARE_NEAR_BISECTIONS = 7  # of that 4 mV window: 0.03 mV
+SHARE_MODES = (1 / 64, 1 / 8, 1 / 4, 1 / 2, 63 / 64)   # of full scale: f1 of window 0 to f7 of window 7
+REFERENCE_MODE = 3
 NOISE_VINT = 0.25          # V on dp and dn while the pair integrates
 NOISE_FLOOR_HZ = 1e6       # below the frame rate the noise reads as a slowly moving offset
 
@@ -237,37 +242,70 @@ def _series_conductance(string):
 
 
 def comparator(corner, netlist, full_scale):
-    """Offset sigma from each device's kit sigma times its simulated share, the trip point
-    without mismatch, the integration time, and the .noise estimate."""
+    """Each device's kit sigma and its simulated share, and the trip point without mismatch, at
+    each common mode; the integration time and the .noise estimate at the reference one."""
     devices = []
     for model_name in kit.FET_MODELS:
         for name, _, p in instances(subckt_lines(netlist, "guimon_cmp"), model_name):
             devices.append((name, model_name, p))
     if not devices:
         raise BenchError("guimon_cmp: no transistors")
-    vcm = full_scale / 2
+    modes = [f * full_scale for f in SHARE_MODES]
+    vcm = modes[REFERENCE_MODE]
+
+    # a device with a large sigma is stepped by its sigma, so that its small share is resolved
+    # to a fraction of the bisection's step in offset terms
+    sigma = {name: kit.vth_sigma(model_name, p["w"], p["l"], p.get("m", 1.0)) for name, model_name, p in devices}
+    step = {name: max(SHARE_STEP, sigma[name]) for name in sigma}
     half, tenth = corner.vdd / 2, corner.vdd / 10
+    # the reference common mode is searched over the whole window; each other one starts from
+    # its neighbour toward the reference, in a narrow window that is widened if it misses
+    order = [REFERENCE_MODE] + list(range(REFERENCE_MODE - 1, -1, -1)) + list(range(REFERENCE_MODE + 1, len(modes)))
     blocks = []
-    for name, model_name, _ in devices:
-        path = "m.xdut.%s.m%s" % (name, model_name)
-        blocks.append(fill("cmp_share_device.inc", device=path, name=name, vdd=corner.vdd, vcm=vcm, dvth=SHARE_STEP))
+    for k in order:
+        mode = "%.6g" % modes[k]
+        near = k - 1 if k > REFERENCE_MODE else k + 1
+        common = dict(vcm=mode, vdd=corner.vdd, full_steps=SHARE_BISECTIONS)
+        if k == REFERENCE_MODE:
+            common.update(width="40m", steps=SHARE_BISECTIONS)
+        else:
+            common.update(width=SHARE_NEAR, steps=SHARE_NEAR_BISECTIONS)
+
+        def search(center):
+            return fill("cmp_share_bisect.inc", full_center=center, **common)
+
+        steps = []
+        for name, model_name, _ in devices:
+            guess = "0" if k == REFERENCE_MODE else "$shift_%s_%d" % (name, near)
+            steps.append(fill("cmp_share_device.inc", device="m.xdut.%s.m%s" % (name, model_name), name=name,
+                              dvth="%.6g" % step[name], k=k, guess=guess, width=common["width"],
+                              bisection=search("$tripv")))
+        guess = "0" if k == REFERENCE_MODE else "$trip_%d" % near
+        blocks.append(fill("cmp_share_mode.inc", k=k, vcm=mode, half=half, tenth=tenth, guess=guess,
+                           width=common["width"], bisection=search("0"), devices="\n".join(steps)))
     log = spice(corner, "model_cmp_share",
                 fill("cmp_share.sp", header=corner.header, netlist=corner.netlist, cells=corner.cells,
-                     vdd=corner.vdd, vcm=vcm, half=half, tenth=tenth,
-                     devices="\n".join(blocks)))
-    trip = printed(log, "trip", "cmp_share")[-1]
-    t_int = printed(log, "tint", "cmp_share")[-1]
+                     vdd=corner.vdd, vcm="%.6g" % modes[0], modes="\n".join(blocks)))
+    trips = [printed(log, "trip_%d" % k, "cmp_share")[-1] for k in range(len(modes))]
+    retries = int(printed(log, "retries", "cmp_share")[-1])
+    t_int = printed(log, "tint_%d" % REFERENCE_MODE, "cmp_share")[-1]
     if not 0 < t_int < 10e-9:
         raise BenchError("cmp_share: integration time %g s" % t_int)
-    shares, variance = {}, 0.0
-    for name, model_name, p in devices:
-        shift = printed(log, "shift_%s" % name, "cmp_share")[-1]
-        if abs(shift) > 0.039:
-            raise BenchError("cmp_share: %s moves the trip point out of the bisection" % name)
-        share = shift / SHARE_STEP
-        sigma = kit.vth_sigma(model_name, p["w"], p["l"], p.get("m", 1.0))
-        shares[name] = {"share": share, "vth_sigma": sigma}
-        variance += (share * sigma) ** 2
+    table = []
+    for name, _, _ in devices:
+        shares = []
+        for k in range(len(modes)):
+            shift = printed(log, "shift_%s_%d" % (name, k), "cmp_share")[-1]
+            if abs(shift) > 0.039:
+                raise BenchError("cmp_share: %s moves the trip point out of the bisection at %g V" % (name, modes[k]))
+            shares.append(shift / step[name])
+        table.append({"name": name, "vth_sigma": sigma[name], "step": step[name], "shares": shares})
+    sigmas = []
+    for k in range(len(modes)):
+        variance = 0.0
+        for d in table:
+            variance += (d["shares"][k] * d["vth_sigma"]) ** 2
+        sigmas.append(math.sqrt(variance))
 
     spectrum = os.path.join(corner.dir, "model_noise.txt")
     spice(corner, "model_cmp_noise", fill("cmp_noise.sp", header=corner.header, netlist=corner.netlist,
@@ -285,8 +323,10 @@ def comparator(corner, netlist, full_scale):
         raise BenchError("cmp_noise: too few points between %g and %g Hz" % (NOISE_FLOOR_HZ, band))
     power = density[keep] ** 2
     noise = math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f[keep]))))
-    return {"offset_sigma": math.sqrt(variance), "offset_mean": trip, "noise_sigma": noise,
-            "integration_s": t_int, "noise_band_hz": band, "shares": shares}
+    return {"offset_sigma": sigmas[REFERENCE_MODE], "offset_mean": trips[REFERENCE_MODE], "noise_sigma": noise,
+            "integration_s": t_int, "noise_band_hz": band, "common_modes": modes, "trips": trips,
+            "reference": REFERENCE_MODE, "offset_sigmas": sigmas, "devices": table,
+            "widened_searches": retries}
 
 
 def capacitors(corner, netlist):
@@ -426,6 +466,8 @@ def figures(params, full_scale, draws):
             figure_line("dnl_p95_lsb", float(np.percentile(y.dnl_worst, 95))),
             figure_line("sndr_p5_db", float(np.percentile(y.sndr_db, 5))),
             figure_line("offset_sigma_mv", cmp_["offset_sigma"] * 1e3),
+            figure_line("offset_sigma_low_mv", p.offset_sigma(0) * 1e3),
+            figure_line("offset_sigma_top_mv", p.offset_sigma(len(p.common_modes) - 1) * 1e3),
             figure_line("noise_mv", cmp_["noise_sigma"] * 1e3),
             figure_line("track_residual_mv", params["hold"]["track_ratio"] * 0.7875 * full_scale / 0.8 * 1e3),
             figure_line("taps_fit_mv", fit * 1e3),
