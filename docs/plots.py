@@ -1,9 +1,11 @@
 """python3 docs/plots.py [RUN]     RUN: build/signoff/guimon (a whole `signoff run`, default)"""
 
+import csv
 import glob
 import os
 import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -16,8 +18,11 @@ from guimon.measure import (dnl_inl, ideal_code, read_wrdata, sample_codes,  # n
                             transfer_from_histogram)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 BITS = ["v(code%d)" % k for k in range(5, -1, -1)]
 VDD = {"tt": 1.8, "ss_cold": 1.7, "ff_hot": 1.9}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CORNER_COLOURS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
 
 
 def codes(path, vdd):
@@ -135,25 +140,54 @@ def linearity_plot(run, out):
     fig.savefig(out, dpi=80)
 
 
+OFFSET_ROWS = ("cmp_offset", "cmp_offset_low_cm", "cmp_offset_high_cm")
+
+
+def offset_rows(run):
+    """The cmp_offset rows' sigmas at tt in the run, mV, by common mode in volts and netlist."""
+    config = {}
+    for name in ("guimon.limits.toml", "guimon.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as f:
+            config.update({row["name"]: row for row in tomllib.load(f).get("spec", [])})
+    with open(os.path.join(ROOT, "benches", "cmp_offset.sp")) as f:
+        default_cm = float(re.search(r"^\.param cm=(\S+)", f.read(), re.M).group(1))
+    path = os.path.join(run, "spec", "values.csv")
+    found = {}
+    if os.path.exists(path):
+        with open(path) as f:
+            for row in csv.DictReader(f):
+                if row["row"] not in OFFSET_ROWS or not row["where"].startswith("tt"):
+                    continue
+                # a run with --at names its common mode in the where column
+                swept = re.search(r"\bcm=(%s)" % NUMBER, row["where"])
+                cm = float(swept.group(1)) if swept else config[row["row"]].get("at", {}).get("cm", default_cm)
+                found[(float(cm), row["netlist"])] = float(row["value"])
+    return found
+
+
 def common_mode_plot(run, out):
-    """Offset sigma of one comparator against its common mode, from each model run's shares."""
+    """Offset sigma of one comparator against its common mode: the model benches' shares (schematic
+    comparator) at every corner that they run, and the cmp_offset rows where the run holds them."""
     fig, ax = plt.subplots(figsize=(4.5, 3.2))
-    drawn = False
-    for bench, fs, style in (("model08", 0.8, "-"), ("model05", 0.5, "--")):
-        for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
+    for bench, corners, style in (("model08", ("tt", "ss_cold", "ff_hot"), "-"), ("model05", ("ss_cold",), "--")):
+        for corner in corners:
             p = model_params(run, bench, corner)
             if p is None:
-                continue
+                raise SystemExit("plots: %s has no %s parameters at %s" % (run, bench, corner))
             sigma = [p.offset_sigma(k) * 1e3 for k in range(len(p.common_modes))]
-            ax.plot(p.common_modes * 1e3, sigma, style + "o", color=colour, ms=3, label="%s, %s" % (bench, corner))
-            drawn = True
-    if not drawn:
-        plt.close(fig)
-        return
+            ax.plot(p.common_modes * 1e3, sigma, style + "o", color=CORNER_COLOURS[corner], ms=3,
+                    label="%s, %s" % (bench, corner))
+    measured = offset_rows(run)
+    for netlist, mark in (("extracted", "ks"), ("schematic", "kD")):
+        cm = sorted(x for x, kind in measured if kind == netlist)
+        if cm:
+            ax.plot([x * 1e3 for x in cm], [measured[(x, netlist)] for x in cm], mark, mfc="none", ms=5,
+                    label="cmp_offset, tt, %s" % netlist)
     ax.axhline(2.5, color="r", lw=1, label="2.5 mV")
     ax.set_xlabel("common mode, mV")
     ax.set_ylabel("offset sigma, mV")
-    ax.set_title("comparator offset from device shares (model benches, schematic comparator)", fontsize=7)
+    ax.set_ylim(bottom=0)
+    ax.set_title("comparator offset against common mode (model from device shares)", fontsize=7)
     ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     fig.tight_layout()

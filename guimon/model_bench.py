@@ -23,12 +23,16 @@ SHARE_NEAR = 0.002         # V each side of the neighbouring common mode's resul
 SHARE_NEAR_BISECTIONS = 7  # of that 4 mV window: 0.03 mV
 SHARE_MODES = (1 / 64, 1 / 8, 1 / 4, 1 / 2, 63 / 64)   # of full scale: f1 of window 0 to f7 of window 7
 REFERENCE_MODE = 3
+# each trial's transient: the clock falls at SHARE_EDGE and q is read just before SHARE_STOP. a
+# decision at the trip point must take at most a third of that span, or the bench fails
+SHARE_EDGE = 0.5e-9
+SHARE_STOP = 7e-9
 NOISE_VINT = 0.25          # V on dp and dn while the pair integrates
 NOISE_FLOOR_HZ = 1e6       # below the frame rate the noise reads as a slowly moving offset
 
 # hold frames, in the 0.8 V range: a level and its ideal coarse code
 HOLD_LEVELS_08 = (0.40625, 0.79375, 0.00625, 0.20625, 0.60625)
-FIRST_SAMPLE = 400e-9
+FIRST_SAMPLE = 100e-9      # every node starts from the operating point while tracking the first level
 FRAME = 500e-9
 CYCLE = 62.5e-9
 EDGE = 0.3e-9
@@ -260,12 +264,13 @@ def comparator(corner, netlist, full_scale):
     half, tenth = corner.vdd / 2, corner.vdd / 10
     # the reference common mode is searched over the whole window; each other one starts from
     # its neighbour toward the reference, in a narrow window that is widened if it misses
+    timing = dict(stop="%.3gn" % (SHARE_STOP * 1e9), read="%.3gn" % ((SHARE_STOP - 0.1e-9) * 1e9))
     order = [REFERENCE_MODE] + list(range(REFERENCE_MODE - 1, -1, -1)) + list(range(REFERENCE_MODE + 1, len(modes)))
     blocks = []
     for k in order:
         mode = "%.6g" % modes[k]
         near = k - 1 if k > REFERENCE_MODE else k + 1
-        common = dict(vcm=mode, vdd=corner.vdd, full_steps=SHARE_BISECTIONS)
+        common = dict(vcm=mode, vdd=corner.vdd, full_steps=SHARE_BISECTIONS, **timing)
         if k == REFERENCE_MODE:
             common.update(width="40m", steps=SHARE_BISECTIONS)
         else:
@@ -282,15 +287,19 @@ def comparator(corner, netlist, full_scale):
                               bisection=search("$tripv")))
         guess = "0" if k == REFERENCE_MODE else "$trip_%d" % near
         blocks.append(fill("cmp_share_mode.inc", k=k, vcm=mode, half=half, tenth=tenth, guess=guess,
-                           width=common["width"], bisection=search("0"), devices="\n".join(steps)))
+                           width=common["width"], bisection=search("0"), devices="\n".join(steps),
+                           stop=timing["stop"]))
     log = spice(corner, "model_cmp_share",
                 fill("cmp_share.sp", header=corner.header, netlist=corner.netlist, cells=corner.cells,
-                     vdd=corner.vdd, vcm="%.6g" % modes[0], modes="\n".join(blocks)))
+                     vdd=corner.vdd, vcm="%.6g" % modes[0], modes="\n".join(blocks),
+                     edge="%.3gn" % (SHARE_EDGE * 1e9), edge_end="%.3gn" % ((SHARE_EDGE + 0.3e-9) * 1e9)))
     trips = [printed(log, "trip_%d" % k, "cmp_share")[-1] for k in range(len(modes))]
     retries = int(printed(log, "retries", "cmp_share")[-1])
-    t_int = printed(log, "tint_%d" % REFERENCE_MODE, "cmp_share")[-1]
-    if not 0 < t_int < 10e-9:
-        raise BenchError("cmp_share: integration time %g s" % t_int)
+    t_ints = [printed(log, "tint_%d" % k, "cmp_share")[-1] for k in range(len(modes))]
+    for k, t_int in enumerate(t_ints):
+        if not 0 < t_int < (SHARE_STOP - SHARE_EDGE) / 3:
+            raise BenchError("cmp_share: integration time %g s at %g V, too long for the trial" % (t_int, modes[k]))
+    t_int = t_ints[REFERENCE_MODE]
     table = []
     for name, _, _ in devices:
         shares = []
@@ -394,7 +403,7 @@ def frame_edges(levels_v, full_scale, vdd):
         window(end, 4)
     lines = []
     for name in outputs:
-        points = " ".join("%.4gn %.6g" % (t * 1e9, v) for t, v in waves[name])
+        points = " ".join("%.3fn %.6g" % (t * 1e9, v) for t, v in waves[name])
         lines.append("v_%s a_%s vss pwl(%s)" % (name, name, points))
         lines.append("xb_%s a_%s vss vss vdd vdd %s sky130_fd_sc_hd__buf_2" % (name, name, name))
     lines.append("v_range range_sw vss {rng*vdd}")
@@ -411,14 +420,15 @@ def hold(corner, full_scale):
     points = ["0 %.6g" % levels_v[0]]
     for n in range(1, len(levels_v)):
         t = switch[n - 1]
-        points += ["%.4gn %.6g" % (t * 1e9, levels_v[n - 1]), "%.4gn %.6g" % ((t + 1e-9) * 1e9, levels_v[n])]
-    stop = FIRST_SAMPLE + len(levels_v) * FRAME - 100e-9
+        points += ["%.3fn %.6g" % (t * 1e9, levels_v[n - 1]), "%.3fn %.6g" % ((t + 1e-9) * 1e9, levels_v[n])]
+    # the last frame ends at its flash decision
+    stop = FIRST_SAMPLE + (len(levels_v) - 1) * FRAME + 4.5 * CYCLE + 2e-9
     record = os.path.join(corner.dir, "model_hold.txt")
     spice(corner, "model_hold", fill("hold.sp", header=corner.header, netlist=corner.netlist, cells=corner.cells,
                                        adc=os.path.join(ROOT, "spice", "guimon_adc.spice"),
                                        vdd=corner.vdd, vref=corner.vref, range_hi=range_pin(full_scale),
                                        drivers=frame_edges(levels_v, full_scale, corner.vdd),
-                                       vin=" ".join(points), stop="%.4gn" % (stop * 1e9), out=record))
+                                       vin=" ".join(points), stop="%.3fn" % (stop * 1e9), out=record))
     try:
         waves = read_wrdata(record, ["v(vins)", "v(xdut.hold)"], header="require")
     except RecordError as e:

@@ -287,3 +287,47 @@ def test_garbled_share_table_fails(mutate, text):
     mutate(q["comparator"])
     with pytest.raises(model.ParameterError, match=text):
         params_of(q)
+
+
+# the datasheet's offset curve
+
+def plots_module():
+    import importlib.util
+    path = os.path.join(os.path.dirname(CASES), "..", "docs", "plots.py")
+    spec = importlib.util.spec_from_file_location("plots", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_run(tmp_path, skip=None):
+    q = case("model_flat.json")
+    q.pop("single_sigma")
+    for bench, corner in (("model08", "tt"), ("model08", "ss_cold"), ("model08", "ff_hot"), ("model05", "ss_cold")):
+        if (bench, corner) == skip:
+            continue
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "parameters.json").write_text(json.dumps(q))
+    return str(tmp_path)
+
+
+def test_offset_curve_fails_when_a_model_run_is_missing(tmp_path):
+    plots = plots_module()
+    run = model_run(tmp_path, skip=("model08", "ff_hot"))
+    with pytest.raises(SystemExit, match="model08 parameters at ff_hot"):
+        plots.common_mode_plot(run, str(tmp_path / "offset_cm.png"))
+
+
+def test_offset_curve_takes_the_offset_rows(tmp_path):
+    plots = plots_module()
+    run = model_run(tmp_path)
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "cmp_offset,\"tt, sigma of 30 samples\",2.13,mV,extracted\n"
+        "cmp_offset_low_cm,\"tt, sigma of 30 samples\",4.2,mV,extracted\n"
+        "cmp_offset_high_cm,\"ss_cold, sigma of 30 samples\",1.9,mV,extracted\n"
+        "cmp_offset,\"tt cm=0.2 win=1, sigma of 10 samples\",3.1,mV,schematic\n")
+    assert plots.offset_rows(run) == {(0.4, "extracted"): 2.13, (0.03, "extracted"): 4.2, (0.2, "schematic"): 3.1}
+    plots.common_mode_plot(run, str(tmp_path / "offset_cm.png"))
+    assert (tmp_path / "offset_cm.png").stat().st_size > 1000

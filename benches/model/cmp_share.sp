@@ -10,7 +10,7 @@ vp inps 0 {vcm}
 rp inps inp 1k
 vn inns 0 {vcm}
 rn inns inn 1k
-vck cks 0 pwl(0 {vdd} 1n {vdd} 1.3n 0)
+vck cks 0 pwl(0 {vdd} @@edge@@ {vdd} @@edge_end@@ 0)
 rck cks clk 100
 xdut inp inn clk vdd q iso vdd 0 guimon_cmp
 xl q 0 0 vdd vdd l sky130_fd_sc_hd__inv_1

@@ -7,8 +7,8 @@ while k < @@steps@@
   let vnx = @@vcm@@ - x/2
   alter vp dc = $&vpx
   alter vn dc = $&vnx
-  tran 0.05n 10n
-  meas tran qq find v(q) at=9.9n
+  tran 0.05n @@stop@@
+  meas tran qq find v(q) at=@@read@@
   if qq > 0.5*@@vdd@@
     let hi = x
     let highs = highs + 1
@@ -29,8 +29,8 @@ if highs eq 0 or lows eq 0
     let vnx = @@vcm@@ - x/2
     alter vp dc = $&vpx
     alter vn dc = $&vnx
-    tran 0.05n 10n
-    meas tran qq find v(q) at=9.9n
+    tran 0.05n @@stop@@
+    meas tran qq find v(q) at=@@read@@
     if qq > 0.5*@@vdd@@
       let hi = x
     else

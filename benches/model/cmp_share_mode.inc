@@ -13,7 +13,7 @@ let vpx = @@vcm@@ + trip_@@k@@/2
 let vnx = @@vcm@@ - trip_@@k@@/2
 alter vp dc = $&vpx
 alter vn dc = $&vnx
-tran 0.05n 10n
+tran 0.05n @@stop@@
 meas tran t_tail when v(xdut.rst)=@@half@@ fall=1
 meas tran t_latch when v(xdut.op)=@@tenth@@ rise=1
 meas tran t_latch2 when v(xdut.on)=@@tenth@@ rise=1

@@ -26,7 +26,7 @@ xdut vin vref clk rst_n range_hi code0 code1 code2 code3 code4 code5 valid range
 * that the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md):
 * at reltol=1e-3 they move by up to 0.13 mV and the 0.5 V range's yields by up to 0.012
 * (here in the netlist: an `option` in the control block does not give the same run)
-.option reltol=1e-4 klu
+.option reltol=1e-4 sparse
 .control
 set num_threads=1
 set wr_singlescale
