@@ -32,7 +32,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vins) v(xdut.hold)
-tran 0.5n @@stop@@ 0 0.5n
+* steps of at most 1 ns read the same errors as 0.5 ns within 3 uV (docs/notes/model.md)
+tran 1n @@stop@@ 0 1n
 wrdata @@out@@ v(vins) v(xdut.hold)
 .endc
 .end

@@ -20,6 +20,27 @@ The tap switches enter as the resistances that the operating point gives. The so
 draw must reproduce the operating point of every tap within 0.1 mV, or the bench fails
 (taps_fit_mv, 5e-5 mV at ss_cold).
 
+## Offset at each decision's common mode
+
+The comparator's offset depends on its common mode. Near 0 V the input pair runs at a large
+source-gate voltage with little pre-gain, and the latch pfets' share of a threshold step grows
+from 0.24 at 0.4 V to 0.99 at 12.5 mV (ss_cold). The model therefore keeps, for the coarse
+comparator and for each of the seven flash comparators, one draw of the threshold of every device
+in guimon_cmp, each with the kit's sigma for its size. At a decision the comparator trips at
+
+    trip(v_cm) + sum over devices of share_d(v_cm) dVth_d
+
+where v_cm is the tap that the comparator faces (vlo of the trial window for the coarse
+comparator, its own f1..f7 of the window for the flash), and trip and each share are interpolated
+linearly between the simulated common modes and held beyond the ends. A comparator thus keeps the
+same devices at every decision, and its offset moves with the tap as the transistors' does.
+
+The draw at the reference common mode (half scale) takes the same random numbers as the earlier
+model with a single offset sigma, and a second generator fills the directions of the device
+space that leave that offset unchanged. The thresholds are still independent with their kit
+sigmas, and a comparator whose shares do not depend on common mode gives exactly the yields of the
+single-sigma model (tests/test_model.py).
+
 ## Parameters
 
 `python3 -m guimon.model_bench --range 0.8|0.5` runs every block simulation at the corner that
@@ -30,26 +51,49 @@ its figures. Nothing is read from another bench's run.
 |---|---|
 | resistor values and geometry | kit.sp, each unit at its length and twice it |
 | taps, switch resistances, reference current | taps.sp, operating point of each of the eight windows |
-| comparator offset sigma | cmp_share.sp: each device's delvto stepped by 20 mV, the trip point found by bisection, the shift over the step as its share; sigma is the root sum of squares of share times the kit's Vth sigma of that device |
-| comparator noise | cmp_noise.sp: `.noise` with the pair's drains held at 0.25 V, integrated from 1 MHz to 1 / (2 t_int), t_int being the simulated time from the reset's release to the outputs leaving vdd / 10 |
-| hold errors and tracking residual | hold.sp: guimon_adc with the frame's edges from sources, five frames, hold read 0.5 ns before each decision |
+| comparator trip point and device shares | cmp_share.sp at 1/64, 1/8, 1/4, 1/2 and 63/64 of full scale (f1 of window 0 to f7 of window 7): the trip point by bisection, then again with each device's delvto raised by 20 mV or its kit sigma if larger, the shift over the step as its share |
+| comparator noise | cmp_noise.sp: `.noise` with the pair's drains held at 0.25 V, integrated from 1 MHz to 1 / (2 t_int), t_int being the simulated time from the reset's release to the outputs leaving vdd / 10 at half scale |
+| hold errors and tracking residual | hold.sp: guimon_adc with the frame's edges from sources, five frames, hold read 0.5 ns before each of the three coarse decisions and the flash decision |
 | hold and isolation capacitances | kit.sp |
+
+At half scale each trial is bisected over +-40 mV in twelve steps (0.02 mV). Every other common
+mode starts from its neighbour toward half scale, trip point and shifts alike, with seven steps
+over +-2 mV (0.03 mV). A search whose window does not hold the trip point is repeated over the
+whole +-40 mV and counted (8 of the 68 narrow searches at tt, 10 at ss_cold). Each trial is a 7 ns transient with the clock falling
+at 0.5 ns and q read at 6.9 ns. The bench fails if a decision at the trip point takes more than a
+third of that span at any common mode (the slowest is 0.97 ns at 0.79 V, ss_cold).
+
+## Figures
+
+Made with today's comparator (schematic), the schematic sampler and the extracted flash bank,
+500 draws, seed 1. Each run is `signoff sim signoff/guimon.toml BENCH --corner CORNER --out
+build/signoff/DIR` (one simulation at a time per run, others beside it on the machine); the CPU
+time is that of the whole command, extraction of the bank included.
+
+FIGURES
+
+Every failing draw of model08 is worst at the lowest codes, where the flash comparators' offset is
+largest. The yields therefore follow the comparator's offset near 0 V, and the rows stay pending
+until the comparator holds its offset over the whole range and the sampler's pedestal is flat
+(signoff/pending).
+
+## Checks of the bench's settings
+
+CHECKS
 
 ## Validation
 
 On the twelve levels of the 0.8 V range at tt the model codes every one as the transistors do
-(the agree bench, signoff sim agree, tt), 0.403 V included, which both read one code low. With
-full-size sampler dummies (docs/notes/pedestal.md) one level differed: 0.697 V, 3 mV under the
-coarse edge at 0.7 V, read as 55 by the model and 56 by the transistors, where the third coarse
-decision is decided by about half a millivolt.
+(the agree bench, signoff sim agree, tt), 0.403 V included, which both read one code low, with
+the single-sigma model. With full-size sampler dummies (docs/notes/pedestal.md) one level
+differed: 0.697 V, 3 mV under the coarse edge at 0.7 V, read as 55 by the model and 56 by the
+transistors, where the third coarse decision is decided by about half a millivolt.
 
-The offset sigma from the shares is 1.87 mV at tt (schematic comparator), against 2.13 mV from
-30 Monte Carlo samples of the extracted bank (cmp_offset). Thirty samples estimate a sigma within
-about 13 % (one sigma), so the two agree within that sampling error. With every offset scaled by
-2.13 / 1.87 the 0.8 V range's yields are 0.998 (linearity), 1.0 (SNDR) and 1.0 (no missing
-code), and at 1.5 times the offset 0.96, 0.992 and 0.99, with the parameters of signoff sim
-model08 at ss_cold. The 0.5 V range's stretch yield (no missing code) falls from 0.926 to 0.902
-with the same scaling.
+The offset sigma from the shares at 0.4 V is 1.86 mV at tt (schematic comparator), against
+2.13 mV from 30 Monte Carlo samples of the extracted bank (cmp_offset). Thirty samples estimate a
+sigma within about 13 % (one sigma), so the two agree within that sampling error. At 12.5 mV the
+shares give 6.29 mV at ss_cold, against 6.49 mV from 24 mismatch seeds of the schematic
+comparator at 0.03 V.
 
 ## Failures met on the way
 
@@ -64,3 +108,11 @@ with the same scaling.
 - **The decoder.** The model first decoded with a majority of three before the count of ones,
   which its own bubble test found reading two adjacent wrong outputs 3 codes off. The logic and
   the model both use the plain count now (docs/notes/logic_signoff.md).
+- **One offset sigma for every decision.** The model drew each comparator's offset from one sigma
+  taken at half scale, 1.97 mV at ss_cold, while near 0 V the comparator's sigma is three times
+  that. The yields at ss_cold were 1.0 (linearity) and 1.0 (SNDR). With the offset taken at each
+  decision's common mode they are 0.614 and 0.978.
+- **Edge times of the hold bench.** The frame's edges were written with four significant digits
+  of nanoseconds, so past 1 us an edge and its end 0.3 ns later fell on the same or a rounded
+  time (ngspice warned of non-increasing PWL points) and edges moved by up to 0.5 ns. Written to
+  the picosecond, the hold errors at tt moved by up to 0.07 mV (0.79 V, first coarse decision).
