@@ -70,7 +70,18 @@ Made with today's comparator (schematic), the schematic sampler and the extracte
 build/signoff/DIR` (one simulation at a time per run, others beside it on the machine); the CPU
 time is that of the whole command, extraction of the bank included.
 
-FIGURES
+| bench, corner | run folder | yield_lin | yield_sndr | yield_nmc | INL p95 | SNDR p5 | sigma at 1/64, 1/2, 63/64 of full scale | CPU |
+|---|---|---|---|---|---|---|---|---|
+| model08, tt | build/signoff/f_m08_tt | 0.740 | 1.000 | 0.992 | 1.22 LSB | 35.5 dB | 3.83, 1.86, 1.52 mV | 347 s |
+| model08, ss_cold | build/signoff/f_m08_ss | 0.614 | 0.978 | 0.946 | 1.39 LSB | 34.4 dB | 6.29, 1.97, 1.67 mV | 356 s |
+| model08, ff_hot | build/signoff/f_m08_ff | 0.664 | 1.000 | 1.000 | 1.22 LSB | 35.4 dB | 3.05, 2.17, 1.92 mV | 295 s |
+| model05, ss_cold | build/signoff/f_m05_ss | 0.096 | 0.444 | 0.660 | 1.98 LSB | 31.9 dB | 6.44, 2.60, 1.79 mV | 285 s |
+
+The model08 run at tt took 286 s with 0.5 ns hold steps half an hour earlier, with fewer simulations beside it, so the
+times move by about 20 % with the machine's load. AB_TIMES
+
+With one sigma at half scale the model gave 1.0 and 1.0 for model08 at ss_cold and 0.390, 0.752
+and 0.926 for model05 (the .ci/run before this change, docs/notes/numerics.md).
 
 Every failing draw of model08 is worst at the lowest codes, where the flash comparators' offset is
 largest. The yields therefore follow the comparator's offset near 0 V, and the rows stay pending
@@ -79,7 +90,18 @@ until the comparator holds its offset over the whole range and the sampler's ped
 
 ## Checks of the bench's settings
 
-CHECKS
+Each change to the block simulations was checked on the same run folder at tt against the deck
+as it was, on copies of the bench's decks run by hand:
+
+| change | what was compared | as it was | changed | CPU time |
+|---|---|---|---|---|
+| cmp_share: KLU instead of the sparse solver, trials of 7 ns (clock at 0.5 ns) instead of 14 ns (clock at 5 ns), both at reltol=1e-4 | shares at 12.5 mV and 0.4 V | sigma 3.8923 and 1.9321 mV | 3.8923 and 1.9321 mV, every trip shift within one bisection step (0.02 mV) | 61 s, 41 s |
+| hold: KLU instead of the sparse solver | the 20 hold errors | | within 3 uV | 188 s, 198 s |
+| hold: frames from 100 ns instead of 400 ns, stopped at the last flash decision (KLU) | the 20 hold errors, track_ratio | | within 3 uV, track_ratio 6.482e-4 both | 198 s, 134 s |
+| hold: steps of at most 1 ns instead of 0.5 ns (sparse) | the 20 hold errors, track_ratio | | within 3 uV, 6.480e-4 and 6.475e-4 | 147 s, 131 s |
+
+KLU reads the same figures in both decks, but only cmp_share runs faster with it, so the hold bench
+keeps the sparse solver. The CPU times of the hold rows were taken side by side, two at a time.
 
 ## Validation
 
