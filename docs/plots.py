@@ -169,13 +169,13 @@ def common_mode_plot(run, out):
     """Offset sigma of one comparator against its common mode: the model benches' shares (schematic
     comparator) at every corner that they run, and the cmp_offset rows where the run holds them."""
     fig, ax = plt.subplots(figsize=(4.5, 3.2))
-    for bench, corners, style in (("model08", ("tt", "ss_cold", "ff_hot"), "-"), ("model05", ("ss_cold",), "--")):
+    for bench, corners, style in (("model08", ("tt", "ss_cold", "ff_hot"), "-o"), ("model05", ("ss_cold",), "--^")):
         for corner in corners:
             p = model_params(run, bench, corner)
             if p is None:
                 raise SystemExit("plots: %s has no %s parameters at %s" % (run, bench, corner))
             sigma = [p.offset_sigma(k) * 1e3 for k in range(len(p.common_modes))]
-            ax.plot(p.common_modes * 1e3, sigma, style + "o", color=CORNER_COLOURS[corner], ms=3,
+            ax.plot(p.common_modes * 1e3, sigma, style, color=CORNER_COLOURS[corner], ms=3,
                     label="%s, %s" % (bench, corner))
     measured = offset_rows(run)
     for netlist, mark in (("extracted", "ks"), ("schematic", "kD")):
@@ -187,7 +187,7 @@ def common_mode_plot(run, out):
     ax.set_xlabel("common mode, mV")
     ax.set_ylabel("offset sigma, mV")
     ax.set_ylim(bottom=0)
-    ax.set_title("comparator offset against common mode (model from device shares)", fontsize=7)
+    ax.set_title("offset against common mode (model, schematic comparator)", fontsize=8)
     ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     fig.tight_layout()

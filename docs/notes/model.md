@@ -77,8 +77,16 @@ time is that of the whole command, extraction of the bank included.
 | model08, ff_hot | build/signoff/f_m08_ff | 0.664 | 1.000 | 1.000 | 1.22 LSB | 35.4 dB | 3.05, 2.17, 1.92 mV | 295 s |
 | model05, ss_cold | build/signoff/f_m05_ss | 0.096 | 0.444 | 0.660 | 1.98 LSB | 31.9 dB | 6.44, 2.60, 1.79 mV | 285 s |
 
-The model08 run at tt took 286 s with 0.5 ns hold steps half an hour earlier, with fewer simulations beside it, so the
-times move by about 20 % with the machine's load. AB_TIMES
+The CPU time moves by about 20 % with the machine's load (the model08 run at tt took 286 s half
+an hour earlier, with 0.5 ns hold steps and fewer simulations beside it). Side by side on the same
+machine, the model08 bench at ss_cold took 277 s as it was before (one offset sigma, a copy of the
+previous revision) and 296 s with the shares at five common modes (build/signoff/ab_new, the
+same figures as f_m08_ss), so the change costs about 7 %, and the 281 s recorded for the .ci/run
+becomes about 300 s.
+
+docs/img/offset_cm.png draws the sigma at the five common modes of each run (`make plots
+RUN=build/signoff/f_all`, a folder of links to the four runs), with the cmp_offset rows' figures
+where the run folder holds them. The plot fails when a model run is missing from the folder.
 
 With one sigma at half scale the model gave 1.0 and 1.0 for model08 at ss_cold and 0.390, 0.752
 and 0.926 for model05 (the .ci/run before this change, docs/notes/numerics.md).
