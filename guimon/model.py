@@ -260,13 +260,12 @@ def device_thresholds(params, z_reference, z_rest):
     return y * params.vth_sigma
 
 
-def draw(params, count, rng, offset_scale=1.0, rest_rng=None):
-    """Random draws; rng gives the resistors and each comparator's offset at the reference common
+def draw(params, count, rng, rest_rng, offset_scale=1.0):
+    """Random draws. rng gives the resistors and each comparator's offset at the reference common
     mode in the order of a single-sigma draw, rest_rng the rest of each comparator's devices."""
     net = params.network
     s_sigma = np.array([r.sigma for r in net.string])
     l_sigma = np.array([r.sigma for r in net.ladder])
-    rest_rng = rest_rng if rest_rng is not None else np.random.default_rng(0)
     string_error = rng.standard_normal((count, len(s_sigma))) * s_sigma
     ladder_error = rng.standard_normal((count, len(l_sigma))) * l_sigma
     coarse = rng.standard_normal(count)
@@ -280,7 +279,7 @@ def draw(params, count, rng, offset_scale=1.0, rest_rng=None):
 def seeded_draws(params, count, seed, offset_scale=1.0):
     """The draws of yields(seed), and the generator that its noise then continues from."""
     rng = np.random.default_rng(seed)
-    return draw(params, count, rng, offset_scale, np.random.default_rng([seed, 1])), rng
+    return draw(params, count, rng, np.random.default_rng([seed, 1]), offset_scale), rng
 
 
 def nominal(params, count=1):
