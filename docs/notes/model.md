@@ -114,8 +114,8 @@ keeps the sparse solver. The CPU times of the hold rows were taken side by side,
 ## Validation
 
 On the twelve levels of the 0.8 V range at tt the model codes every one as the transistors do
-(the agree bench, signoff sim agree, tt), 0.403 V included, which both read one code low, with
-the single-sigma model. With full-size sampler dummies (docs/notes/pedestal.md) one level
+(the agree bench, `signoff sim signoff/guimon.toml agree --corner tt`, build/signoff/f_agree:
+levels_off 0, max_diff_lsb 0, 638 CPU-s), 0.403 V included, which both read one code low. With full-size sampler dummies (docs/notes/pedestal.md) one level
 differed: 0.697 V, 3 mV under the coarse edge at 0.7 V, read as 55 by the model and 56 by the
 transistors, where the third coarse decision is decided by about half a millivolt.
 
