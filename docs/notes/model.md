@@ -125,8 +125,9 @@ decision is decided by about half a millivolt.
 The offset sigma from the shares at 0.4 V is 1.86 mV at tt (schematic comparator), against
 2.13 mV from 30 Monte Carlo samples of the extracted bank (cmp_offset). Thirty samples estimate a
 sigma within about 13 % (one sigma), so the two agree within that sampling error. Near 0 V the
-shares give 3.83 mV at tt and 12.5 mV common mode, within the 4 to 6 mV that two mismatch samples
-of the extracted bank read at 0.03 V (cmp_offset with cm=0.03, win=0, signoff/pending).
+shares give 3.83 mV at tt and 12.5 mV common mode, against about 4 to 6 mV from two mismatch
+samples of the extracted bank at 0.03 V (cmp_offset with cm=0.03 and win=0, the reading that
+keeps cmp_offset_low_cm pending), too few samples for a closer comparison.
 
 ## Failures met on the way
 
