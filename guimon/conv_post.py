@@ -144,6 +144,9 @@ def run(args):
         return rows
     k_worst, e_worst = worst(errs)
     lines = [figure_line("max_err_lsb", e_worst), figure_line("worst_k", k_worst)]
+    midcode = [e for e, v in zip(errs, order) if lv.is_midcode(v)]
+    if midcode:
+        lines.append(figure_line("midcode_err_lsb", max(midcode)))
     lines += [figure_line("code_%d" % k, c) for k, c in enumerate(codes)]
     if bubbles is not None:
         lines.append(figure_line("bubbles", bubbles))

@@ -1,6 +1,6 @@
 """Hold-node droop over a conversion, from the hold bench's record.
 
-    python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--vdd V]
+    python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--levels V,V,...] [--vdd V]
 """
 
 import argparse
@@ -8,6 +8,8 @@ import sys
 
 from guimon.kick import falling_edges, value_at
 from guimon.measure import RecordError, figure_line, read_wrdata
+from guimon.pedestal import parse_levels
+from guimon import pedestal
 
 # hold is referred to its value REF_DELAY after smp falls and read READ_EARLY before each
 # comparator edge of the frame
@@ -42,6 +44,9 @@ def build_parser():
     ap.add_argument("--file", required=True, help="the hold bench's record")
     ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")
     ap.add_argument("--frames", type=int, default=4, help="frames judged (default 4)")
+    ap.add_argument("--levels", type=parse_levels,
+                    help="the source's level in each frame after the skipped ones, V, comma separated; "
+                         "adds the pedestal figures")
     ap.add_argument("--vdd", type=float, default=1.8, help="supply of the record, V (default 1.8)")
     return ap
 
@@ -51,12 +56,15 @@ def main(argv=None):
     try:
         waves = read_wrdata(args.file, NAMES, header="require")
         droops = frame_droops(waves, args.vdd, args.skip, args.frames)
+        steps = pedestal.figures(pedestal.frame_errors(waves, args.vdd, args.levels, args.skip)) if args.levels else []
     except RecordError as e:
         print("droop: %s" % e, file=sys.stderr)
         return 1
     print(figure_line("droop_mv", 1e3 * max(droops)))
     for k, d in enumerate(droops):
         print(figure_line("droop_%d_mv" % k, 1e3 * d))
+    for line in steps:
+        print(line)
     return 0
 
 

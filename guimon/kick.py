@@ -1,6 +1,8 @@
-"""Kickback at the comparators' decisions, from a conversion bench record.
+"""Kickback at the comparators' decisions, from a conversion bench record, or the monitored
+node's disturbance, from the node_kick bench's record.
 
     python3 -m guimon.kick --file PATH --lsb LSB_V [--vdd V]
+    python3 -m guimon.kick --node --file PATH
 """
 
 import argparse
@@ -16,6 +18,7 @@ AFTER = 1.0e-9
 CLOCKS = ("v(xdut.cclk)", "v(xdut.fclk)")
 COARSE = ("v(xdut.xcc.ip)", "v(xdut.xcc.in)")
 FLASH = tuple(("v(xdut.xfl.xc%d_ip)" % j, "v(xdut.xfl.xc%d_in)" % j) for j in range(1, 8))
+NODE = ("v(node)", "v(lev)", "v(judge)")
 
 
 def falling_edges(t, v, threshold):
@@ -55,16 +58,41 @@ def worst_kick(found, lsb):
     return max(near), len(near)
 
 
+def node_deviations(waves):
+    """[(level, largest |node - level|)] for each judged stretch of the record, in order."""
+    node, level, judge = (np.asarray(waves[n]) for n in NODE)
+    judged = judge > 0.5
+    starts = np.nonzero(judged & ~np.concatenate(([False], judged[:-1])))[0]
+    ends = np.nonzero(judged & ~np.concatenate((judged[1:], [False])))[0]
+    if not len(starts):
+        raise RecordError("no judged stretch in the record")
+    out = []
+    for i, j in zip(starts, ends):
+        if j - i < 2:
+            raise RecordError("a judged stretch at %.6g s holds %d samples" % (waves["time"][i], j - i + 1))
+        levels = level[i:j + 1]
+        if np.ptp(levels) > 1e-6:
+            raise RecordError("the level moves within the judged stretch at %.6g s" % waves["time"][i])
+        out.append((float(levels[0]), float(np.max(np.abs(node[i:j + 1] - levels)))))
+    return out
+
+
 def build_parser():
     ap = argparse.ArgumentParser(prog="python3 -m guimon.kick", description=__doc__.split("\n\n")[0])
     ap.add_argument("--file", required=True, help="the bench's kick record")
-    ap.add_argument("--lsb", required=True, type=float, help="one LSB of the range converted, V")
+    ap.add_argument("--lsb", type=float, help="one LSB of the range converted, V (decisions' kick)")
+    ap.add_argument("--node", action="store_true", help="the monitored node's deviation instead")
     ap.add_argument("--vdd", type=float, default=1.8, help="supply of the record, V (default 1.8)")
     return ap
 
 
 def main(argv=None):
-    args = build_parser().parse_args(argv)
+    ap = build_parser()
+    args = ap.parse_args(argv)
+    if args.node:
+        return node_main(args)
+    if args.lsb is None:
+        ap.error("--lsb is required without --node")
     names = list(CLOCKS) + list(COARSE) + [n for pair in FLASH for n in pair]
     try:
         waves = read_wrdata(args.file, names, header="require")
@@ -77,6 +105,18 @@ def main(argv=None):
         return 1
     print(figure_line("kick_mv", 1e3 * kick))
     print(figure_line("kick_count", count))
+    return 0
+
+
+def node_main(args):
+    try:
+        found = node_deviations(read_wrdata(args.file, NODE, header="require"))
+    except RecordError as e:
+        print("kick: %s" % e, file=sys.stderr)
+        return 1
+    print(figure_line("node_kick_mv", 1e3 * max(d for _, d in found)))
+    for k, (level, d) in enumerate(found):
+        print(figure_line("node_kick_%d_mv" % k, 1e3 * d))
     return 0
 
 

@@ -15,6 +15,17 @@ IDEAL_CODES = (0, 5, 13, 22, 30, 31, 32, 46, 55, 56, 59, 63)
 # where it matters
 BENCH_ORDER_08 = (0.00625, 0.79375, 0.00625, 0.06875, 0.74375, 0.16875, 0.703,
                   0.28125, 0.697, 0.38125, 0.58125, 0.8, 0.397, 0.0, 0.403)
+# a pedestal or gain error of half an LSB moves these levels to a neighbouring code
+MIDCODE_TOL = 1e-6
+
+
+def is_midcode(level_08):
+    """True for a level, given in the 0.8 V range, that sits half an LSB into a code."""
+    x = float(level_08) * 2 ** BITS / REFERENCE_FULL_SCALE - 0.5
+    return abs(x - round(x)) < MIDCODE_TOL
+
+
+MIDCODE_08 = tuple(v for v in LEVELS_08 if is_midcode(v))
 
 
 def _check_full_scale(full_scale):

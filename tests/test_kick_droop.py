@@ -1,10 +1,10 @@
-"""Known-answer tests of guimon.kick, guimon.droop and guimon.logic_power's helpers."""
+"""Known-answer tests of guimon.kick, guimon.droop, guimon.pedestal and guimon.logic_power's helpers."""
 
 import os
 import numpy as np
 import pytest
 
-from guimon import droop, kick, logic_power
+from guimon import droop, kick, logic_power, pedestal
 from guimon.measure import RecordError, read_wrdata
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -146,6 +146,101 @@ def test_droop_missing_edge_fails(tmp_path):
 def test_droop_cli_missing_and_garbled(tmp_path):
     assert droop.main(["--file", str(tmp_path / "none.txt")]) == 1
     assert droop.main(["--file", os.path.join(CASES, "hold_garbled.txt")]) == 1
+
+
+# pedestal
+def pedestal_record(tmp_path, frames):
+    """frames: list of (tracked level, hold before the first coarse edge, hold before the flash
+    edge), laid out as in droop_record after a skipped frame at 0.3 V."""
+    rows = [(lv, [c, c, f, f]) for lv, c, f in frames]
+    p = droop_record(tmp_path, rows)
+    w = read_wrdata(p, droop.NAMES, header="require")
+    t = w["time"]
+    for k, (lv, _, _) in enumerate(frames):       # tracking up to the sampling edge
+        s = 100e-9 + (k + 1) * 500e-9
+        w["v(xdut.hold)"] = np.where((t > s - 200e-9) & (t < s), lv, w["v(xdut.hold)"])
+    cols = [t] + [w[n] for n in droop.NAMES]
+    return write(tmp_path / "hold.txt", droop.NAMES, cols)
+
+
+def test_pedestal_known_answer(tmp_path):
+    p = pedestal_record(tmp_path, [(0.006, 0.006 - 0.0031, 0.006 - 0.0035), (0.4, 0.4 + 0.0002, 0.4 - 0.0004),
+                                   (0.79, 0.79 + 0.0012, 0.79 + 0.0010)])
+    w = read_wrdata(p, droop.NAMES, header="require")
+    errs = pedestal.frame_errors(w, VDD, (0.006, 0.4, 0.79), 1)
+    assert [e[1:] for e in errs] == [pytest.approx(x, abs=2e-6) for x in
+                                     [(-0.0031, -0.0035), (0.0002, -0.0004), (0.0012, 0.0010)]]
+    fig = dict(line.split(" = ") for line in pedestal.figures(errs))
+    assert float(fig["pedestal_span_mv"]) == pytest.approx(4.7, abs=0.01)
+    assert float(fig["pedestal_mean_mv"]) == pytest.approx((-3.1 - 3.5 + 0.2 - 0.4 + 1.2 + 1.0) / 6, abs=0.01)
+    assert float(fig["flash_0_mv"]) == pytest.approx(-3.5, abs=0.01)
+
+
+def test_pedestal_wrong_level_fails(tmp_path):
+    p = pedestal_record(tmp_path, [(0.2, 0.2, 0.2), (0.6, 0.6, 0.6)])
+    w = read_wrdata(p, droop.NAMES, header="require")
+    with pytest.raises(RecordError):
+        pedestal.frame_errors(w, VDD, (0.6, 0.2), 1)
+    with pytest.raises(RecordError):
+        pedestal.frame_errors(w, VDD, (0.2, 0.6, 0.4), 1)
+
+
+def test_droop_cli_prints_pedestal(tmp_path, capsys):
+    p = pedestal_record(tmp_path, [(0.2, 0.2005, 0.2005), (0.6, 0.6, 0.6)])
+    assert droop.main(["--file", p, "--frames", "2", "--levels", "0.2,0.6"]) == 0
+    out = capsys.readouterr().out
+    fig = dict(line.split(" = ") for line in out.splitlines())
+    assert float(fig["pedestal_span_mv"]) == pytest.approx(0.5, abs=0.01)
+    assert "droop_mv" in fig and "coarse_1_mv" in fig
+    assert droop.main(["--file", p, "--frames", "2"]) == 0
+    assert "pedestal_span_mv" not in capsys.readouterr().out
+
+
+# node kick
+def node_record(tmp_path, stretches):
+    """stretches: list of (level, bump): the node sits at level with one bump at mid-stretch, judged
+    for 1 us; unjudged time between stretches carries a larger disturbance that must not count."""
+    t = np.linspace(0, len(stretches) * 2e-6, 20001)
+    node = np.zeros_like(t)
+    lev = np.zeros_like(t)
+    judge = np.zeros_like(t)
+    for k, (level, bump) in enumerate(stretches):
+        seg = (t >= k * 2e-6) & (t < (k + 1) * 2e-6)
+        lev = np.where(seg, level, lev)
+        node = np.where(seg, level + 0.05, node)
+        on = (t >= k * 2e-6 + 0.5e-6) & (t < k * 2e-6 + 1.5e-6)
+        judge = np.where(on, 1.0, judge)
+        node = np.where(on, level + bump * np.exp(-((t - k * 2e-6 - 1e-6) / 20e-9) ** 2), node)
+    return write(tmp_path / "node.txt", kick.NODE, [t, node, lev, judge])
+
+
+def test_node_kick_known_answer(tmp_path):
+    p = node_record(tmp_path, [(0.05, 0.004), (0.4, -0.009), (0.75, 0.002)])
+    found = kick.node_deviations(read_wrdata(p, kick.NODE, header="require"))
+    assert [lv for lv, _ in found] == pytest.approx([0.05, 0.4, 0.75])
+    assert [d for _, d in found] == pytest.approx([0.004, 0.009, 0.002], rel=1e-3)
+
+
+def test_node_kick_cli(tmp_path, capsys):
+    p = node_record(tmp_path, [(0.05, 0.001), (0.4, 0.003)])
+    assert kick.main(["--node", "--file", p]) == 0
+    fig = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(fig["node_kick_mv"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(fig["node_kick_0_mv"]) == pytest.approx(1.0, rel=1e-3)
+    assert kick.main(["--node", "--file", str(tmp_path / "none.txt")]) == 1
+
+
+def test_node_kick_nothing_judged_fails(tmp_path):
+    p = node_record(tmp_path, [(0.05, 0.001)])
+    w = read_wrdata(p, kick.NODE, header="require")
+    w["v(judge)"] = np.zeros_like(w["time"])
+    with pytest.raises(RecordError):
+        kick.node_deviations(w)
+
+
+def test_kick_needs_lsb_without_node():
+    with pytest.raises(SystemExit):
+        kick.main(["--file", "x.txt"])
 
 
 # logic_power helpers

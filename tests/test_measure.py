@@ -442,6 +442,38 @@ def test_conv_post_ideal_record(tmp_path, fs, rq):
     assert out.splitlines()[0] == "max_err_lsb = 0"
 
 
+def test_midcode_levels():
+    assert lv.MIDCODE_08 == (0.00625, 0.06875, 0.16875, 0.28125, 0.38125, 0.58125, 0.74375, 0.79375)
+    assert not any(lv.is_midcode(v) for v in (0.0, 0.397, 0.403, 0.697, 0.703, 0.8, 0.0125))
+
+
+@pytest.mark.parametrize("fs", [0.8, 0.5])
+@pytest.mark.parametrize("errors, expect", [
+    ({3: -1, 5: 2}, 2),
+    ({3: 2, 5: -1}, 2),
+    ({12: 1}, 0),
+    ({12: 3, 1: -1}, 1),
+])
+def test_conv_post_midcode(tmp_path, fs, errors, expect):
+    codes = list(lv.ideal_codes(fs, lv.BENCH_ORDER_08))
+    for k, e in errors.items():
+        codes[k] += e
+    p = write_conv_record(tmp_path / "conv.txt", codes, range_q=1.8 if fs == 0.8 else 0.0)
+    rc, out, err = conv_post("--range", str(fs), "--file", str(p))
+    assert rc == 0, err
+    fig = figures(out)
+    assert fig["midcode_err_lsb"] == expect
+    assert fig["max_err_lsb"] == max(abs(e) for e in errors.values())
+
+
+def test_conv_post_no_midcode_level(tmp_path):
+    order = (0.397, 0.403, 0.8)
+    p = write_conv_record(tmp_path / "conv.txt", list(lv.ideal_codes(0.8, order)))
+    rc, out, err = conv_post("--range", "0.8", "--file", str(p), "--order", ",".join(map(str, order)))
+    assert rc == 0, err
+    assert "midcode_err_lsb" not in figures(out)
+
+
 def test_conv_post_one_code_off(tmp_path):
     codes = list(lv.ideal_codes(0.8, lv.BENCH_ORDER_08))
     codes[12] += 1                          # 0.397 V read as 32 (a coarse-edge error)
@@ -469,7 +501,8 @@ def test_conv_post_catches_reversed_bits(tmp_path):
 def test_conv_post_hand_made_cases():
     rc, out, err = conv_post("--range", "0.8", "--file", case("conv3_ok.txt"), "--order", CONV3_ORDER)
     assert rc == 0, err
-    assert figures(out) == {"max_err_lsb": 0, "worst_k": 0, "code_0": 0, "code_1": 63, "code_2": 32}
+    assert figures(out) == {"max_err_lsb": 0, "worst_k": 0, "midcode_err_lsb": 0, "code_0": 0, "code_1": 63,
+                            "code_2": 32}
     rc, out, err = conv_post("--range", "0.8", "--file", case("conv3_swapped.txt"), "--order", CONV3_ORDER)
     assert rc == 0, err
     assert figures(out)["max_err_lsb"] == 31 and figures(out)["code_2"] == 1
@@ -478,7 +511,7 @@ def test_conv_post_hand_made_cases():
     rc, out, err = conv_post("--range", "0.8", "--file", case("conv3_ok.txt"), "--order", CONV3_ORDER,
                              "--count", "2", "--allow-extra")
     assert rc == 0, err
-    assert figures(out) == {"max_err_lsb": 0, "worst_k": 0, "code_0": 0, "code_1": 63}
+    assert figures(out) == {"max_err_lsb": 0, "worst_k": 0, "midcode_err_lsb": 0, "code_0": 0, "code_1": 63}
 
 
 @pytest.mark.parametrize("name, extra, message", [
