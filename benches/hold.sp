@@ -1,7 +1,8 @@
-hold: hold-node droop of guimon_adc over a conversion, the source moved after sampling
+hold: hold-node droop and sampling pedestal of guimon_adc over a conversion, the source moved after sampling
 * each level is switched in just after the previous flash has fired, and 2 ns after its
 * sampling edge the source steps to the far end of the range, so the open sampler holds the
-* whole range across it while the comparators fire
+* whole range across it while the comparators fire. the first four judged frames make the droop
+* and all six the pedestal
 .include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
@@ -19,7 +20,9 @@ rrng rngs range_hi 100
 vin vins 0 pwl(0 0.4 670n 0.4 671n 0.00625 887n 0.00625 888n 0.8
 + 1170n 0.8 1171n 0.79375 1387n 0.79375 1388n 0
 + 1670n 0 1671n 0.38125 1887n 0.38125 1888n 0
-+ 2170n 0 2171n 0.38125 2387n 0.38125 2388n 0.8)
++ 2170n 0 2171n 0.38125 2387n 0.38125 2388n 0.8
++ 2670n 0.8 2671n 0.20625 2887n 0.20625 2888n 0.8
++ 3170n 0.8 3171n 0.60625 3387n 0.60625 3388n 0)
 rin vins vin 10k
 
 * dut and output loads
@@ -33,16 +36,17 @@ xl5 code5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
 xlv valid 0 0 vdd vdd lv sky130_fd_sc_hd__inv_1
 xlr range_q 0 0 vdd vdd lr sky130_fd_sc_hd__inv_1
 
-* the droop is a fraction of a mV read to tens of uV, so this short deck keeps the settings that
-* the conversion decks gave up, reltol=1e-4 and the sparse solver (docs/notes/numerics.md)
+* the droop and pedestal are fractions of a mV read to tens of uV, so this deck keeps reltol=1e-4
+* with KLU, which reads the same figures as the sparse solver in about 28 % less time, and a
+* maximum step of 0.5 ns (docs/notes/pedestal.md)
 * (here in the netlist: an `option` in the control block does not give the same run)
-.option reltol=1e-4 sparse
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.hold) v(xdut.smp) v(xdut.cclk) v(xdut.fclk)
-tran 1n 2700n 0 1n
+tran 0.5n 3700n 0 0.5n
 wrdata hold.txt v(xdut.hold) v(xdut.smp) v(xdut.cclk) v(xdut.fclk)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Sampling pedestal over the input range, from the pedestal bench's record.
+"""Sampling pedestal over the input range, from the hold bench's record.
 
     python3 -m guimon.pedestal --file PATH --levels V,V,... [--skip 1] [--vdd V]
 """
@@ -9,7 +9,9 @@ import sys
 from guimon.kick import falling_edges, value_at
 from guimon.measure import RecordError, figure_line, read_wrdata
 
-# hold is tracked up to TRACK_EARLY before smp falls and read READ_EARLY before each decision edge
+# hold is tracked up to TRACK_EARLY before smp falls and read READ_EARLY before each decision edge.
+# the flash clock's own edge starts to pull hold about 0.3 ns ahead of its midpoint, so the
+# reading keeps clear of it
 TRACK_EARLY = 0.5e-9
 READ_EARLY = 0.5e-9
 FRAME = 300e-9
@@ -66,7 +68,7 @@ def figures(errors):
 
 def build_parser():
     ap = argparse.ArgumentParser(prog="python3 -m guimon.pedestal", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--file", required=True, help="the pedestal bench's record")
+    ap.add_argument("--file", required=True, help="the hold bench's record")
     ap.add_argument("--levels", required=True, type=parse_levels,
                     help="the source's level in each judged frame, V, comma separated")
     ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")

@@ -10,14 +10,14 @@
 xn vin smp hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 12 um: Ron a few hundred ohm beside the 10 kOhm source near 0.8 V at ss cold
 xp vin smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ equal width: injection of xn partly cancelled
 
-* dummies
-* half size, because the whole charge that they would take up lands first on the 0.2 pF of xch
-* and reaches the comparators' isolation capacitors through their input switches about 3 ns
-* later at ss_cold. full-size dummies flatten the pedestal (+2.3 to +2.9 mV over the range
-* against -6.1 to -0.2 mV, tt) but leave hold 7.7 mV above its settled value 1 ns after
-* sampling 0.79375 V at ss_cold (hold_droop, docs/notes/pedestal.md)
-xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xn
-xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ dummy: half of xp
+* dummies and overlap trim
+* with 10 kOhm behind vin nearly all of the switch's channel charge lands on hold, so each dummy
+* takes up about the whole channel of its switch. a dummy's two overlaps then overshoot the switch's
+* one, by about 4 mV at tt, which xcx takes back on smp's falling edge. sizes from the hold bench
+* at tt, where the net charge is nulled to 0.2 mV over the range (docs/notes/pedestal.md)
+xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=13.25 l=0.25 ad=3.84 as=3.84 pd=13.83 ps=13.83 $ same L as xn: its channel charge follows xn's in level and corner
+xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ nulls xp's charge above 0.5 V, where xp conducts
+xcx hold smp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF: the dummies' overlap excess
 
 * hold capacitor
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.2 pF: alone on hold only in phase 4, after the flash has sampled; kT/C 0.04 mV with the comparators' caps
