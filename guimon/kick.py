@@ -18,7 +18,7 @@ AFTER = 1.0e-9
 CLOCKS = ("v(xdut.cclk)", "v(xdut.fclk)")
 COARSE = ("v(xdut.xcc.ip)", "v(xdut.xcc.in)")
 FLASH = tuple(("v(xdut.xfl.xc%d_ip)" % j, "v(xdut.xfl.xc%d_in)" % j) for j in range(1, 8))
-NODE = ("v(node)", "v(lev)", "v(judge)")
+NODE = ("v(node)", "v(lev)", "v(judge)", "v(vin)")
 
 
 def falling_edges(t, v, threshold):
@@ -60,7 +60,7 @@ def worst_kick(found, lsb):
 
 def node_deviations(waves):
     """[(level, largest |node - level|)] for each judged stretch of the record, in order."""
-    node, level, judge = (np.asarray(waves[n]) for n in NODE)
+    node, level, judge = (np.asarray(waves[n]) for n in NODE[:3])
     judged = judge > 0.5
     starts = np.nonzero(judged & ~np.concatenate(([False], judged[:-1])))[0]
     ends = np.nonzero(judged & ~np.concatenate((judged[1:], [False])))[0]

@@ -211,7 +211,7 @@ def node_record(tmp_path, stretches):
         on = (t >= k * 2e-6 + 0.5e-6) & (t < k * 2e-6 + 1.5e-6)
         judge = np.where(on, 1.0, judge)
         node = np.where(on, level + bump * np.exp(-((t - k * 2e-6 - 1e-6) / 20e-9) ** 2), node)
-    return write(tmp_path / "node.txt", kick.NODE, [t, node, lev, judge])
+    return write(tmp_path / "node.txt", kick.NODE, [t, node, lev, judge, node])
 
 
 def test_node_kick_known_answer(tmp_path):

@@ -1,55 +1,83 @@
-# Sampling pedestal: half an LSB across the range, kept for hold_droop
+# Sampling pedestal
 
-**Seen.** The model's hold bench (benches/model/hold.sp, guimon_adc with its logic replaced by the
-frame's edges, tt, schematic sampler and extracted flash bank) read hold just before the first
-coarse decision 6.1 mV under its tracked value at 0.00625 V, 3.4 mV under at 0.40625 V and
-0.2 mV under at 0.79375 V. The architecture budgets 1 mV for the signal-dependent part. The
-conversion benches did not show it, because their levels sit half an LSB into a code or 3 mV
-from a coarse edge and hold_droop is measured from 1 ns after the sampler opens.
+The sampler's switch (xn, nfet_01v8_lvt 12 / 0.25 um, and xp, pfet_01v8_lvt 12 / 0.35 um) releases
+its channel charge when smp falls. Because 10 kOhm sits behind vin, nearly all of it lands on hold.
+Two dummies with both ends on hold take it back up on the opposite clock edge: xnd (nfet 13.25 /
+0.25 um) and xpd (pfet 10 / 0.35 um). Each has the length of its switch, so its channel charge
+follows the switch's over the input range and over the corners. A dummy of the switch's area has
+twice the switch's overlap on hold, which leaves a constant of about +4 mV at tt. xcx, a 5.4 fF MIM
+capacitor from hold to smp, takes that back on smp's falling edge.
 
-**Cause.** The half-size dummies assume that the switch's channel charge splits evenly between
-its two ends. With 10 kOhm behind vin and hold near 1.2 pF, nearly all of it goes to hold at a
-0.3 ns edge, so the dummies take up half of what they should. The nfet's charge falls as vin
-rises and the pfet's grows, which turns the error into a slope across the range.
+The hold bench reads the pedestal as hold 0.5 ns before the first coarse decision and before the
+flash decision, minus hold 0.5 ns before the sampling edge, in six frames at 0.00625, 0.79375,
+0.38125 (twice), 0.20625 and 0.60625 V. Every figure below is schematic for the sampler and
+extracted for the flash bank, from `signoff sim signoff/guimon.toml hold --corner C`, one run each,
+with `--at` on the dummies' sizes while working. The rows of the first table and of attempts 1 to
+3 are the runs as printed; the first three rows of the attempts are the same records read again
+with the present reading times.
 
-**First fix.** Dummies the size of the main devices (12 um, nf = 2, same L), which take up the
-whole charge. The same bench, on copies of the run folder with only the dummies changed, read:
+## The sampler's part, as built
 
-| dummies (n and p) | 0.00625 V | 0.20625 V | 0.40625 V | 0.60625 V | 0.79375 V | spread |
+| corner | first coarse decision | flash decision | pedestal_span_mv | pedestal_mean_mv | droop_mv |
+|---|---|---|---|---|---|
+| tt | -0.10 to +0.11 mV | -0.88 to +1.83 mV | 2.70 | +0.10 | 1.09 |
+| ss_cold | -1.49 to -1.12 mV | -1.84 to +0.06 mV | 1.90 | -1.12 | 1.46 |
+| ff_hot | +1.12 to +1.83 mV | +0.19 to +2.93 mV | 2.75 | +1.48 | 1.35 |
+
+At the first coarse decision the pedestal is flat within 0.2 mV at tt and 0.7 mV at ff_hot, against
+-6.1 to -0.2 mV with the half-size dummies. Its constant part moves by about 1.3 mV either way at
+the corners, because the channel charges scale with the process and the overlaps and xcx do not.
+hold_droop stays met at every corner, because no net charge is left to spread from xch to the
+comparators' isolation capacitors after the sampling edge.
+
+## What remains: hold moves between the decisions
+
+pedestal_span is missed at every corner. Between the first coarse decision and the flash decision
+hold moves by -0.8 to +1.7 mV at tt, in steps at the coarse comparator's resets and at the flash's
+own edges, and the step depends on the level (tt, half-size dummies, frames in the bench's order:
+-0.78, +1.74, -0.74, +0.09, -0.21, +1.05 mV). The two readings of one level then differ by up to
+1.7 mV, so no sampler that leaves the same charge at both decisions can bring the span under 1 mV.
+The movement is the same within 0.2 mV for every set of dummies below, so it does not come from the
+sampler. It is the comparators' reset kick on hold (the coarse comparator's resets in phases 1 and
+2), which is being fixed in the comparator cell. The row stands in signoff/pending until then.
+
+## Cause of the old pedestal
+
+The half-size dummies (6 um each) assumed that the switch's channel charge splits evenly between
+its ends. With the 10 kOhm source nearly all of it goes to hold, so they took up half of it. The
+nfet's charge falls as vin rises and the pfet's grows, and the error was a slope: at the flash
+decision, tt, -6.90 mV at 0.00625 V to +1.54 mV at 0.79375 V (8.4 mV). Full-size dummies had been
+dropped for hold_droop (7.70 mV at ss_cold), because their doubled overlap left about +2.6 mV of net
+charge, which spreads from the 0.2 pF of xch to the isolation capacitors within 3 ns at ss_cold,
+after the row's reference 1 ns past the sampling edge.
+
+## Attempts
+
+The dummies' effect is linear in their widths to within 0.05 mV, so the first two runs at tt gave
+each dummy's share at every level, and the sizes below were fitted from them.
+
+| attempt | nfet dummy | pfet dummy | trim | first coarse decision, tt | pedestal_span_mv, tt | droop_mv, tt |
 |---|---|---|---|---|---|---|
-| 6 um (first cut) | -6.11 | -4.69 | -3.36 | -1.96 | -0.18 | 5.9 mV |
-| 9 um | -1.89 | -1.04 | -0.28 | 0.48 | 1.33 | 3.2 mV |
-| 12 um | 2.32 | 2.61 | 2.79 | 2.91 | 2.86 | 0.6 mV |
+| as before | 6 / 0.25 | 6 / 0.35 | none | -6.12 to -0.20 mV | 8.44 | 1.22 |
+| scan | 12 / 0.25 | 6 / 0.35 | none | +2.55 to +4.08 mV | 4.25 | 1.29 |
+| scan | 6 / 0.25 | 12 / 0.35 | none | -6.33 to -1.36 mV | 7.49 | 1.35 |
+| 1 | 13.25 / 0.25 | 9.75 / 0.35 | 3 fF from hold to smp | +1.83 to +1.99 mV | 2.86 | 1.31 |
+| 2 | 6.6 / 0.5 | 9.75 / 0.35 | none | +2.24 to +2.47 mV | 2.48 | 1.30 |
+| 3, kept | 13.25 / 0.25 | 10 / 0.35 | 5.4 fF MIM (1.5 x 1.5 um) | -0.10 to +0.11 mV | 2.70 | 1.09 |
 
-(mV, hold before the first coarse decision against hold before the sampling edge, tt.)
+The nfet's share is 1.45 mV per um of dummy at 0.00625 V and 0.72 mV per um at 0.79375 V; the
+pfet's is 0.04 mV per um up to 0.4 V, its overlap alone, and 0.19 mV per um at 0.79375 V. Attempt
+2 cancels the slope with a dummy of the same area at twice the length and half the overlap, but
+leaves +2.4 mV, and each um of width given up for length takes off only about 0.28 mV. It was not
+kept, because a dummy of another length than its switch has another threshold, and its channel
+charge would not follow the switch's over the corners. Attempt 1 showed that
+the trim adds 0.78 mV per fF, and attempt 3 sized it for the rest. Attempts 1 to 3 miss
+pedestal_span for the reason above, not for the sampler.
 
-**Why it was not kept.** In the .ci/run with 12 um dummies hold_droop read 7.70 mV at ss_cold
-against 1.95 mV, in the frame that samples 0.79375 V. The charge that the switch and its dummies
-leave at the sampling edge lands first on the 0.2 pF of xch and reaches the comparators'
-isolation capacitors (1.06 pF) through their input switches, which at ss_cold and 0.8 V take
-about 3 ns. With 12 um dummies hold stood 13 mV above its settled value just after the edge and
-7.7 mV above it 1 ns later, where the row takes its reference. With 6 um dummies the charge near
-0.8 V is nearly nulled, and near 0 V, where it is large, the nfet input switches spread it within
-the first nanosecond. signoff sim hold at ss_cold, on copies with only the dummies changed:
+## The hold bench's settings
 
-| dummies (n and p) | hold_droop at ss_cold |
-|---|---|
-| 6 um | 0.99 mV |
-| 8 um | 2.74 mV |
-| 12 um | 7.70 mV (.ci/run) |
-| nfet 6 / 0.5 um, pfet 6 / 0.35 um | 5.19 mV |
-| nfet 6 / 0.5 um, pfet 6 / 0.7 um | 5.23 mV |
-
-The last two rows are dummies of half width and twice the length, which take up the whole
-channel charge with only half the overlap of a full-size dummy. On the model's hold bench at tt
-they flatten the pedestal to +1.04 .. +2.30 mV and +1.00 .. +2.59 mV over the five levels, but
-near 0.8 V they leave about +2.3 mV, which fails hold_droop for the reason above.
-
-**Kept.** Half-size dummies (6 um). The pedestal of -6.1 to -0.2 mV over the 0.8 V range stays
-as a gain error of about half an LSB, over the architecture's 1 mV budget for its
-signal-dependent part, and stands in signoff/pending. The model takes it from its hold bench at
-each corner, so the model rows include it, and the conversion rows meet their limits with it,
-although it takes 0.06875 V, half an LSB into code 5, to code 4 at ff_hot and in the 0.5 V range
-(.ci/run). A pedestal that is flat and near zero at the top of the range needs the net charge
-near 0.8 V nulled, for example by sizing the pfet dummy on its own against the nfet's half-width
-dummy, or a faster path from xch to the isolation capacitors at ss_cold; neither has been run.
+The bench judged four frames with a 1 ns maximum step and the sparse solver. It now judges six
+frames (3.7 us) with a 0.5 ns maximum step, at reltol=1e-4 with KLU. At tt, half-size dummies, KLU
+and the sparse solver read every droop and pedestal figure the same to the fifth digit (droop_mv
+1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench then costs
+about 250 to 335 CPU-seconds a corner with two runs side by side, against about 240 before.
