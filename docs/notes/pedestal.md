@@ -81,3 +81,22 @@ frames (3.7 us) with a 0.5 ns maximum step, at reltol=1e-4 with KLU. At tt, half
 and the sparse solver read every droop and pedestal figure the same to the fifth digit (droop_mv
 1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench then costs
 about 250 to 335 CPU-seconds a corner with two runs side by side, against about 240 before.
+
+## The input's disturbance
+
+The node_kick bench holds a 1 pF node at 0.05, 0.4 and 0.75 V through 1 MOhm, behind the
+converter's 10 kOhm, and reads its largest deviation over two conversions at each level. It misses
+its 7.8 mV row at every corner (`signoff sim signoff/guimon.toml node_kick --corner C`, sampler as
+built):
+
+| corner | 0.05 V | 0.4 V | 0.75 V | CPU time |
+|---|---|---|---|---|
+| tt | 38.9 mV | 20.3 mV | 8.8 mV | 294 s |
+| ss_cold | 25.7 mV | 11.2 mV | 4.8 mV | about 300 s |
+| ff_hot | 58.4 mV | 34.5 mV | 19.0 mV | about 330 s |
+
+Each peak comes at the start of tracking, when the comparators' resets kick hold with the sampler
+closed, and it is largest near 0 V. That kick is being removed in the comparator cell. The sampler
+itself moves the node by about -4.3 mV at each sampling edge at tt, the share of the switch's
+channel charge that leaves on the vin side, and the node recovers through the 1 MOhm within the
+frame. The row stands in signoff/pending until the comparator is changed.
