@@ -6,10 +6,9 @@
 import argparse
 import sys
 
+from guimon import pedestal
 from guimon.kick import falling_edges, value_at
 from guimon.measure import RecordError, figure_line, read_wrdata
-from guimon.pedestal import parse_levels
-from guimon import pedestal
 
 # hold is referred to its value REF_DELAY after smp falls and read READ_EARLY before each
 # comparator edge of the frame
@@ -44,7 +43,7 @@ def build_parser():
     ap.add_argument("--file", required=True, help="the hold bench's record")
     ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")
     ap.add_argument("--frames", type=int, default=4, help="frames judged (default 4)")
-    ap.add_argument("--levels", type=parse_levels,
+    ap.add_argument("--levels", type=pedestal.parse_levels,
                     help="the source's level in each frame after the skipped ones, V, comma separated; "
                          "adds the pedestal figures")
     ap.add_argument("--vdd", type=float, default=1.8, help="supply of the record, V (default 1.8)")
@@ -56,7 +55,9 @@ def main(argv=None):
     try:
         waves = read_wrdata(args.file, NAMES, header="require")
         droops = frame_droops(waves, args.vdd, args.skip, args.frames)
-        steps = pedestal.figures(pedestal.frame_errors(waves, args.vdd, args.levels, args.skip)) if args.levels else []
+        steps = []
+        if args.levels:
+            steps = pedestal.figures(pedestal.frame_errors(waves, args.vdd, args.levels, args.skip))
     except RecordError as e:
         print("droop: %s" % e, file=sys.stderr)
         return 1
