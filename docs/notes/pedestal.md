@@ -26,7 +26,7 @@ with the present reading times.
 
 At the first coarse decision the pedestal is flat within 0.2 mV at tt and 0.7 mV at ff_hot, against
 -6.1 to -0.2 mV with the half-size dummies. Its constant part moves by about 1.3 mV either way at
-the corners, because the channel charges scale with the process and the overlaps and xcx do not.
+the corners, most likely because the channel charges scale with the process while xcx does not.
 hold_droop stays met at every corner, because no net charge is left to spread from xch to the
 comparators' isolation capacitors after the sampling edge.
 
@@ -37,8 +37,8 @@ hold moves by -0.8 to +1.7 mV at tt, in steps at the coarse comparator's resets 
 own edges, and the step depends on the level (tt, half-size dummies, frames in the bench's order:
 -0.78, +1.74, -0.74, +0.09, -0.21, +1.05 mV). The two readings of one level then differ by up to
 1.7 mV, so no sampler that leaves the same charge at both decisions can bring the span under 1 mV.
-The movement is the same within 0.2 mV for every set of dummies below, so it does not come from the
-sampler. It is the comparators' reset kick on hold (the coarse comparator's resets in phases 1 and
+The movement is the same within about 0.2 mV for every set of dummies below, so it does not come
+from the sampler. It follows the comparators' clock edges, which points at their reset kick on hold (the coarse comparator's resets in phases 1 and
 2), which is being fixed in the comparator cell. The row stands in signoff/pending until then.
 
 ## Cause of the old pedestal
