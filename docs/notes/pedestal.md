@@ -21,10 +21,15 @@ with the present reading times.
 | corner | first coarse decision | flash decision | pedestal_span_mv | pedestal_mean_mv | droop_mv |
 |---|---|---|---|---|---|
 | tt | -0.10 to +0.11 mV | -0.88 to +1.83 mV | 2.70 | +0.10 | 1.09 |
-| ss_cold | -1.49 to -1.12 mV | -1.84 to +0.06 mV | 1.90 | -1.12 | 1.46 |
-| ff_hot | +1.12 to +1.83 mV | +0.19 to +2.93 mV | 2.75 | +1.48 | 1.35 |
+| ss_cold | -1.46 to -1.08 mV | -1.80 to +0.10 mV | 1.89 | -1.08 | 1.55 |
+| ff_hot | +1.06 to +1.76 mV | +0.12 to +2.86 mV | 2.74 | +1.41 | 1.35 |
 
-At the first coarse decision the pedestal is flat within 0.2 mV at tt and 0.7 mV at ff_hot, against
+(`signoff sim signoff/guimon.toml hold --corner tt,ss_cold,ff_hot -j 1` on the committed netlist,
+915 CPU-seconds for the three. The same sizes given through `--at` read 1.46 mV of droop and
+-1.49 to -1.12 mV at ss_cold, and the same to 0.07 mV elsewhere.)
+
+At the first coarse decision the pedestal is flat within 0.2 mV at tt, 0.4 mV at ss_cold and
+0.7 mV at ff_hot, against
 -6.1 to -0.2 mV with the half-size dummies. Its constant part moves by about 1.3 mV either way at
 the corners, most likely because the channel charges scale with the process while xcx does not.
 hold_droop stays met at every corner, because no net charge is left to spread from xch to the
@@ -79,8 +84,8 @@ pedestal_span for the reason above, not for the sampler.
 The bench judged four frames with a 1 ns maximum step and the sparse solver. It now judges six
 frames (3.7 us) with a 0.5 ns maximum step, at reltol=1e-4 with KLU. At tt, half-size dummies, KLU
 and the sparse solver read every droop and pedestal figure the same to the fifth digit (droop_mv
-1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench then costs
-about 250 to 335 CPU-seconds a corner with two runs side by side, against about 240 before.
+1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench now costs
+about 305 CPU-seconds a corner, against about 240 before (README's table of run times).
 
 ## The input's disturbance
 
