@@ -85,7 +85,7 @@ The bench judged four frames with a 1 ns maximum step and the sparse solver. It 
 frames (3.7 us) with a 0.5 ns maximum step, at reltol=1e-4 with KLU. At tt, half-size dummies, KLU
 and the sparse solver read every droop and pedestal figure the same to the fifth digit (droop_mv
 1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench now costs
-about 305 CPU-seconds a corner, against about 240 before (README's table of run times).
+about 305 CPU-seconds a corner, against about 240 before.
 
 ## The input's disturbance
 
