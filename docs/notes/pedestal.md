@@ -35,6 +35,12 @@ the corners, most likely because the channel charges scale with the process whil
 hold_droop stays met at every corner, because no net charge is left to spread from xch to the
 comparators' isolation capacitors after the sampling edge.
 
+The conversion benches read every level exactly at every corner with this sampler (`signoff sim
+signoff/guimon.toml conv08 --corner C --samples 0`, and conv05 alike): max_err_lsb and
+midcode_err_lsb are 0 in both ranges at tt, ss_cold and ff_hot, where 0.06875 V used to read 4 at
+ff_hot. The larger dummies add capacitance to hold while it tracks, and settle_mv reads 0.52 /
+1.39 / 0.25 mV at tt / ss_cold / ff_hot against 0.50 / 1.34 / 0.24 mV before.
+
 ## What remains: hold moves between the decisions
 
 pedestal_span is missed at every corner. Between the first coarse decision and the flash decision
