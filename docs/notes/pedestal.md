@@ -90,7 +90,9 @@ pedestal_span for the reason above, not for the sampler.
 The bench judged four frames with a 1 ns maximum step and the sparse solver. It now judges six
 frames (3.7 us) with a 0.5 ns maximum step, at reltol=1e-4 with KLU. At tt, half-size dummies, KLU
 and the sparse solver read every droop and pedestal figure the same to the fifth digit (droop_mv
-1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). The bench now costs
+1.2247), in 349 against 482 CPU-seconds (28 % less, two runs side by side). At ss_cold, with the
+sampler as built, they read the same to the fourth digit (droop_mv 1.5466, pedestal_span_mv 1.8934
+against 1.8935), the sparse solver in 474 CPU-seconds. The bench now costs
 about 305 CPU-seconds a corner, against about 240 before.
 
 ## The input's disturbance
