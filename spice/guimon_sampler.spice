@@ -17,7 +17,8 @@ xp vin smp_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.
 * at tt, where the net charge is nulled to 0.2 mV over the range (docs/notes/pedestal.md)
 xnd hold smp_b hold vss sky130_fd_pr__nfet_01v8_lvt w=13.25 l=0.25 ad=3.84 as=3.84 pd=13.83 ps=13.83 $ same L as xn: its channel charge follows xn's in level and corner
 xpd hold smp hold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ nulls xp's charge above 0.5 V, where xp conducts
-xcx hold smp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF: the dummies' overlap excess
+* xcx is on the second MIM so that xch stays the one cap_mim_m3_1 in this cell, the hold capacitor that the model reads
+xcx hold smp sky130_fd_pr__cap_mim_m3_2 w=1.5 l=1.5 $ 5.4 fF: the dummies' overlap excess
 
 * hold capacitor
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.2 pF: alone on hold only in phase 4, after the flash has sampled; kT/C 0.04 mV with the comparators' caps

@@ -6,7 +6,10 @@ Two dummies with both ends on hold take it back up on the opposite clock edge: x
 0.25 um) and xpd (pfet 10 / 0.35 um). Each has the length of its switch, so its channel charge
 follows the switch's over the input range and over the corners. A dummy of the switch's area has
 twice the switch's overlap on hold, which leaves a constant of about +4 mV at tt. xcx, a 5.4 fF MIM
-capacitor from hold to smp, takes that back on smp's falling edge.
+capacitor from hold to smp, takes that back on smp's falling edge. It is drawn on the second MIM
+(cap_mim_m3_2), because the model benches take the sampler's one cap_mim_m3_1 as the hold
+capacitor and stop with an error when they find two (model08 at ss_cold, first cut of this
+sampler).
 
 The hold bench reads the pedestal as hold 0.5 ns before the first coarse decision and before the
 flash decision, minus hold 0.5 ns before the sampling edge, in six frames at 0.00625, 0.79375,
