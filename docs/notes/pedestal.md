@@ -42,7 +42,9 @@ The conversion benches read every level exactly at every corner with this sample
 signoff/guimon.toml conv08 --corner C --samples 0`, and conv05 alike): max_err_lsb and
 midcode_err_lsb are 0 in both ranges at tt, ss_cold and ff_hot, where 0.06875 V used to read 4 at
 ff_hot. The larger dummies add capacitance to hold while it tracks, and settle_mv reads 0.52 /
-1.39 / 0.25 mV at tt / ss_cold / ff_hot against 0.50 / 1.34 / 0.24 mV before.
+1.39 / 0.25 mV at tt / ss_cold / ff_hot against 0.50 / 1.34 / 0.24 mV before. The model benches at
+ss_cold read yield_lin and yield_sndr 1 (model08) and yield_nmc 0.922 against 0.926 before
+(model05), `signoff sim signoff/guimon.toml model08 --corner ss_cold` and model05 alike.
 
 ## What remains: hold moves between the decisions
 
