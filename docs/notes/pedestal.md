@@ -32,9 +32,9 @@ with the present reading times.
 -1.49 to -1.12 mV at ss_cold, and the same to 0.07 mV elsewhere.)
 
 At the first coarse decision the pedestal is flat within 0.2 mV at tt, 0.4 mV at ss_cold and
-0.7 mV at ff_hot, against
--6.1 to -0.2 mV with the half-size dummies. Its constant part moves by about 1.3 mV either way at
-the corners, most likely because the channel charges scale with the process while xcx does not.
+0.7 mV at ff_hot, against -6.1 to -0.2 mV with the half-size dummies. Its constant part moves by
+about 1.3 mV either way at the corners, most likely because the channel charges scale with the
+process while xcx does not.
 hold_droop stays met at every corner, because no net charge is left to spread from xch to the
 comparators' isolation capacitors after the sampling edge.
 
