@@ -195,19 +195,19 @@ class Row:
         drop(self.frame, x, y, to)
 
     # strip out joins its pfet and nfet in li; returns strip centres, pads and the right edge
-    def gate(self, x, inputs, pnets, nnets, wp, wn, out, out_width=SD_OUT):
+    def gate(self, x, inputs, pnets, nnets, wp, wn, out, out_width=SD_OUT, length=0.15):
         frame, strips, pads, at = self.frame, [], [], x
         for i in range(len(pnets)):
             width = out_width if i == out else SD
             strips.append(at + width / 2)
             at += width
             if i < len(inputs):
-                pads.append((at + 0.075, self.lane_n))
-                at += 0.15
+                pads.append((at + length / 2, self.lane_n))
+                at += length
         diffusion(frame, x, self.n_base, at, self.n_base + wn)
         diffusion(frame, x, self.p_top - wp, at, self.p_top)
         for gate, y in pads:
-            frame.rect("poly", gate - 0.075, self.n_base - 0.13, gate + 0.075, self.p_top + 0.13)
+            frame.rect("poly", gate - length / 2, self.n_base - 0.13, gate + length / 2, self.p_top + 0.13)
             poly_contact(frame, gate, y)
         frame.rect("npc", pads[0][0] - 0.185, self.lane_n - 0.185, pads[-1][0] + 0.185, self.lane_n + 0.185)
         for centre, nnet, pnet in zip(strips, nnets, pnets):
@@ -241,7 +241,8 @@ ROW1 = 1.735
 ROW2 = ROW1 + FINGER_W + CHANNEL_H
 VDD_HIGH = ROW2 + FINGER_W + 0.825
 VSS_MID = VDD_HIGH + 0.6
-LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 10.29
+LATCH_P = 4.0            # the latch pfets' and the tail's finger width
+LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 8.29 + LATCH_P
 HEIGHT = LOGIC_ROW + 0.27
 PAIR_X = AXIS - PAIR_LENGTH / 2
 
@@ -254,14 +255,16 @@ DRAIN = {"A": "dp", "B": "dn"}
 BARS = {"dp": 0.5, "cs": 2.25, "dn": 4.0}
 RISER = {"dp": AXIS - 1.2, "cs": AXIS, "dn": AXIS + 1.2}
 RISER_TOP = VDD_HIGH + 0.02      # met3 stops here, over 1.2 um below the capacitors' bottom plate
-TAIL_W = 2.0             # four fingers: 8 um
+SD_LATCH = 0.29
 SWAP = {"dp": "dn", "dn": "dp", "on": "op", "op": "on"}
+LATCH_X = 7.4
+LATCH_LENGTH = 6 * SD_LATCH + 5 * 0.35
 
 CAP = 8.0
 CAP_GAP = 1.2            # between the plates: a vss strip on met4 between ca and cb
 CAP_Y = LOGIC_ROW - 0.2 - CAP      # the bottom plate reaches the logic row's vss at its top
 SWITCH_X = 0.6         # the inp switch; the inn switch is its mirror image
-RESET_X = 11.0         # rst comes down on both sides of the axis
+RESET_X = 10.9         # rst comes down on both sides of the axis
 Q_X = 4.645            # q's way up, between two gates of the logic row
 
 
@@ -367,7 +370,9 @@ def input_pair(frame):
 
 # mirrored about the axis, but for the tail and the clamp on it
 def latch_row(frame):
-    row = Row(frame, 1.0, 2.0)
+    row = Row(frame, 1.0, LATCH_P)
+    # the tracks keep their places under the top rail, where the gates' pfets are
+    row.p_tracks = [y + LATCH_P - 2.0 for y in row.p_tracks[:5]]
     n_tracks, p_tracks = row.n_tracks, row.p_tracks
     # a fF of imbalance on dp/dn or op/on is several mV of offset: op and on run the whole
     # width between two like shields, their stubs are one length, and q and qb keep clear
@@ -383,7 +388,7 @@ def latch_row(frame):
         reach[name].append(x)
 
     # tail; the clamp sits with its cs strip on the axis and its gate runs up into the tail's bar
-    strips, gates = mos(frame, AXIS - 1.525, row.p_top - TAIL_W, "p", TAIL_W, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], lvt=True, implant=False)
+    strips, gates = mos(frame, AXIS - 1.525, row.p_top - LATCH_P, "p", LATCH_P, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], implant=False)
     for x in strips[0::2]:
         frame.rect("li", x - 0.085, row.p_top - 0.1, x + 0.085, row.vdd)
     for y in shields:
@@ -392,14 +397,16 @@ def latch_row(frame):
         row.track(y, strips[1], strips[3])
     vdd_inner = strips[0]
     for gate in gates:
-        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - TAIL_W)
+        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - LATCH_P)
     frame.rect("poly", gates[0], row.lane_p - 0.165, gates[-1] + 0.35, row.lane_p + 0.165)
-    clamp, (gate,) = mos(frame, AXIS - SD - 0.15 - SD / 2, row.n_base, "n", 0.42, 0.15, ["vss", "cs"], implant=False)
+    clamp, (gate,) = mos(frame, AXIS - SD - 0.15 - SD / 2, row.n_base, "n", 1.0, 0.15, ["vss", "cs"], implant=False)
     frame.rect("li", clamp[0] - 0.085, 0.0, clamp[0] + 0.085, row.n_base + 0.1)
-    frame.rect("poly", gate, row.n_base + 0.42, gate + 0.15, row.lane_p)
+    frame.rect("poly", gate, row.n_base + 1.0, gate + 0.15, row.lane_p)
     poly_contact(frame, gate + 0.075, row.lane_n)
     row.tap(gate + 0.075, row.lane_n)
     row.tap(clamp[1], track["local"])
+
+    frame.rect("lvtn", LATCH_X - 0.18, row.p_top - LATCH_P - 0.18, mirror(LATCH_X) + 0.18, row.p_top + 0.18)
 
     rst, reach = [], {"on": [], "op": []}
     for side in (1, -1):
@@ -412,12 +419,12 @@ def latch_row(frame):
         def order(names):
             return [net(name) for name in (names if side == 1 else names[::-1])]
 
-        # latch pfets: six fingers under one gate bar
-        names = order(["dp", "on", "dp", "on", "dp", "on", "dp"])
-        latch, gates = mos(frame, at(7.665, 3.21), row.p_top - 2.0, "p", 2.0, 0.15, names, implant=False)
+        # latch pfets: five fingers under one gate bar
+        names = order(["dp", "on", "dp", "on", "dp", "on"])
+        latch, gates = mos(frame, at(LATCH_X, LATCH_LENGTH), row.p_top - LATCH_P, "p", LATCH_P, 0.35, names, sd=SD_LATCH, implant=False)
         for gate in gates:
-            frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.15, row.p_bottom)
-        frame.rect("poly", gates[0], row.lane_p - 0.165, gates[-1] + 0.15, row.lane_p + 0.165)
+            frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_bottom)
+        frame.rect("poly", gates[0], row.lane_p - 0.165, gates[-1] + 0.35, row.lane_p + 0.165)
         poly_contact(frame, latch[3], row.lane_p)
         latch_stub(latch[3], row.lane_p, net("op"))
         for x, name in zip(latch, names):
@@ -426,7 +433,7 @@ def latch_row(frame):
         row.track(track["dp"], *sorted((latch[0] if side == 1 else latch[-1], RISER[net("dp")])))
 
         # latch nfets under the outer fingers, their gates up into the same bar
-        x0 = latch[0] - SD / 2 if side == 1 else latch[-3] - SD / 2
+        x0 = latch[0] - SD_LATCH / 2 if side == 1 else latch[-1] + SD_LATCH / 2 - 3 * SD - 0.3
         nfets, gates = mos(frame, x0, row.n_base, "n", 1.0, 0.15, ["vss", net("on"), "vss"], implant=False)
         for gate in gates:
             frame.rect("poly", gate, row.n_base + 1.0, gate + 0.15, row.lane_p)
@@ -518,15 +525,22 @@ def logic_row(frame):
     row.stub(*pad, ntrack)
     row.track(ntrack, iso_pad[0], pad[0])
 
-    # clock delay chain, then rst
+    # clock delay chain, the cs detector, then rst
     previous, pad, _ = row.inverter(8.3)
     row.stub(*pad, clk)
-    for x in (9.58, 10.86, 12.14):
+    for x in (9.58, 10.86):
         out, pad, _ = row.inverter(x)
         frame.rect("li", previous - 0.085, row.lane_n - 0.085, pad[0], row.lane_n + 0.085)
         previous = out
-    row.tap(previous, ckd)
-    strips, pads, _ = row.gate(13.42, ["clk", "ckd"], ["vdd", None, "y"], ["y", "vss", "y"], 1.26, 0.42, 2)
+    strips, pads, _ = row.gate(12.14, ["c3", "cs"], ["vdd", None, "ckd"], ["ckd", "vss", "ckd"], 0.42, 1.26, 2, length=0.3)
+    frame.rect("li", previous - 0.085, row.lane_n - 0.085, pads[0][0], row.lane_n + 0.085)
+    for x in (strips[0], strips[2]):
+        row.tap(x, n_tracks[2])
+    row.track(n_tracks[2], strips[0], strips[2])
+    row.tap(strips[2], ckd)
+    row.tap(*pads[1])
+    cs = pads[1][0]
+    strips, pads, _ = row.gate(14.2, ["clk", "ckd"], ["vdd", None, "y"], ["y", "vss", "y"], 1.26, 0.42, 2)
     for pad, to in zip(pads, (clk, ckd)):
         row.stub(*pad, to)
     frame.rect("li", strips[0] - 0.085, row.n_base, strips[0] + 0.085, n_tracks[2] + 0.1)
@@ -535,7 +549,7 @@ def logic_row(frame):
     row.track(n_tracks[2], strips[0], strips[2])
     rstb = strips[2]
     # rst's driver: the tail's gate and four reset switches
-    strips, (pad,), _ = row.gate(15.18, ["a"], ["vdd", "y"], ["vss", "y"], 1.26, 1.26, 1)
+    strips, (pad,), _ = row.gate(15.96, ["a"], ["vdd", "y"], ["vss", "y"], 1.26, 1.26, 1)
     rst = strips[1]
     frame.rect("li", rstb - 0.085, row.lane_n - 0.085, pad[0], row.lane_n + 0.085)
     row.tap(rst, ptrack)
@@ -559,7 +573,7 @@ def logic_row(frame):
     row.stub(*pad, ptrack)
     row.tap(out, ntrack)
     row.track(ntrack, isot_first, isot_pad[0])
-    return row, ip, inn, isolated
+    return row, ip, inn, isolated, cs
 
 
 # pfet from one outer strip to the middle one, nfet from there to the other outer strip
@@ -622,7 +636,7 @@ def guimon_cmp():
     frame = Frame(cell)
     ip_x, in_x, stack_y = input_pair(frame)
     latch = latch_row(Frame(cell, LATCH_ROW))
-    logic, ip, inn, isolated = logic_row(Frame(cell, LOGIC_ROW, flip=True))
+    logic, ip, inn, isolated, cs = logic_row(Frame(cell, LOGIC_ROW, flip=True))
 
     def in_latch(y):
         return LATCH_ROW + y
@@ -637,6 +651,9 @@ def guimon_cmp():
         via(frame, x, RISER_TOP, "met2", "met3", vertical=True)
         drop(frame, x, RISER_TOP, in_latch(latch.n_tracks[0]), ends=(False, True))
         drop(frame, x, in_latch(latch.n_tracks[0]), in_latch(latch.p_tracks[1 if net == "cs" else 0]))
+
+    # cs from the tail's top track up to the detector
+    drop(frame, cs, in_latch(latch.p_tracks[4]), in_logic(logic.lane_n))
 
     # rst down into the latch row, q and isolated up to the top edge
     for x in (RESET_X, mirror(RESET_X)):

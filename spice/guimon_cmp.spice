@@ -2,14 +2,15 @@
 * wires are estimated in guimon_adc
 .subckt guimon_cmp inp inn clk ton q isolated vdd vss
 * clock delay
-* ckd is clk through four inverters (about 0.2 ns at tt). on clk falling both input switches open
-* first and the tail turns on one gate delay later, so the kick of the pair lands on ca and cb as
-* common mode and not on hold or the tap. on clk rising the switches close only after the pair is
-* back in reset, so the charge it took returns
+* ckd is clk through three inverters and a nor (about 0.2 ns at tt). on clk falling both input
+* switches open first and the tail turns on one gate delay later, so the kick of the pair lands on
+* ca and cb as common mode and not on hold or the tap. on clk rising the nor holds ckd, and so
+* the switches, until the clamp has pulled cs under its threshold: closed any earlier, the
+* switches hand the pair's charge back to hold and the input pin (docs/notes/cmp_reset_kick.md)
 xd1 clk c1 vdd vss guimon_cmp_inv
 xd2 c1 c2 vdd vss guimon_cmp_inv
 xd3 c2 c3 vdd vss guimon_cmp_inv
-xd4 c3 ckd vdd vss guimon_cmp_inv
+xd4 c3 cs ckd vdd vss guimon_cmp_det
 
 * reset, rst = clk | ckd
 xg1 clk ckd rstb vdd vss guimon_cmp_nor2
@@ -48,8 +49,8 @@ xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xca
 * tail and clamp
 * the common source is clamped in reset so that moving taps do not couple through an idle
 * comparator into hold
-xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.32 as=1.98 pd=1.32 ps=5.98 $ 8 um, as much as the latch row holds: 6 um decided 0.3 ns later (flash_delay, ss cold, extracted)
-xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp: common source to vss in reset
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.64 as=3.96 pd=5.32 ps=9.98 $ 16 um, as tall as the latch pfets: gates bootstrap higher near 0 V and it decides 0.3 ns sooner than 8 um
+xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp: common source to vss in reset, 1 um to reach 0.1 V before the switches close
 
 * input pair
 * pair sigma is sqrt(2) x 10.89 mV um / sqrt(60 um2) = 1.99 mV, and the whole comparator measures
@@ -63,10 +64,12 @@ xm1 dp ip cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 p
 xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 ps=22 $ twin of xm1
 
 * regenerative latch
-* share of a threshold step at the input (tt, 0.4 V, 40 / 2 um pair) is 0.22 for xm3 and 0.016
-* for xm5. a longer L on xm3 and xm4 raises their share (0.8 at L = 1 um)
-xm3 on op dp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ 12 um: latch share of offset 1.3 mV
-xm4 op on dn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.8 as=3.6 pd=6.6 ps=13.2 $ twin of xm3
+* near 0 V common mode the pair leaves saturation once dp passes its gate by a threshold, so the
+* latch pfets must take over early: lvt pfets start at a lower dp than pfet_01v8. with the
+* latch pfets' threshold step referred to the input, 12 / 0.15 um pfet_01v8 gave shares of 0.69
+* and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt gives 0.32 and 0.18 (docs/notes/cmp_offset.md)
+xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ W L = 7 um2 in lvt: 1.9 mV of offset sigma at 0.03 V, 1.0 mV at 0.4 V
+xm4 op on dn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ twin of xm3
 xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ share 0.016: 0.14 mV; 2 um for the regeneration
 xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xm5
 
@@ -102,6 +105,16 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as wide as the row allows
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 3x minimum: rst falls, the tail turns on
 .ends guimon_cmp_drv
+
+* cs detector
+* a nor whose b input trips near the nfet threshold: nfets 3x the pfets' width. at L = 0.3 um
+* its rising edge leaves the clamp time to pull cs from the trip point to under 0.1 V at ff hot
+.subckt guimon_cmp_det a b y vdd vss
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up: low trip point on b
+xp2 y b m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xp1
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ turns the tail on as fast as a minimum inverter
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xn1: cs above the trip point holds ckd low
+.ends guimon_cmp_det
 
 .subckt guimon_cmp_nor2 a b y vdd vss
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ two in series: 3x the nfet
