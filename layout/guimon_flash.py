@@ -433,10 +433,10 @@ def latch_row(frame):
         row.track(track["dp"], *sorted((latch[0] if side == 1 else latch[-1], RISER[net("dp")])))
 
         # latch nfets under the outer fingers, their gates up into the same bar
-        x0 = latch[0] - SD_LATCH / 2 if side == 1 else latch[-1] + SD_LATCH / 2 - 3 * SD - 0.3
-        nfets, gates = mos(frame, x0, row.n_base, "n", 1.0, 0.15, ["vss", net("on"), "vss"], implant=False)
+        x0 = latch[0] - SD_LATCH / 2 - 0.05 if side == 1 else latch[-1] + SD_LATCH / 2 + 0.05 - 3 * SD - 0.6
+        nfets, gates = mos(frame, x0, row.n_base, "n", 1.0, 0.3, ["vss", net("on"), "vss"], implant=False)
         for gate in gates:
-            frame.rect("poly", gate, row.n_base + 1.0, gate + 0.15, row.lane_p)
+            frame.rect("poly", gate, row.n_base + 1.0, gate + 0.3, row.lane_p)
         for x in (nfets[0], nfets[2]):
             frame.rect("li", x - 0.085, 0.0, x + 0.085, row.n_base + 0.1)
         row.tap(nfets[1], track["local"])

@@ -70,8 +70,8 @@ xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 p
 * and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt gives 0.32 and 0.18 (docs/notes/cmp_offset.md)
 xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ W L = 7 um2 in lvt: 1.9 mV of offset sigma at 0.03 V, 1.0 mV at 0.4 V
 xm4 op on dn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ twin of xm3
-xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ share 0.016: 0.14 mV; 2 um for the regeneration
-xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xm5
+xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ two 1 um fingers at L = 0.3 um: the kit scales a short nfet's threshold sigma up, 20 mV a 1 / 0.15 finger against 10.6 mV here
+xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ twin of xm5
 
 * reset switches
 * the tail pulls dp and dn about 0.7 V under vss as it turns on, and xr1 and xr2 conduct in
