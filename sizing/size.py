@@ -40,6 +40,15 @@ PAIR_W_BUILT = 60.0        # um, the input pair as built, which overrides the fo
 PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank, .ci/run) gives the
 PAIR_NF_BUILT = 12         #      whole comparator 2.13 mV sigma with it; L = 1 um and not 2 um for
 CMP_SIGMA_SIM_MV = 2.13    # mV   the decision time (docs/notes/flash_layout.md)
+# the latch as built, chosen by simulation over the common-mode range (docs/notes/cmp_offset.md)
+LATCH_P_W_BUILT = 20.0     # um, latch pfets in pfet_01v8_lvt, five 4 um fingers
+LATCH_P_L_BUILT = 0.35     # um, the shortest lvt pfet
+LATCH_NB_W_BUILT = 1.0     # um, latch nfets (nfet_01v8) a finger, two fingers
+LATCH_NB_L_BUILT = 0.3     # um
+TAIL_W_BUILT = 16.0        # um, tail pfet_01v8_lvt at L = 0.35 um, four 4 um fingers
+# a 10 mV threshold step on one device's fingers referred to the input, extracted bank, tt, at
+# each common mode (V): the pfets' and the nfets' shares
+LATCH_SHARES = {0.03: (0.434, 0.129), 0.4: (None, None), 0.75: (None, None)}
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
@@ -379,6 +388,29 @@ def size_all(rep):
                pair_formula=(W, L, nf), pair_cg_max=cg_max, pair_cg_op=cg_op,
                latch_term=latch_term, av_ss=terms["ss"][1])
 
+    # the latch as built, by common mode
+    S = "latch as built"
+    avt_plvt = kit["avt_pfet_lvt"] * 1e3
+    sig_p = math.sqrt(2) * avt_plvt / math.sqrt(LATCH_P_W_BUILT * LATCH_P_L_BUILT)
+    # the kit draws every nfet finger on its own and scales its sigma by the geometry factor
+    finger = kit["avt_nfet"] * 1e3 * nfet_geom_factor(LATCH_NB_W_BUILT, LATCH_NB_L_BUILT) / math.sqrt(LATCH_NB_W_BUILT * LATCH_NB_L_BUILT)
+    sig_n = finger    # two fingers a device, two devices
+    rep.put(S, "latch pfets", "pfet_01v8_lvt %g / %g um, sigma(dVth) %.2f mV" % (LATCH_P_W_BUILT, LATCH_P_L_BUILT, sig_p),
+            "lvt pfets start to conduct at a lower dp, while the pair is still saturated near 0 V common mode; "
+            "sqrt(2) x %.2f mV um / sqrt(W L)" % avt_plvt)
+    rep.put(S, "latch nfets", "nfet_01v8 2 x %g / %g um, sigma(dVth) %.2f mV" % (LATCH_NB_W_BUILT, LATCH_NB_L_BUILT, sig_n),
+            "each finger %.2f mV (kit geometry factor %.3f); L = 0.3 um halves a 0.15 um finger's sigma"
+            % (finger, nfet_geom_factor(LATCH_NB_W_BUILT, LATCH_NB_L_BUILT)))
+    rep.put(S, "tail", "pfet_01v8_lvt %g / 0.35 um" % TAIL_W_BUILT,
+            "as tall as the latch pfets: the pair's floating gates follow cs higher near 0 V, and the decision is quicker")
+    for cm, (share_p, share_n) in sorted(LATCH_SHARES.items()):
+        if share_p is None:
+            continue
+        term = math.hypot(share_p * sig_p, share_n * sig_n)
+        rep.put(S, "latch term at %.2f V" % cm, "%.2f mV (shares %.3f and %.3f)" % (term, share_p, share_n),
+                "LATCH_SHARES x sigma(dVth) of each pair, root sum of squares")
+    out.update(latch_p=(LATCH_P_W_BUILT, LATCH_P_L_BUILT), tail_w=TAIL_W_BUILT)
+
     # latch regeneration and decision-time estimate
     S = "latch"
     lrows = [r for r in latch if r["corner"] == "ss" and abs(num(r, "l") - LATCH_N_L) < 1e-9
@@ -696,7 +728,8 @@ def write_md(rep, path):
 BUDGET_NAMES = ("VDD_MIN", "VREF", "BITS", "N_CMP", "SIGMA_TOTAL_MAX_MV", "VCM_PAIR", "TAIL_DROP_V",
                 "VOV_MIN", "PAIR_L_CANDIDATES", "VTH_PER_DOUBLING_MAX_MV", "FINGER_W_MAX", "LATCH_N_W",
                 "LATCH_N_L", "LATCH_CL", "LATCH_TERM_MV", "PAIR_W_BUILT", "PAIR_L_BUILT",
-                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "TG_VPASS", "RON_SAMPLER_MAX", "SAMPLER_W_BUILT", "SAMPLER_NL_BUILT", "RON_TAP_MAX",
+                "PAIR_NF_BUILT", "CMP_SIGMA_SIM_MV", "LATCH_P_W_BUILT", "LATCH_P_L_BUILT", "LATCH_NB_W_BUILT",
+                "LATCH_NB_L_BUILT", "TAIL_W_BUILT", "LATCH_SHARES", "TG_VPASS", "RON_SAMPLER_MAX", "SAMPLER_W_BUILT", "SAMPLER_NL_BUILT", "RON_TAP_MAX",
                 "RANGE_GAIN_ERR_LSB", "P_REF_MAX", "N_SEG", "N_LAD", "LADDER_RATIO_MIN", "LADDER_W",
                 "R_MISMATCH_MAX_LSB", "STRING_SHARE", "R_SOURCE", "T_TRACK", "N_TAU", "C_PAR_HOLD",
                 "HOLD_GATE_CGG", "HOLD_LOAD_PER_CMP")

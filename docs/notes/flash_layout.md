@@ -5,7 +5,9 @@ its side at the left, a channel of met2 tracks from the taps to the comparators'
 gate at the right). DRC (KLayout deck and Magic's full rules), LVS and the capacitance extraction
 pass: `signoff run signoff/guimon_flash.toml --only drawn`. The first drawing measured 235.4 x
 30.0 um, 7,061 um2; the one that mends the failures below measures 235.4 x 31.5 um, 7,407 um2,
-against the plan's 6,000 um2: each comparator is 26.0 x 25.5 um and the ladder's units are
+against the plan's 6,000 um2. The latch for the whole common-mode range (docs/notes/cmp_offset.md)
+made the latch row 2 um taller, for 4 um fingers on the latch pfets and the tail: the bank now
+measures 235.4 x 33.5 um, 7,878 um2, each comparator 26.0 x 27.5 um, and the ladder's units are
 33.6 um long. Two failures were found on the extracted netlist of the first drawing, a third on
 that of the mended one, and a fourth, hot leakage, was closest to its row once the others were
 mended.
@@ -43,6 +45,7 @@ step on the extracted bank (flash_delay, ss_cold):
 | rst driven by a 1.26 um inverter in place of the minimum one | 4.66 ns |
 | joins and stacks at the row ends (attempt 6 below) | 4.54 ns |
 | pair 60 / 1 um, AABBBBAAAABB rows (the offset below) | 4.49 ns |
+| latch pfets in lvt 20 / 0.35 um, tail 16 um, latch nfets at L = 0.3 um, the cs detector | 3.78 ns |
 
 Tripling the rst driver on the extracted netlist alone gave -0.2 ns and doubling the latch nfets
 -0.05 ns (not taken).
