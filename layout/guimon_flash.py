@@ -241,7 +241,8 @@ ROW1 = 1.735
 ROW2 = ROW1 + FINGER_W + CHANNEL_H
 VDD_HIGH = ROW2 + FINGER_W + 0.825
 VSS_MID = VDD_HIGH + 0.6
-LATCH_P = 4.0            # the latch pfets' and the tail's finger width
+LATCH_P = 6.0            # the latch pfets' finger width
+TAIL_W = 4.0
 LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 8.29 + LATCH_P
 HEIGHT = LOGIC_ROW + 0.27
 PAIR_X = AXIS - PAIR_LENGTH / 2
@@ -388,7 +389,7 @@ def latch_row(frame):
         reach[name].append(x)
 
     # tail; the clamp sits with its cs strip on the axis and its gate runs up into the tail's bar
-    strips, gates = mos(frame, AXIS - 1.525, row.p_top - LATCH_P, "p", LATCH_P, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], implant=False)
+    strips, gates = mos(frame, AXIS - 1.525, row.p_top - TAIL_W, "p", TAIL_W, 0.35, ["vdd", "cs", "vdd", "cs", "vdd"], implant=False)
     for x in strips[0::2]:
         frame.rect("li", x - 0.085, row.p_top - 0.1, x + 0.085, row.vdd)
     for y in shields:
@@ -397,7 +398,7 @@ def latch_row(frame):
         row.track(y, strips[1], strips[3])
     vdd_inner = strips[0]
     for gate in gates:
-        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - LATCH_P)
+        frame.rect("poly", gate, row.lane_p - 0.165, gate + 0.35, row.p_top - TAIL_W)
     frame.rect("poly", gates[0], row.lane_p - 0.165, gates[-1] + 0.35, row.lane_p + 0.165)
     clamp, (gate,) = mos(frame, AXIS - SD - 0.15 - SD / 2, row.n_base, "n", 1.0, 0.15, ["vss", "cs"], implant=False)
     frame.rect("li", clamp[0] - 0.085, 0.0, clamp[0] + 0.085, row.n_base + 0.1)

@@ -49,7 +49,7 @@ xcb in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: matched to xca
 * tail and clamp
 * the common source is clamped in reset so that moving taps do not couple through an idle
 * comparator into hold
-xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.64 as=3.96 pd=5.32 ps=9.98 $ 16 um, as tall as the latch pfets: gates bootstrap higher near 0 V and it decides 0.3 ns sooner than 8 um
+xmt cs rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.64 as=3.96 pd=5.32 ps=9.98 $ 16 um: the floating gates follow cs higher near 0 V, and it decides 0.3 ns sooner than 8 um
 xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp: common source to vss in reset, 1 um to reach 0.1 V before the switches close
 
 * input pair
@@ -67,9 +67,9 @@ xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 p
 * near 0 V common mode the pair leaves saturation once dp passes its gate by a threshold, so the
 * latch pfets must take over early: lvt pfets start at a lower dp than pfet_01v8. with the
 * latch pfets' threshold step referred to the input, 12 / 0.15 um pfet_01v8 gave shares of 0.69
-* and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt gives 0.32 and 0.18 (docs/notes/cmp_offset.md)
-xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ W L = 7 um2 in lvt: 1.9 mV of offset sigma at 0.03 V, 1.0 mV at 0.4 V
-xm4 op on dn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5 ad=3.96 as=3.96 pd=13.98 ps=13.98 $ twin of xm3
+* and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt 0.32 and 0.18 (schematic, docs/notes/cmp_offset.md)
+xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=5 ad=5.22 as=5.22 pd=19.74 ps=19.74 $ W L = 10.5 um2 in lvt, five 6 um fingers: 2.0 mV of offset sigma at 0.03 V on the drawn bank, 2.5 mV at 20 um
+xm4 op on dn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=5 ad=5.22 as=5.22 pd=19.74 ps=19.74 $ twin of xm3
 xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ two 1 um fingers at L = 0.3 um: the kit scales a short nfet's threshold sigma up, 20 mV a 1 / 0.15 finger against 10.6 mV here
 xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ twin of xm5
 
