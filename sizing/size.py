@@ -37,11 +37,11 @@ LATCH_TERM_MV = 1.3        # mV, the comparator's offset sigma from all but its 
                            # reset switches
 OVERDRIVE_V = 1e-3         # V, input for the decision-time estimate
 PAIR_W_BUILT = 60.0        # um, the input pair as built, which overrides the formula's size:
-PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank, .ci/run) gives the
-PAIR_NF_BUILT = 12         #      whole comparator 2.13 mV sigma with it; L = 1 um and not 2 um for
-CMP_SIGMA_SIM_MV = 2.13    # mV   the decision time (docs/notes/flash_layout.md)
+PAIR_L_BUILT = 1.0         # um   cmp_offset (tt, 30 samples, extracted bank, signoff sim) gives the
+PAIR_NF_BUILT = 12         #      whole comparator 1.55 mV sigma with it; L = 1 um and not 2 um for
+CMP_SIGMA_SIM_MV = 1.55    # mV   the decision time (docs/notes/flash_layout.md)
 # the latch as built, chosen by simulation over the common-mode range (docs/notes/cmp_offset.md)
-LATCH_P_W_BUILT = 20.0     # um, latch pfets in pfet_01v8_lvt, five 4 um fingers
+LATCH_P_W_BUILT = 30.0     # um, latch pfets in pfet_01v8_lvt, five 6 um fingers
 LATCH_P_L_BUILT = 0.35     # um, the shortest lvt pfet
 LATCH_NB_W_BUILT = 1.0     # um, latch nfets (nfet_01v8) a finger, two fingers
 LATCH_NB_L_BUILT = 0.3     # um
@@ -367,7 +367,7 @@ def size_all(rep):
             % (W, L))
     sig_built = math.sqrt(2) * avt / math.sqrt(PAIR_W_BUILT * PAIR_L_BUILT)
     rep.put(S, "offset sigma as built", "%.2f mV comparator (simulated)" % CMP_SIGMA_SIM_MV,
-            "cmp_offset, tt, 30 samples, extracted bank, .ci/run; the formula gives %.3f mV for this pair alone; "
+            "cmp_offset, tt, 0.4 V, 30 samples, extracted bank, signoff sim; the formula gives %.3f mV for this pair alone; "
             "target <= %.1f mV" % (sig_built, SIGMA_TOTAL_MAX_MV))
     if CMP_SIGMA_SIM_MV > SIGMA_TOTAL_MAX_MV:
         rep.fail("simulated offset sigma %.2f mV > %.1f mV" % (CMP_SIGMA_SIM_MV, SIGMA_TOTAL_MAX_MV))
@@ -402,7 +402,7 @@ def size_all(rep):
             "each finger %.2f mV (kit geometry factor %.3f); L = 0.3 um halves a 0.15 um finger's sigma"
             % (finger, nfet_geom_factor(LATCH_NB_W_BUILT, LATCH_NB_L_BUILT)))
     rep.put(S, "tail", "pfet_01v8_lvt %g / 0.35 um" % TAIL_W_BUILT,
-            "as tall as the latch pfets: the pair's floating gates follow cs higher near 0 V, and the decision is quicker")
+            "four 4 um fingers: the floating gates follow cs higher near 0 V, and the decision is quicker than with 8 um")
     for cm, (share_p, share_n) in sorted(LATCH_SHARES.items()):
         if share_p is None:
             continue

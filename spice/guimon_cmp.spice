@@ -54,7 +54,8 @@ xmc cs rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * input pair
 * pair sigma is sqrt(2) x 10.89 mV um / sqrt(60 um2) = 1.99 mV, and the whole comparator measures
-* 2.13 mV on the drawn bank (cmp_offset, tt, 30 samples, extracted) against the 2.5 mV row.
+* 1.81, 1.55 and 1.58 mV at 0.03, 0.4 and 0.75 V on the drawn bank (cmp_offset, tt, 30 samples,
+* extracted) against the 2.5 mV rows.
 * L = 1 um for speed, because the floating gates follow cs through Cgs while the tail turns on.
 * 40 / 2 um took 7.78 ns extracted at ss cold, and 40 / 1 um measured 2.91 mV sigma through too
 * little pre-gain ahead of the latch (docs/notes/flash_layout.md).
@@ -67,8 +68,9 @@ xm2 dn in cs vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12 ad=9 as=10.5 pd=18 p
 * near 0 V common mode the pair leaves saturation once dp passes its gate by a threshold, so the
 * latch pfets must take over early: lvt pfets start at a lower dp than pfet_01v8. with the
 * latch pfets' threshold step referred to the input, 12 / 0.15 um pfet_01v8 gave shares of 0.69
-* and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt 0.32 and 0.18 (schematic, docs/notes/cmp_offset.md)
-xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=5 ad=5.22 as=5.22 pd=19.74 ps=19.74 $ W L = 10.5 um2 in lvt, five 6 um fingers: 2.0 mV of offset sigma at 0.03 V on the drawn bank, 2.5 mV at 20 um
+* and 0.28 at 0.03 and 0.4 V, and 20 / 0.35 um lvt 0.32 and 0.18 (schematic). the drawn bank's
+* wiring raises the share at 0.03 V to about 0.43 (docs/notes/cmp_offset.md)
+xm3 on op dp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=5 ad=5.22 as=5.22 pd=19.74 ps=19.74 $ W L = 10.5 um2 in lvt, five 6 um fingers: the bank at 20 um read 2.67 mV at 0.03 V
 xm4 op on dn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=5 ad=5.22 as=5.22 pd=19.74 ps=19.74 $ twin of xm3
 xm5 on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ two 1 um fingers at L = 0.3 um: the kit scales a short nfet's threshold sigma up, 20 mV a 1 / 0.15 finger against 10.6 mV here
 xm6 op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.33 as=0.66 pd=2.66 ps=5.32 $ twin of xm5

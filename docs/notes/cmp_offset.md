@@ -58,7 +58,8 @@ cmp_offset --corner tt --samples 30 -j 2`, with `--at cm=0.03 --at win=0` for th
 |---|---|---|---|
 | 0: as before | about 4 to 6 mV (two samples) | 2.13 mV | not run |
 | 1: latch pfets lvt 20 / 0.35 um, tail 16 / 0.35 um, clamp 1 um, the cs detector (docs/notes/cmp_reset_kick.md) | 4.04 mV | not run | not run |
-| 2: 1 with the latch nfets at 2 / 0.3 um in two fingers | 2.67 mV | 2.22 mV | 1.60 mV (6 of 30 so far) |
+| 2: 1 with the latch nfets at 2 / 0.3 um in two fingers | 2.67 mV | 2.22 mV | 1.91 mV |
+| 3: 2 with the latch pfets at 30 / 0.35 um (6 um fingers), the tail kept at 16 um | 1.81 mV | 1.55 mV | 1.58 mV |
 
 Attempt 1 left the latch nfets as the largest term. The kit scales a short nfet's threshold
 sigma by a geometry factor, and the extracted netlist holds each 1 um finger as its own device,
@@ -68,3 +69,11 @@ drawn bank read 4.04 mV. At L = 0.3 um a finger draws 10.6 mV. With attempt 2 th
 extracted bank at 0.03 V (the trip point of comparator 4 with a 10 mV step in series with the
 gates of one device's fingers, ngspice on the run's netlist) are 1.0 for the pair, 0.434 for the
 latch pfets and 0.129 for the latch nfets: 2.0, 2.5 and 1.4 mV of the sigma, in that order.
+Taking the op and on wiring out of that netlist lowered the latch pfets' share to 0.363, and
+widening only their fingers to 6 um lowered it to 0.422 while their threshold sigma fell by a
+fifth, so attempt 3 widened them. Latch nfets at L = 0.5 um raised the pfets' share to 0.469.
+
+**Fix.** Attempt 3 meets the three rows: 1.81, 1.55 and 1.58 mV at 0.03, 0.4 and 0.75 V
+(`signoff sim signoff/guimon.toml cmp_offset --corner tt --samples 30 -j 2`, extracted bank,
+which runs the three rows' common modes). The decisions got slower with the larger latch, and
+stay within 5 ns: cmp_decision 4.18 ns, flash_decision 4.26 ns at ss_cold.

@@ -6,9 +6,9 @@ gate at the right). DRC (KLayout deck and Magic's full rules), LVS and the capac
 pass: `signoff run signoff/guimon_flash.toml --only drawn`. The first drawing measured 235.4 x
 30.0 um, 7,061 um2; the one that mends the failures below measures 235.4 x 31.5 um, 7,407 um2,
 against the plan's 6,000 um2. The latch for the whole common-mode range (docs/notes/cmp_offset.md)
-made the latch row 2 um taller, for 4 um fingers on the latch pfets and the tail: the bank now
-measures 235.4 x 33.5 um, 7,878 um2, each comparator 26.0 x 27.5 um, and the ladder's units are
-33.6 um long. Two failures were found on the extracted netlist of the first drawing, a third on
+made the latch row 4 um taller, for 6 um fingers on the latch pfets and 4 um fingers on the
+tail: the bank now measures 235.4 x 35.5 um, 8,348 um2, each comparator 26.0 x 29.5 um, and the
+ladder's units are 33.6 um long. Two failures were found on the extracted netlist of the first drawing, a third on
 that of the mended one, and a fourth, hot leakage, was closest to its row once the others were
 mended.
 
@@ -46,6 +46,7 @@ step on the extracted bank (flash_delay, ss_cold):
 | joins and stacks at the row ends (attempt 6 below) | 4.54 ns |
 | pair 60 / 1 um, AABBBBAAAABB rows (the offset below) | 4.49 ns |
 | latch pfets in lvt 20 / 0.35 um, tail 16 um, latch nfets at L = 0.3 um, the cs detector | 3.78 ns |
+| latch pfets at 30 / 0.35 um (the offset over the common-mode range) | 4.26 ns |
 
 Tripling the rst driver on the extracted netlist alone gave -0.2 ns and doubling the latch nfets
 -0.05 ns (not taken).
