@@ -47,8 +47,8 @@ LATCH_NB_W_BUILT = 1.0     # um, latch nfets (nfet_01v8) a finger, two fingers
 LATCH_NB_L_BUILT = 0.3     # um
 TAIL_W_BUILT = 16.0        # um, tail pfet_01v8_lvt at L = 0.35 um, four 4 um fingers
 # a 10 mV threshold step on one device's fingers referred to the input, extracted bank, tt, at
-# each common mode (V): the pfets' and the nfets' shares
-LATCH_SHARES = {0.03: (0.434, 0.129), 0.4: (None, None), 0.75: (None, None)}
+# a common mode (V): the pfets' and the nfets' shares
+LATCH_SHARES = {0.03: (0.434, 0.105)}
 
 # transmission gates (nfet_01v8_lvt + pfet_01v8_lvt), judged at 0.8 V passed, ss, 1.7 V, -40 C
 TG_VPASS = 0.8
@@ -404,8 +404,6 @@ def size_all(rep):
     rep.put(S, "tail", "pfet_01v8_lvt %g / 0.35 um" % TAIL_W_BUILT,
             "four 4 um fingers: the floating gates follow cs higher near 0 V, and the decision is quicker than with 8 um")
     for cm, (share_p, share_n) in sorted(LATCH_SHARES.items()):
-        if share_p is None:
-            continue
         term = math.hypot(share_p * sig_p, share_n * sig_n)
         rep.put(S, "latch term at %.2f V" % cm, "%.2f mV (shares %.3f and %.3f)" % (term, share_p, share_n),
                 "LATCH_SHARES x sigma(dVth) of each pair, root sum of squares")

@@ -37,8 +37,8 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | --- | --- | --- |
 | latch pfets | pfet_01v8_lvt 30 / 0.35 um, sigma(dVth) 4.75 mV | lvt pfets start to conduct at a lower dp, while the pair is still saturated near 0 V common mode; sqrt(2) x 10.89 mV um / sqrt(W L) |
 | latch nfets | nfet_01v8 2 x 1 / 0.3 um, sigma(dVth) 10.60 mV | each finger 10.60 mV (kit geometry factor 1.729); L = 0.3 um halves a 0.15 um finger's sigma |
-| tail | pfet_01v8_lvt 16 / 0.35 um | as tall as the latch pfets: the pair's floating gates follow cs higher near 0 V, and the decision is quicker |
-| latch term at 0.03 V | 2.47 mV (shares 0.434 and 0.129) | LATCH_SHARES x sigma(dVth) of each pair, root sum of squares |
+| tail | pfet_01v8_lvt 16 / 0.35 um | four 4 um fingers: the floating gates follow cs higher near 0 V, and the decision is quicker than with 8 um |
+| latch term at 0.03 V | 2.34 mV (shares 0.434 and 0.105) | LATCH_SHARES x sigma(dVth) of each pair, root sum of squares |
 
 ## latch
 
@@ -137,7 +137,7 @@ Computed by `sizing/size.py` from the device tables; every budget is a named con
 | LATCH_NB_W_BUILT | 1.0 |
 | LATCH_NB_L_BUILT | 0.3 |
 | TAIL_W_BUILT | 16.0 |
-| LATCH_SHARES | {0.03: (0.434, 0.129), 0.4: (None, None), 0.75: (None, None)} |
+| LATCH_SHARES | {0.03: (0.434, 0.105)} |
 | TG_VPASS | 0.8 |
 | RON_SAMPLER_MAX | 1000.0 |
 | SAMPLER_W_BUILT | 12.0 |
