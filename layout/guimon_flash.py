@@ -242,7 +242,7 @@ ROW2 = ROW1 + FINGER_W + CHANNEL_H
 VDD_HIGH = ROW2 + FINGER_W + 0.825
 VSS_MID = VDD_HIGH + 0.6
 LATCH_P = 6.0            # the latch pfets' finger width
-TAIL_W = 4.0
+TAIL_W = 4.0             # four fingers: 16 um
 LATCH_ROW, LOGIC_ROW = VSS_MID, VSS_MID + 8.29 + LATCH_P
 HEIGHT = LOGIC_ROW + 0.27
 PAIR_X = AXIS - PAIR_LENGTH / 2
@@ -265,7 +265,7 @@ CAP = 8.0
 CAP_GAP = 1.2            # between the plates: a vss strip on met4 between ca and cb
 CAP_Y = LOGIC_ROW - 0.2 - CAP      # the bottom plate reaches the logic row's vss at its top
 SWITCH_X = 0.6         # the inp switch; the inn switch is its mirror image
-RESET_X = 10.9         # rst comes down on both sides of the axis
+RESET_X = 10.9         # rst comes down on both sides of the axis, clear of the rst nor's clk stub
 Q_X = 4.645            # q's way up, between two gates of the logic row
 
 
@@ -407,6 +407,7 @@ def latch_row(frame):
     row.tap(gate + 0.075, row.lane_n)
     row.tap(clamp[1], track["local"])
 
+    # one lvt implant over the latch pfets and the tail: their own would stand closer than lvtn spacing
     frame.rect("lvtn", LATCH_X - 0.18, row.p_top - LATCH_P - 0.18, mirror(LATCH_X) + 0.18, row.p_top + 0.18)
 
     rst, reach = [], {"on": [], "op": []}
@@ -434,6 +435,7 @@ def latch_row(frame):
         row.track(track["dp"], *sorted((latch[0] if side == 1 else latch[-1], RISER[net("dp")])))
 
         # latch nfets under the outer fingers, their gates up into the same bar
+        # 0.05 um outward, to clear the op reset switch's diffusion
         x0 = latch[0] - SD_LATCH / 2 - 0.05 if side == 1 else latch[-1] + SD_LATCH / 2 + 0.05 - 3 * SD - 0.6
         nfets, gates = mos(frame, x0, row.n_base, "n", 1.0, 0.3, ["vss", net("on"), "vss"], implant=False)
         for gate in gates:
