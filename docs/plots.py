@@ -25,6 +25,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNER_COLOURS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
 
 
+def need(path):
+    if not os.path.exists(path):
+        raise SystemExit("plots: %s is missing" % path)
+    return path
+
+
 def codes(path, vdd):
     w = read_wrdata(path, BITS + ["v(valid)", "v(range_q)"], header="require")
     return [c for _, c, _ in sample_codes(w, vdd, BITS, "v(valid)")][:len(lv.BENCH_ORDER_08)]
@@ -37,9 +43,8 @@ def transfer(run, out):
         ax.step(x * 1e3, [ideal_code(v, fs) for v in x], where="post", color="0.7", lw=1, label="ideal")
         vin = lv.scale(lv.BENCH_ORDER_08, fs)
         for corner, mark in (("tt", "o"), ("ss_cold", "v"), ("ff_hot", "^")):
-            path = os.path.join(run, "spec", bench, corner, "conv.txt")
-            if os.path.exists(path):
-                ax.plot([v * 1e3 for v in vin], codes(path, VDD[corner]), mark, ms=5, mfc="none", label=corner)
+            path = need(os.path.join(run, "spec", bench, corner, "conv.txt"))
+            ax.plot([v * 1e3 for v in vin], codes(path, VDD[corner]), mark, ms=5, mfc="none", label=corner)
         ax.set_title("%s: 0 to %g V range (flash extracted)" % (bench, fs), fontsize=9)
         ax.set_xlabel("input, mV")
         ax.set_ylabel("code")
@@ -56,7 +61,7 @@ def offset(run, out):
         if found:
             vals.append(float(found[-1]))
     if not vals:
-        return
+        raise SystemExit("plots: %s has no cmp_offset samples at tt" % run)
     fig, ax = plt.subplots(figsize=(4.5, 3.2))
     ax.hist(vals, bins=12, color="C0")
     ax.set_title("flash comparator offset, tt, %d samples: sigma %.2f mV (extracted)" % (len(vals), np.std(vals)), fontsize=8)
@@ -69,9 +74,7 @@ def offset(run, out):
 def droop_plot(run, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for k, corner in enumerate(("tt", "ss_cold", "ff_hot")):
-        path = os.path.join(run, "spec", "hold", corner, "hold.txt")
-        if not os.path.exists(path):
-            continue
+        path = need(os.path.join(run, "spec", "hold", corner, "hold.txt"))
         w = read_wrdata(path, droop.NAMES, header="require")
         d = droop.frame_droops(w, VDD[corner], 1, 4)
         ax.bar(np.arange(4) + 0.25 * k, [1e3 * x for x in d], width=0.25, label=corner)
@@ -84,6 +87,37 @@ def droop_plot(run, out):
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
+
+
+def hold_levels():
+    with open(os.path.join(ROOT, "signoff", "guimon.toml"), "rb") as f:
+        benches = {b["name"]: b for b in tomllib.load(f)["bench"]}
+    return [float(x) for x in re.search(r"--levels (\S+)", benches["hold"]["post"]).group(1).split(",")]
+
+
+def pedestal_plot(run, out):
+    """Hold at the first coarse and at the flash decision against hold before the sampling edge,
+    from the hold bench's post at each corner."""
+    levels = hold_levels()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        text = open(need(os.path.join(run, "spec", "hold", corner, "post.log"))).read()
+        figure = {k: float(v) for k, v in re.findall(r"^(\w+) = (%s)$" % NUMBER, text, re.M)}
+        order = np.argsort(levels)
+        for kind, style in (("coarse", "-o"), ("flash", "--^")):
+            try:
+                y = [figure["%s_%d_mv" % (kind, k)] for k in order]
+            except KeyError as e:
+                raise SystemExit("plots: %s hold %s has no %s" % (run, corner, e))
+            ax.plot([levels[k] * 1e3 for k in order], y, style, color=CORNER_COLOURS[corner], ms=4,
+                    mfc="none", label="%s, %s decision" % (corner, kind))
+    ax.set_xlabel("input, mV")
+    ax.set_ylabel("hold error, mV")
+    ax.set_title("pedestal against input (flash extracted)", fontsize=8)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
 
 
 def model_params(run, bench, corner="ss_cold"):
@@ -107,7 +141,7 @@ def linearity_plot(run, out):
     for bench, fs, colour in (("model08", 0.8, "C0"), ("model05", 0.5, "C1")):
         p = model_params(run, bench)
         if p is None:
-            continue
+            raise SystemExit("plots: %s has no %s parameters at ss_cold" % (run, bench))
         draws, _ = model.seeded_draws(p, 500, 1)
         lin = model.linearity(p, draws)
         inl = np.array([i for _, i, _ in lin])
@@ -199,7 +233,7 @@ def sndr_plot(run, out):
     for bench, fs, colour in (("model08", 0.8, "C0"), ("model05", 0.5, "C1")):
         p = model_params(run, bench)
         if p is None:
-            continue
+            raise SystemExit("plots: %s has no %s parameters at ss_cold" % (run, bench))
         y = model.yields(p, count=500, seed=1)
         ax.hist(y.sndr_db, bins=np.linspace(30, 38, 33), histtype="step", color=colour,
                 label="0 to %g V" % fs)
@@ -218,6 +252,7 @@ def main(argv):
     transfer(run, os.path.join(HERE, "img", "transfer.png"))
     offset(run, os.path.join(HERE, "img", "offset.png"))
     droop_plot(run, os.path.join(HERE, "img", "droop.png"))
+    pedestal_plot(run, os.path.join(HERE, "img", "pedestal.png"))
     linearity_plot(run, os.path.join(HERE, "img", "linearity.png"))
     sndr_plot(run, os.path.join(HERE, "img", "sndr.png"))
     common_mode_plot(run, os.path.join(HERE, "img", "offset_cm.png"))
