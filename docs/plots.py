@@ -211,17 +211,18 @@ def common_mode_plot(run, out):
             sigma = [p.offset_sigma(k) * 1e3 for k in range(len(p.common_modes))]
             ax.plot(p.common_modes * 1e3, sigma, style, color=CORNER_COLOURS[corner], ms=3,
                     label="%s, %s" % (bench, corner))
+    # the rows run on the extracted bank (their cell is guimon_flash), whatever the table's netlist column says
     measured = offset_rows(run)
-    for netlist, mark in (("extracted", "ks"), ("schematic", "kD")):
-        cm = sorted(x for x, kind in measured if kind == netlist)
-        if cm:
-            ax.plot([x * 1e3 for x in cm], [measured[(x, netlist)] for x in cm], mark, mfc="none", ms=5,
-                    label="cmp_offset, tt, %s" % netlist)
+    cm = sorted({x for x, _ in measured})
+    if cm:
+        value = {x: v for (x, _), v in measured.items()}
+        ax.plot([x * 1e3 for x in cm], [value[x] for x in cm], "kD", mfc="none", ms=5,
+                label="cmp_offset rows, tt, 30 samples, bank extracted")
     ax.axhline(2.5, color="r", lw=1, label="2.5 mV")
     ax.set_xlabel("common mode, mV")
     ax.set_ylabel("offset sigma, mV")
     ax.set_ylim(bottom=0)
-    ax.set_title("offset against common mode (model, schematic comparator)", fontsize=8)
+    ax.set_title("offset against common mode", fontsize=8)
     ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -39,64 +39,69 @@ The flash bank (its seven comparators and the ladder) is **extracted** from its 
 (capacitance, Magic), and every other block is **schematic**. The model rows are **model**
 figures: guimon/model.py with parameters that its own bench simulated at the row's corner from
 the same netlists. Every figure comes from the whole `signoff run` of each configuration that
-`.ci/run` made in a fresh clone with an empty HOME on this revision (signoff/guimon.toml and
-signoff/guimon_flash.toml each ended in SIGNOFF PASS; the stretch and design-target rows that they
-do not gate stand on the pending list), one ngspice thread a run. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). That `.ci/run` took 1,525 s on this 8-core machine with nothing else
-running, the planted faults' reruns included, and 8,627 CPU-seconds (143.8 CPU-minutes, user and
-system time of everything that it started); [Time of the benches](#time-of-the-benches) gives
-each run.
+`.ci/run` made in a fresh clone with an empty HOME on this revision, one ngspice thread a run:
+signoff/guimon_flash.toml ended in SIGNOFF PASS, and signoff/guimon.toml in SIGNOFF OPEN, with
+pedestal_span its one failing row, which stands on the pending list. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). That `.ci/run`
+took 2,568 s on this 8-core machine with nothing else running and 15,897 CPU-seconds
+(264.9 CPU-minutes), over the 30 minutes and 180 CPU-minutes set for it;
+[Time of the benches](#time-of-the-benches) gives each run.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | met |
-| conv08_mismatch: the same, three fixed-seed mismatch samples | <= 1 LSB | 1, 1, 1 LSB | tt | met |
-| conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 1 LSB | tt | met |
-| conv05_corners (the project's own): conv05 at every corner | <= 1 LSB | 1 / 1 / 1 LSB | tt / ss_cold / ff_hot | met |
-| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 135.5 uW | tt | met |
-| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 1.23 / 0.99 / 1.35 mV | tt / ss_cold / ff_hot | met |
-| cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 2.13 mV | tt | met |
-| cmp_offset_stretch | <= 1.5 mV | 2.13 mV | tt | missed (stretch, gates nothing; pending) |
-| cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.37 ns | ss_cold | met |
-| flash_decision (the project's own, signoff/guimon_flash.toml): the bank alone, 1 mV | <= 5 ns | 2.20 / 4.45 / 1.63 ns | tt / ss_cold / ff_hot | met |
+| conv08_levels: 0.8 V range, twelve levels (fifteen frames), worst \|code - ideal\| | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | met |
+| conv08_mismatch: the same, three fixed-seed mismatch samples | <= 1 LSB | 0, 0, 0 LSB | tt | met |
+| conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 0 LSB | tt | met |
+| conv05_corners (the project's own): conv05 at every corner | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | met |
+| conv08_midcode, conv05_midcode (the project's own): the levels half an LSB into a code | 0 LSB | 0 / 0 / 0 LSB in each range | tt / ss_cold / ff_hot | met |
+| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 144.8 uW | tt | met |
+| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 1.11 / 1.55 / 1.37 mV | tt / ss_cold / ff_hot | met |
+| pedestal_span (the project's own): hold error at the first coarse and the flash decision, six frames from 0 to 0.8 V, largest minus smallest | <= 1 mV | 2.73 / 1.92 / 2.78 mV | tt / ss_cold / ff_hot | missed (pending) |
+| node_kick (the project's own): a 1 pF node behind the 10 kOhm at 0.05, 0.4 and 0.75 V | <= 7.8 mV | 4.50 / 4.42 / 4.66 mV | tt / ss_cold / ff_hot | met |
+| cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 1.38 mV | tt | met |
+| cmp_offset_low_cm, cmp_offset_high_cm (the project's own): the same at 0.03 V and 0.75 V | <= 2.5 mV | 1.65, 1.41 mV | tt | met |
+| cmp_offset_stretch | <= 1.5 mV | 1.38 mV | tt | met (stretch) |
+| cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.17 ns | ss_cold | met |
+| flash_decision (the project's own, signoff/guimon_flash.toml): the bank alone, 1 mV | <= 5 ns | 2.32 / 4.26 / 2.11 ns | tt / ss_cold / ff_hot | met |
+| cmp_reset_cs (the project's own, signoff/guimon_flash.toml): cs when the input switches close | <= 0.1 V | 0.5 / 0.3 / 10.9 mV | tt / ss_cold / ff_hot | met |
 | model08_linearity: 500 draws, no missing code and \|INL\| <= 1 LSB (model) | >= 0.95 | 1.000 | ss_cold | met |
 | model08_sndr: the same draws, SNDR >= 34 dB at 99.6 kHz (model) | >= 0.95 | 1.000 | ss_cold | met |
-| model05_missing_stretch: 0.5 V range, no missing code (model) | >= 0.90 | 0.926 | ss_cold | met (stretch) |
+| model08_linearity_corners, model08_sndr_corners (the project's own, model) | >= 0.95 | 1.000, 1.000 / 0.980, 0.992 | tt / ff_hot | met |
+| model05_linearity, model05_sndr (the project's own, model) | >= 0.95 | 0.996, 1.000 | ss_cold | met |
+| model05_missing_stretch: 0.5 V range, no missing code (model) | >= 0.90 | 0.996 | ss_cold | met (stretch) |
 | model_agreement, model_agreement_size: model against transistors on the twelve levels | <= 1 level, <= 1 LSB | 0 levels, 0 LSB | tt | met |
 | skew_order (the project's own): fwin 1 ns ahead of every other logic output | <= 1 LSB | 0 LSB | ss_cold | met |
-| rejoin_vlo (the project's own): 0.5 V range, fwin 1 ns ahead, vlo's error at the coarse decisions while the flash's capacitors rejoin a moved window | <= 0.5 mV | 0.119 mV | ss_cold | met |
-| tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.50 / 1.34 / 0.24 mV | tt / ss_cold / ff_hot | met |
+| rejoin_vlo (the project's own): 0.5 V range, fwin 1 ns ahead, vlo's error at the coarse decisions while the flash's capacitors rejoin a moved window | <= 0.5 mV | 0.117 mV | ss_cold | met |
+| tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.53 / 1.43 / 0.25 mV | tt / ss_cold / ff_hot | met |
 | taps_top (the project's own): worst fine tap of windows 0 and 7 | <= 2.0 mV | 1.54 / 1.84 / 1.63 mV | tt / ss_cold / ff_hot | met |
 | logic_bench, logic_bench_reach, logic_reset (Icarus) | 0 / >= 64 / 0 | 0 / 64 / 0 | one run | met |
 | flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 3.38 ns / 0.093 ns | slow and fast | met |
 
-The 1 LSB errors are of two kinds. At tt and ss_cold, and in two of the mismatch samples, the
-worst level is one 3 mV from a coarse edge (0.403 or 0.703 V) read one code off, which the
-coarse-fine architecture allows. At ff_hot, in the third mismatch sample and in the 0.5 V range
-at every corner, it is 0.06875 V (mid-code 5), read as 4: the sampler's pedestal, -6.1 mV near
-0 V at tt (docs/notes/pedestal.md), takes that level half an LSB down in the 0.8 V range and
-0.8 LSB in the 0.5 V range. The pedestal's signal-dependent part, 5.9 mV over the range, is over
-the architecture's 1 mV budget and stands in signoff/pending. signoff's own tables label every converter figure "schematic"
-and every model figure too; the benches' netlists hold the flash bank as Magic extracted it.
+Every level of both ranges converts exactly at every corner and in the three mismatch samples.
+The comparator holds its offset over the whole common-mode range: lvt latch pfets of 30 / 0.35 um
+take over from the pair while it is still in saturation near 0 V (docs/notes/cmp_offset.md). The
+sampler's own pedestal is flat within 0.2 mV at the first coarse decision at tt
+(docs/notes/pedestal.md), but after each coarse decision hold settles by up to 1.9 mV, by level,
+while the coarse comparator is isolated; pedestal_span misses for that and stands on the pending
+list with its attempts. signoff's own tables label every converter figure "schematic" and every
+model figure too; the benches' netlists hold the flash bank as Magic extracted it.
 
-Recorded, not rows (same runs): power 116.6 uW at ss_cold and 272.1 uW at ff_hot; kick_mv, the
-largest change of a comparator's isolated differential input across its own turn-on among the
-decisions within 1 LSB of their trip point, 19.8 / 1.7 / 17.7 mV in the 0.8 V range (20.1 / 3.5 /
-18.5 mV at the old tolerance: it is interpolated between time points in the middle of the pair's
-turn-on, so it follows the time step; no row judges it); from the
-model benches at ss_cold, the comparator's offset sigma from the kit's matching constants and
-simulated device shares (1.97 mV at 0.4 V common mode, 2.60 mV at 0.25 V), its `.noise`
-estimate (0.115 mV rms), the 0.5 V range's linearity and SNDR yields (0.390 and 0.752, which no
-row judges), and the logic's slack at the kit's 100 C corners (setup 3.64 ns, hold 0.110 ns).
+Recorded, not rows (same runs): power 123.4 uW at ss_cold and 362.2 uW at ff_hot (272.1 uW before
+the comparator's tail and latch grew); the pedestal's constant part, +0.09 / -1.08 / +1.41 mV at
+tt / ss_cold / ff_hot; the comparator's offset sigma from the kit's matching constants and simulated
+device shares at five common modes (model benches, schematic comparator: 1.39 to 1.82 mV at
+ss_cold and 1.40 to 1.54 mV at tt, but 2.5 to 3.2 mV at ff_hot, where the model rows still meet
+0.95); its `.noise` estimate (0.112 mV rms, ss_cold); and the logic's slack at the kit's 100 C
+corners (setup 3.64 ns, hold 0.110 ns).
 
 Four planted faults are each a patch that signoff applies to a copy: top_switch_small (the top
 tap switch copied from the one below) is caught by taps_top, string_unit_short (one string unit
 typed 5.74 um long for 7.54 um) by model08_linearity, fine_bits_swapped (the fine code's low bits
 swapped at the output register) by logic_bench, and ladder_tap_open (a routing loop that stops
 one tap short) by LVS in signoff/guimon_flash.toml. A fifth, coarse_iso_tied (the flash's
-tap-side switches on fwin alone), is caught by rejoin_vlo (8.0 mV): with the bank drawn,
-skew_order's conversion no longer sees it (docs/notes/rejoin.md). The datasheet ([docs/datasheet.md](docs/datasheet.md)) gives both ranges
-and the model's distributions; its plots are made by docs/plots.py from the same run.
+tap-side switches on fwin alone), is caught by rejoin_vlo (docs/notes/rejoin.md). The datasheet
+([docs/datasheet.md](docs/datasheet.md)) gives both ranges and the model's distributions; its
+plots are made by docs/plots.py from the same run (`make plots`).
 
 The rows still open stand in [signoff/pending](signoff/pending) with their reasons, and CI prints
 it.
@@ -123,7 +128,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The flash bank, guimon_flash, is drawn: `make layout` runs layout/guimon_flash.py (gdstk) and
 writes build/gds/guimon_flash.gds, which is never committed. Seven comparators abut in one row
-at a 26.0 um pitch, each 26.0 x 25.5 um. The input pair is one common-centroid array of two rows
+at a 26.0 um pitch, each 26.0 x 29.5 um. The input pair is one common-centroid array of two rows
 (AABBBBAAAABB over BBAAAABBBBAA, twelve 5 x 1 um fingers a device) with a dummy finger at each
 end of both rows, inside an n-well ring and a
 substrate guard ring. Its gate bars face a channel between the rows (the lower row's A, the
@@ -134,12 +139,12 @@ between them, from the extraction). The latch, reset and input switches are mirr
 cell's axis; the two isolation capacitors lie side by side over the logic on one vss bottom
 plate, a vss strip on met4 between them. The ladder lies on its side at the left (eight units and
 a dummy at each end, one orientation, a substrate ring), and met2 tracks in a channel under the
-row carry each tap to its comparator. The bank measures 235.4 x 31.5 um, 7,407 um2, against the
+row carry each tap to its comparator. The bank measures 235.4 x 35.5 um, 8,348 um2, against the
 plan's 6,000 um2. `make layout-png` draws [the bank](docs/img/guimon_flash_layout.png) and
 [one comparator](docs/img/guimon_cmp_layout.png) with KLayout's Python module.
 
 signoff/guimon_flash.toml checks the bank alone: DRC in the kit's KLayout deck and in Magic,
-LVS in netgen (462 devices, 15 ports), the capacitance extraction that every converter bench
+LVS in netgen (491 devices, 15 ports), the capacitance extraction that every converter bench
 then simulates (the `layout` key in signoff/guimon.toml), and the row flash_decision (its
 decision time alone, benches/flash_delay.sp). Its planted fault ladder_tap_open, a routing loop
 that stops one tap short, is caught by LVS. The coarse comparator is not drawn: it simulates as
@@ -161,14 +166,15 @@ CPU-seconds on one thread (1 h 20 min of wall time, beside another `.ci/run`).
 ## Time of the benches
 
 The `.ci/run` of this revision, alone on this 8-core machine in a fresh clone with an empty HOME,
-took **1,525 s** (25.4 minutes) and **8,627 CPU-seconds** (143.8 CPU-minutes, the user and system
-time that tests/run_all.sh prints at its end), against 30 minutes and 180 CPU-minutes; on
-2 cores the same work needs at least 72 minutes. The sign-off runs up to eight simulations at
-once, one ngspice thread each; the conversions run at `reltol=1e-3` with KLU and the short
-decks at `reltol=1e-4` with the sparse solver (docs/notes/numerics.md). The conversion runs
-took 296 to 465 s each with seven others beside them; conv08 at tt took 311 s with its three
-mismatch samples and four other runs beside it (`signoff sim signoff/guimon.toml conv08 --corner
-tt`).
+took **2,568 s** (42.8 minutes) and **15,897 CPU-seconds** (264.9 CPU-minutes, the user and system
+time that tests/run_all.sh prints at its end), against 30 minutes and 180 CPU-minutes: both are
+missed and stand on the pending list (ci_budget). This machine runs the revision before the
+comparator and sampler changes about 1.7 times slower than the machine that recorded
+143.8 CPU-minutes for it (docs/notes/numerics.md), and the new rows (the offset at two more common
+modes, node_kick, the model at two more corners) add about 70 CPU-minutes here. On 2 cores the
+same work needs at least 133 minutes. The sign-off runs up to eight simulations at once, one
+ngspice thread each; the conversions run at `reltol=1e-3` with KLU and the short decks at
+`reltol=1e-4` (docs/notes/numerics.md).
 
 Wall time of each run of that `.ci/run`, from its run folder (the table is generated by
 `python3 -m guimon.run_times build/signoff/guimon build/signoff/guimon_flash`: a run lasts from
@@ -177,46 +183,48 @@ extraction leave no command file and are not listed: its report gives them 3 s e
 
 | configuration | bench | corner | runs | longest run (s) | sum of runs (s) |
 |---|---|---|---|---|---|
-| guimon | agree | tt | 1 | 465 | 465 |
-| guimon | cells/guimon_flash | - | 1 | 2 | 2 |
-| guimon | cmp_delay | ss_cold | 1 | 101 | 101 |
-| guimon | cmp_offset | tt | 30 | 92 | 2111 |
-| guimon | conv05 | ff_hot | 1 | 296 | 296 |
-| guimon | conv05 | ss_cold | 1 | 320 | 320 |
-| guimon | conv05 | tt | 1 | 359 | 359 |
-| guimon | conv08 | ff_hot | 1 | 402 | 402 |
-| guimon | conv08 | ss_cold | 1 | 452 | 452 |
-| guimon | conv08 | tt | 4 | 445 | 1736 |
-| guimon | faults/coarse_iso_tied | - | 1 | 62 | 62 |
+| guimon | agree | tt | 1 | 831 | 831 |
+| guimon | cells/guimon_flash | - | 1 | 3 | 3 |
+| guimon | cmp_delay | ss_cold | 1 | 202 | 202 |
+| guimon | cmp_offset | tt | 30 | 59 | 1433 |
+| guimon | cmp_offset | tt_cm_0.03_win_0 | 30 | 56 | 1278 |
+| guimon | cmp_offset | tt_cm_0.75_win_7 | 30 | 50 | 1238 |
+| guimon | conv05 | ff_hot | 1 | 498 | 498 |
+| guimon | conv05 | ss_cold | 1 | 529 | 529 |
+| guimon | conv05 | tt | 1 | 446 | 446 |
+| guimon | conv08 | ff_hot | 1 | 560 | 560 |
+| guimon | conv08 | ss_cold | 1 | 627 | 627 |
+| guimon | conv08 | tt | 4 | 676 | 2502 |
+| guimon | faults/coarse_iso_tied | - | 1 | 95 | 95 |
 | guimon | faults/fine_bits_swapped | - | 1 | 1 | 1 |
-| guimon | faults/string_unit_short | - | 1 | 197 | 197 |
+| guimon | faults/string_unit_short | - | 1 | 343 | 343 |
 | guimon | faults/top_switch_small | - | 1 | 1 | 1 |
-| guimon | flow | tt | 1 | 109 | 109 |
-| guimon | hold | ff_hot | 1 | 224 | 224 |
-| guimon | hold | ss_cold | 1 | 269 | 269 |
-| guimon | hold | tt | 1 | 238 | 238 |
+| guimon | flow | tt | 1 | 120 | 120 |
+| guimon | hold | ff_hot | 1 | 423 | 423 |
+| guimon | hold | ss_cold | 1 | 524 | 524 |
+| guimon | hold | tt | 1 | 410 | 410 |
 | guimon | logic | tt | 1 | 1 | 1 |
-| guimon | model05 | ss_cold | 1 | 254 | 254 |
-| guimon | model08 | ss_cold | 1 | 281 | 281 |
-| guimon | rejoin | ss_cold | 1 | 92 | 92 |
-| guimon | skew | ss_cold | 1 | 317 | 317 |
+| guimon | model05 | ss_cold | 1 | 452 | 452 |
+| guimon | model08 | ff_hot | 1 | 338 | 338 |
+| guimon | model08 | ss_cold | 1 | 473 | 473 |
+| guimon | model08 | tt | 1 | 358 | 358 |
+| guimon | node_kick | ff_hot | 1 | 397 | 397 |
+| guimon | node_kick | ss_cold | 1 | 415 | 415 |
+| guimon | node_kick | tt | 1 | 382 | 382 |
+| guimon | rejoin | ss_cold | 1 | 126 | 126 |
+| guimon | skew | ss_cold | 1 | 453 | 453 |
 | guimon | taps | ff_hot | 1 | 0 | 0 |
 | guimon | taps | ss_cold | 1 | 0 | 0 |
 | guimon | taps | tt | 1 | 0 | 0 |
-| guimon_flash | cells/guimon_flash | - | 1 | 2 | 2 |
+| guimon_flash | cells/guimon_flash | - | 1 | 3 | 3 |
 | guimon_flash | cells/sky130_fd_sc_hd__inv_1 | - | 1 | 0 | 0 |
-| guimon_flash | drc | - | 1 | 4 | 4 |
+| guimon_flash | drc | - | 1 | 5 | 5 |
 | guimon_flash | faults/ladder_tap_open | - | 1 | 3 | 3 |
-| guimon_flash | flash_delay | ff_hot | 1 | 48 | 48 |
-| guimon_flash | flash_delay | ss_cold | 1 | 63 | 63 |
-| guimon_flash | flash_delay | tt | 1 | 59 | 59 |
+| guimon_flash | flash_delay | ff_hot | 1 | 69 | 69 |
+| guimon_flash | flash_delay | ss_cold | 1 | 79 | 79 |
+| guimon_flash | flash_delay | tt | 1 | 72 | 72 |
 
-all: 65 runs, 8472 s of wall time summed over runs
-
-A whole `.ci/run` took 824 s and 1,820 s on schematic revisions, 3,125 s with the flash bank
-extracted, 3,656 s with the model benches added, and 106 minutes (536 CPU-minutes) when the
-planted fault coarse_iso_tied still reran a conversion, before the conversions' tolerance was
-set for run time.
+all: 130 runs, 15691 s of wall time summed over runs
 
 ## Layout of the repository
 

@@ -43,42 +43,45 @@ Every digital output is loaded by a sky130_fd_sc_hd__inv_1. The four crossings o
 
 | range | LSB | twelve levels, worst \|code - ideal\| | source |
 |---|---|---|---|
-| 0 to 0.8 V | 12.5 mV | 1 LSB at tt, ss_cold and ff_hot, and in each of three mismatch samples at tt | extracted |
-| 0 to 0.5 V | 7.8125 mV | 1 LSB at tt, ss_cold and ff_hot | extracted |
+| 0 to 0.8 V | 12.5 mV | 0 LSB at tt, ss_cold and ff_hot, and in each of three mismatch samples at tt | extracted |
+| 0 to 0.5 V | 7.8125 mV | 0 LSB at tt, ss_cold and ff_hot | extracted |
 
 The levels of the 0.8 V range are 0.00625, 0.06875, 0.16875, 0.28125, 0.38125, 0.397, 0.403,
 0.58125, 0.697, 0.703, 0.74375 and 0.79375 V, converted in an order in which each level 3 mV
 from a coarse edge follows a step of at least 0.4 V. The 0.5 V range converts the same levels
-times 0.625. A level 3 mV from a coarse edge may read one code off, which the coarse-fine
-architecture allows. The level 0.06875 V (0.04297 V in the 0.5 V range), half an LSB into code 5,
-reads as 4 at ff_hot and in the whole 0.5 V range, because the sampler's pedestal near 0 V
-(below) takes it down by about half an LSB of the 0.8 V range.
+times 0.625. Every level reads its ideal code, the eight that sit half an LSB into a code among
+them (midcode_err_lsb 0 in both ranges at every corner), and a level 3 mV from a coarse edge may
+read one code off, which the coarse-fine architecture allows.
 
 ![transfer](img/transfer.png)
 
 ## Linearity and SNDR
 
 The model draws 500 converters with a fixed seed. Each draw has its own string and ladder unit
-errors (the kit's sheet and contact-head mismatch), its own coarse and seven flash comparator
-offsets, and the hold node's errors, tap voltages and switch resistances that the model bench
-simulated at ss_cold. INL and DNL come from a slow ramp against the ideal edges (untrimmed, no
-end-point fit). SNDR comes from 1024 samples of a 99.6 kHz sine at 2 MS/s, 98 % of full scale,
-with the comparators' noise and the kT/C of the hold and isolation capacitors.
+errors (the kit's sheet and contact-head mismatch), one draw of every device of the coarse and
+the seven flash comparators, and the hold node's errors, tap voltages and switch resistances that
+the model bench simulated at the named corner. Each decision's offset is taken at its own common
+mode, from the device shares that the model bench simulated at five common modes from 12.5 mV to
+0.8 V, interpolated. The hold errors enter at each coarse decision and at the flash decision.
+INL and DNL come from a slow ramp against the ideal edges (untrimmed, no end-point fit). SNDR
+comes from 1024 samples of a 99.6 kHz sine at 2 MS/s, 98 % of full scale, with the comparators'
+noise and the kT/C of the hold and isolation capacitors.
 
-| figure (model, ss_cold, 500 draws) | 0 to 0.8 V | 0 to 0.5 V |
-|---|---|---|
-| no missing code and \|INL\| <= 1 LSB | 1.000 | 0.390 |
-| SNDR >= 34 dB | 1.000 | 0.752 |
-| no missing code | 1.000 | 0.926 |
-| worst \|INL\|, 95th percentile | 0.80 LSB | 1.41 LSB |
-| worst \|DNL\|, 95th percentile | 0.66 LSB | 1.17 LSB |
-| SNDR, 5th percentile | 36.0 dB | 32.8 dB |
+| figure (model, 500 draws) | 0 to 0.8 V, tt | 0 to 0.8 V, ss_cold | 0 to 0.8 V, ff_hot | 0 to 0.5 V, ss_cold |
+|---|---|---|---|---|
+| no missing code and \|INL\| <= 1 LSB | 1.000 | 1.000 | 0.980 | 0.996 |
+| SNDR >= 34 dB | 1.000 | 1.000 | 0.992 | 1.000 |
+| no missing code | 1.000 | 1.000 | 0.984 | 0.996 |
+| worst \|INL\|, 95th percentile | 0.45 LSB | 0.48 LSB | 0.83 LSB | 0.75 LSB |
+| worst \|DNL\|, 95th percentile | 0.50 LSB | 0.56 LSB | 0.97 LSB | 0.88 LSB |
+| SNDR, 5th percentile | 36.6 dB | 36.4 dB | 34.5 dB | 35.0 dB |
 
-The specification's rows judge the 0.8 V range (yield of at least 0.95 each) and, as a stretch,
-the missing codes of the 0.5 V range (at least 0.90). In the 0.5 V range the comparator's offset
-is a larger part of the 7.8 mV LSB, and larger itself at the lower common mode, and the sampler's
-pedestal of about -6 mV near 0 V is 0.8 LSB, so its INL and SNDR yields are lower. The INL
-is taken against the ideal edges, untrimmed, so the pedestal's gain error counts in full.
+The specification's rows judge the 0.8 V range at ss_cold (yield of at least 0.95 each) and, as a
+stretch, the missing codes of the 0.5 V range (at least 0.90); the project's own rows hold the
+same yields at tt and ff_hot and the 0.5 V range's linearity and SNDR at 0.95. ff_hot is the
+weakest corner: there the comparator's offset from its device shares is 2.5 to 3.2 mV and the
+hold errors are largest. The INL is taken against the ideal edges, untrimmed, so the pedestal's
+gain error counts in full.
 
 ![linearity](img/linearity.png)
 
@@ -91,11 +94,17 @@ every level as the transistors do (levels_off 0, max_diff_lsb 0) (agree bench, t
 
 | figure | value | source |
 |---|---|---|
-| offset sigma of a flash comparator, 0.4 V common mode, 30 samples | 2.13 mV at tt | extracted |
-| offset sigma from the kit's matching constants and simulated device shares | 1.97 mV at 0.4 V, 2.60 mV at 0.25 V common mode (ss_cold) | model bench, schematic comparator |
-| input noise, `.noise` at the decision point over the integration time | 0.115 mV rms (ss_cold), an estimate | model bench, schematic comparator |
-| decision time, 1 mV overdrive, 0.8 V common mode | 4.37 ns at ss_cold | extracted |
-| decision time of the bank alone, 1 mV | 2.20 / 4.45 / 1.63 ns at tt / ss_cold / ff_hot | extracted, signoff/guimon_flash.toml |
+| offset sigma of a flash comparator, 30 samples, at 0.03 / 0.4 / 0.75 V common mode | 1.65 / 1.38 / 1.41 mV at tt | extracted |
+| offset sigma from the kit's matching constants and simulated device shares, 12.5 mV to 0.8 V common mode | 1.40 to 1.54 mV at tt, 1.39 to 1.82 mV at ss_cold, 2.49 to 3.23 mV at ff_hot | model bench, schematic comparator |
+| input noise, `.noise` at the decision point over the integration time | 0.112 mV rms (ss_cold), an estimate | model bench, schematic comparator |
+| decision time, 1 mV overdrive, 0.8 V common mode | 4.17 ns at ss_cold | extracted |
+| decision time of the bank alone, 1 mV | 2.32 / 4.26 / 2.11 ns at tt / ss_cold / ff_hot | extracted, signoff/guimon_flash.toml |
+| common source when the input switches close | 0.5 / 0.3 / 10.9 mV at tt / ss_cold / ff_hot | extracted, signoff/guimon_flash.toml |
+
+The offset holds over the whole input range. Near 0 V the input pair runs far above its
+threshold with little pre-gain, so the latch carries more of the offset there; lvt latch pfets of
+30 / 0.35 um take over from the pair early and keep the offset at 0.03 V within 0.3 mV of that at
+0.4 V. At 125 C the device shares give about 3 mV near 0 V (no Monte Carlo row is run there).
 
 ngspice has no periodic noise analysis, so the noise is the `.noise` of the comparator held at
 its decision point, integrated from 1 MHz to the inverse of twice the time that its outputs take
@@ -103,35 +112,50 @@ to leave the reset level. The model adds it to every decision.
 
 ![offset](img/offset.png)
 
+![offset against common mode](img/offset_cm.png)
+
 ## Sampler and hold
 
 | figure | value | source |
 |---|---|---|
-| hold droop before each comparator edge, source stepped to the far end | 1.23 / 0.99 / 1.35 mV at tt / ss_cold / ff_hot | extracted |
-| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.50 / 1.34 / 0.24 mV at tt / ss_cold / ff_hot | extracted |
-| tracking residual of a full-scale step | 1.50 mV (0.8 V range), 0.45 mV (0.5 V range), ss_cold | model bench |
-| pedestal, hold before the first decision against the tracked value | -6.1 mV at 0 V to -0.2 mV at 0.8 V, tt | model bench (docs/notes/pedestal.md) |
+| hold droop before each comparator edge, source stepped to the far end | 1.11 / 1.55 / 1.37 mV at tt / ss_cold / ff_hot | extracted |
+| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.53 / 1.43 / 0.25 mV at tt / ss_cold / ff_hot | extracted |
+| pedestal at the first coarse decision, 0 to 0.8 V | -0.10 to +0.11 mV at tt, -1.46 to -1.08 mV at ss_cold, +1.06 to +1.76 mV at ff_hot | extracted |
+| pedestal span over both decisions (pedestal_span) | 2.73 / 1.92 / 2.78 mV at tt / ss_cold / ff_hot, against 1 mV | extracted |
+| pedestal's constant part | +0.09 / -1.08 / +1.41 mV at tt / ss_cold / ff_hot | extracted |
 
-The sampler tracks for 187.5 ns through the source's 10 kOhm. Its pedestal falls nearly
-linearly from -6.1 mV at the bottom of the 0.8 V range to -0.2 mV at the top, a gain error of
-about half an LSB that the model includes.
+The sampler tracks for 187.5 ns through the source's 10 kOhm. Its dummies are the length of their
+switches and a 5.4 fF capacitor from hold to smp takes up their excess overlap, so the charge left
+on hold at the sampling edge is nearly the same at every level. After each coarse decision hold
+settles by up to 1.9 mV, by level, while the coarse comparator is isolated, so the error at the
+flash decision spans 1.9 to 2.8 mV over the range; pedestal_span stays open for it.
+
+![pedestal](img/pedestal.png)
 
 ![droop](img/droop.png)
+
+## Input disturbance
+
+The converter draws charge from its input at each sampling edge and when tracking starts. A node
+of 1 pF behind the converter's 10 kOhm, held at its level through 1 MOhm, moves by at most 4.50 /
+4.42 / 4.66 mV at tt / ss_cold / ff_hot over a conversion (node_kick, levels 0.05, 0.4 and 0.75 V,
+extracted), against one LSB of the 0.5 V range. Each comparator closes its input switches only
+once its common source is back below 0.1 V, so no reset charge returns to the input.
 
 ## Power
 
 | corner | mean power at 2 MS/s, vdd and vref, logic included | source |
 |---|---|---|
-| tt | 135.5 uW (logic 16.6 uW) | extracted |
-| ss_cold | 116.6 uW (logic 13.1 uW) | extracted |
-| ff_hot | 272.1 uW (logic 23.1 uW) | extracted |
+| tt | 144.8 uW (logic 16.6 uW) | extracted |
+| ss_cold | 123.4 uW (logic 13.1 uW) | extracted |
+| ff_hot | 362.2 uW (logic 22.7 uW) | extracted |
 
 The converter's testbenches run the logic as RTL behind kit-cell drivers, and its own power is a
 transistor run of the synthesised netlist with the same comparator outputs.
 
 ## Area and layout
 
-The flash bank is drawn (layout/guimon_flash.py): 235.4 x 31.5 um, 7,407 um2, against the
+The flash bank is drawn (layout/guimon_flash.py): 235.4 x 35.5 um, 8,348 um2, against the
 plan's 6,000 um2. Its seven comparators abut in one row at a 26.0 um pitch, each input pair a
 common-centroid array of two rows with dummy fingers at both ends, and the ladder's eight units
 lie side by side with a dummy at each end. DRC (Magic and the kit's KLayout deck) and LVS
