@@ -1,13 +1,10 @@
-"""Sampling pedestal over the input range, from the hold bench's record.
-
-    python3 -m guimon.pedestal --file PATH --levels V,V,... [--skip 1] [--vdd V]
-"""
+"""Sampling pedestal over the input range, from the hold bench's record (printed by guimon.droop
+with --levels)."""
 
 import argparse
-import sys
 
 from guimon.kick import falling_edges, value_at
-from guimon.measure import RecordError, figure_line, read_wrdata
+from guimon.measure import RecordError, figure_line
 
 # hold is tracked up to TRACK_EARLY before smp falls and read READ_EARLY before each decision edge.
 # the flash clock's own edge starts to pull hold about 0.3 ns ahead of its midpoint, so the
@@ -65,28 +62,3 @@ def figures(errors):
         lines.append(figure_line("flash_%d_mv" % k, 1e3 * f))
     return lines
 
-
-def build_parser():
-    ap = argparse.ArgumentParser(prog="python3 -m guimon.pedestal", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--file", required=True, help="the hold bench's record")
-    ap.add_argument("--levels", required=True, type=parse_levels,
-                    help="the source's level in each judged frame, V, comma separated")
-    ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")
-    ap.add_argument("--vdd", type=float, default=1.8, help="supply of the record, V (default 1.8)")
-    return ap
-
-
-def main(argv=None):
-    args = build_parser().parse_args(argv)
-    try:
-        waves = read_wrdata(args.file, NAMES, header="require")
-        lines = figures(frame_errors(waves, args.vdd, args.levels, args.skip))
-    except RecordError as e:
-        print("pedestal: %s" % e, file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
