@@ -43,8 +43,8 @@ the same netlists. Every figure comes from the whole `signoff run` of each confi
 signoff/guimon_flash.toml ended in SIGNOFF PASS, and signoff/guimon.toml in SIGNOFF OPEN, with
 pedestal_span its one failing row, which stands on the pending list. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). That `.ci/run`
-took 2,568 s on this 8-core machine with nothing else running and 15,897 CPU-seconds
-(264.9 CPU-minutes), over the 30 minutes and 180 CPU-minutes set for it;
+took 1,962 s on this 8-core machine with nothing else running and 11,770 CPU-seconds
+(196.2 CPU-minutes), over the 30 minutes and 180 CPU-minutes set for it;
 [Time of the benches](#time-of-the-benches) gives each run.
 
 | row | limit | figure | corner | status |
@@ -166,13 +166,15 @@ CPU-seconds on one thread (1 h 20 min of wall time, beside another `.ci/run`).
 ## Time of the benches
 
 The `.ci/run` of this revision, alone on this 8-core machine in a fresh clone with an empty HOME,
-took **2,568 s** (42.8 minutes) and **15,897 CPU-seconds** (264.9 CPU-minutes, the user and system
+took **1,962 s** (32.7 minutes) and **11,770 CPU-seconds** (196.2 CPU-minutes, the user and system
 time that tests/run_all.sh prints at its end), against 30 minutes and 180 CPU-minutes: both are
-missed and stand on the pending list (ci_budget). This machine runs the revision before the
-comparator and sampler changes about 1.7 times slower than the machine that recorded
-143.8 CPU-minutes for it (docs/notes/numerics.md), and the new rows (the offset at two more common
-modes, node_kick, the model at two more corners) add about 70 CPU-minutes here. On 2 cores the
-same work needs at least 133 minutes. The sign-off runs up to eight simulations at once, one
+missed and stand on the pending list (ci_budget). The `.ci/run` of the revision before, with the
+same circuits, benches and figures, took 2,568 s and 264.9 CPU-minutes on the same machine an
+hour earlier, so its speed varies by about a third from run to run (docs/notes/numerics.md). The
+new rows (the offset at two more common modes, node_kick, the model at two more corners) and the
+larger comparator take it from the 143.8 CPU-minutes that the revision before them recorded to
+about 196. On 2 cores the same
+work needs at least 98 minutes. The sign-off runs up to eight simulations at once, one
 ngspice thread each; the conversions run at `reltol=1e-3` with KLU and the short decks at
 `reltol=1e-4` (docs/notes/numerics.md).
 
@@ -183,36 +185,36 @@ extraction leave no command file and are not listed: its report gives them 3 s e
 
 | configuration | bench | corner | runs | longest run (s) | sum of runs (s) |
 |---|---|---|---|---|---|
-| guimon | agree | tt | 1 | 831 | 831 |
-| guimon | cells/guimon_flash | - | 1 | 3 | 3 |
-| guimon | cmp_delay | ss_cold | 1 | 202 | 202 |
-| guimon | cmp_offset | tt | 30 | 59 | 1433 |
-| guimon | cmp_offset | tt_cm_0.03_win_0 | 30 | 56 | 1278 |
-| guimon | cmp_offset | tt_cm_0.75_win_7 | 30 | 50 | 1238 |
-| guimon | conv05 | ff_hot | 1 | 498 | 498 |
-| guimon | conv05 | ss_cold | 1 | 529 | 529 |
-| guimon | conv05 | tt | 1 | 446 | 446 |
-| guimon | conv08 | ff_hot | 1 | 560 | 560 |
-| guimon | conv08 | ss_cold | 1 | 627 | 627 |
-| guimon | conv08 | tt | 4 | 676 | 2502 |
-| guimon | faults/coarse_iso_tied | - | 1 | 95 | 95 |
+| guimon | agree | tt | 1 | 664 | 664 |
+| guimon | cells/guimon_flash | - | 1 | 2 | 2 |
+| guimon | cmp_delay | ss_cold | 1 | 107 | 107 |
+| guimon | cmp_offset | tt | 30 | 35 | 920 |
+| guimon | cmp_offset | tt_cm_0.03_win_0 | 30 | 39 | 986 |
+| guimon | cmp_offset | tt_cm_0.75_win_7 | 30 | 44 | 1055 |
+| guimon | conv05 | ff_hot | 1 | 341 | 341 |
+| guimon | conv05 | ss_cold | 1 | 383 | 383 |
+| guimon | conv05 | tt | 1 | 346 | 346 |
+| guimon | conv08 | ff_hot | 1 | 403 | 403 |
+| guimon | conv08 | ss_cold | 1 | 423 | 423 |
+| guimon | conv08 | tt | 4 | 443 | 1744 |
+| guimon | faults/coarse_iso_tied | - | 1 | 84 | 84 |
 | guimon | faults/fine_bits_swapped | - | 1 | 1 | 1 |
-| guimon | faults/string_unit_short | - | 1 | 343 | 343 |
+| guimon | faults/string_unit_short | - | 1 | 300 | 300 |
 | guimon | faults/top_switch_small | - | 1 | 1 | 1 |
-| guimon | flow | tt | 1 | 120 | 120 |
-| guimon | hold | ff_hot | 1 | 423 | 423 |
-| guimon | hold | ss_cold | 1 | 524 | 524 |
-| guimon | hold | tt | 1 | 410 | 410 |
+| guimon | flow | tt | 1 | 103 | 103 |
+| guimon | hold | ff_hot | 1 | 280 | 280 |
+| guimon | hold | ss_cold | 1 | 318 | 318 |
+| guimon | hold | tt | 1 | 290 | 290 |
 | guimon | logic | tt | 1 | 1 | 1 |
-| guimon | model05 | ss_cold | 1 | 452 | 452 |
-| guimon | model08 | ff_hot | 1 | 338 | 338 |
-| guimon | model08 | ss_cold | 1 | 473 | 473 |
-| guimon | model08 | tt | 1 | 358 | 358 |
-| guimon | node_kick | ff_hot | 1 | 397 | 397 |
-| guimon | node_kick | ss_cold | 1 | 415 | 415 |
-| guimon | node_kick | tt | 1 | 382 | 382 |
-| guimon | rejoin | ss_cold | 1 | 126 | 126 |
-| guimon | skew | ss_cold | 1 | 453 | 453 |
+| guimon | model05 | ss_cold | 1 | 321 | 321 |
+| guimon | model08 | ff_hot | 1 | 272 | 272 |
+| guimon | model08 | ss_cold | 1 | 338 | 338 |
+| guimon | model08 | tt | 1 | 286 | 286 |
+| guimon | node_kick | ff_hot | 1 | 312 | 312 |
+| guimon | node_kick | ss_cold | 1 | 323 | 323 |
+| guimon | node_kick | tt | 1 | 313 | 313 |
+| guimon | rejoin | ss_cold | 1 | 100 | 100 |
+| guimon | skew | ss_cold | 1 | 367 | 367 |
 | guimon | taps | ff_hot | 1 | 0 | 0 |
 | guimon | taps | ss_cold | 1 | 0 | 0 |
 | guimon | taps | tt | 1 | 0 | 0 |
@@ -220,11 +222,11 @@ extraction leave no command file and are not listed: its report gives them 3 s e
 | guimon_flash | cells/sky130_fd_sc_hd__inv_1 | - | 1 | 0 | 0 |
 | guimon_flash | drc | - | 1 | 5 | 5 |
 | guimon_flash | faults/ladder_tap_open | - | 1 | 3 | 3 |
-| guimon_flash | flash_delay | ff_hot | 1 | 69 | 69 |
-| guimon_flash | flash_delay | ss_cold | 1 | 79 | 79 |
-| guimon_flash | flash_delay | tt | 1 | 72 | 72 |
+| guimon_flash | flash_delay | ff_hot | 1 | 58 | 58 |
+| guimon_flash | flash_delay | ss_cold | 1 | 70 | 70 |
+| guimon_flash | flash_delay | tt | 1 | 70 | 70 |
 
-all: 130 runs, 15691 s of wall time summed over runs
+all: 130 runs, 11595 s of wall time summed over runs
 
 ## Layout of the repository
 

@@ -167,21 +167,20 @@ they took 39 to 58 s of wall time against 60 to 79 s. In the same run the rows a
 # The run with the common-mode rows
 
 **Seen.** The `.ci/run` of the revision that added the offset rows at 0.03 V and 0.75 V,
-node_kick, the pedestal figures and the model at tt and ff_hot took 2,568 s and
-264.9 CPU-minutes alone on the 8 cores of this machine, against 30 minutes and 180 CPU-minutes.
-The three offset rows' 90 samples took 3,949 s of run time, the conversions 5,162 s, the model
-benches 1,621 s, node_kick 1,194 s, hold 1,357 s and agree 831 s (README, Time of the benches).
+node_kick, the pedestal figures and the model at tt and ff_hot took 1,962 s and
+196.2 CPU-minutes alone on the 8 cores of this machine, against 30 minutes and 180 CPU-minutes.
+The three offset rows' 90 samples took 2,961 s of run time, node_kick 948 s, hold 888 s and the
+model benches 1,217 s (README, Time of the benches). A `.ci/run` of the same circuits and benches
+an hour earlier, on the same machine and with nothing else running, took 2,568 s and
+264.9 CPU-minutes and read every figure the same: the machine's own speed moved by about a third
+between the two.
 
-**Where it comes from.** Three parts, each measured on this machine with `signoff sim`:
-- The rows themselves: about 70 CPU-minutes for the offset at two more common modes, node_kick
-  at three corners, model08 at two more corners and hold's two more frames.
-- The design: the larger latch and tail and the cs detector add 29 devices to the extracted bank,
-  and the sampler's dummies are larger. conv08 at tt took 418 CPU-seconds against 369 for the
-  revision before, two runs side by side; cmp_delay at ss_cold 127 against 107 CPU-seconds, four
-  runs side by side.
-- The load: with eight simulations at once each run takes about 1.5 times as long as with two
-  (conv08 at tt 560 to 676 s of wall time in the `.ci/run`, 418 s with one beside it). The
-  revision before recorded 143.8 CPU-minutes in its own `.ci/run`.
+**Where it comes from.** The revision before these rows recorded 143.8 CPU-minutes. The rows add
+the offset at two more common modes (2,041 s), node_kick at three corners (948 s), model08 at two
+more corners (558 s) and hold's two more frames. The design costs too: the larger latch and tail
+and the cs detector add 29 devices to the extracted bank, and the sampler's dummies are larger.
+conv08 at tt took 418 CPU-seconds against 369 for the revision before, two runs side by side;
+cmp_delay at ss_cold 127 against 107 CPU-seconds, four runs side by side.
 
 **Levers not yet taken.** Six bisection trials from +-10 mV instead of seven from +-20 mV (the
 same 0.31 mV bracket; the widest offset of the 90 samples is 4.49 mV), about 13 % of the offset
