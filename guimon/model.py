@@ -65,13 +65,13 @@ def comparator_table(table):
            "vth_sigma": np.array(sigmas), "device_names": names, "reference": reference}
     if "offset_sigma" in table:
         stated = _number(table, "offset_sigma", where, 0.0, 0.05)
-        sigma = _root_sum_square(out["shares"][reference] * out["vth_sigma"])
+        sigma = root_sum_square(out["shares"][reference] * out["vth_sigma"])
         if abs(stated - sigma) > 1e-9 + 1e-6 * sigma:
             raise ParameterError("%s: offset_sigma %g V is not the shares' %g V" % (where, stated, sigma))
     return out
 
 
-def _root_sum_square(values):
+def root_sum_square(values):
     # summed in order, as the bench sums its offset sigma, so the two agree to the last bit
     total = 0.0
     for v in values:
@@ -227,7 +227,7 @@ class Parameters:
     def offset_sigma(self, mode=None):
         """Offset sigma of one comparator at common mode index mode (the reference if None)."""
         k = self.reference if mode is None else mode
-        return _root_sum_square(self.shares[k] * self.vth_sigma)
+        return root_sum_square(self.shares[k] * self.vth_sigma)
 
 
 @dataclass

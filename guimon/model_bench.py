@@ -309,12 +309,7 @@ def comparator(corner, netlist, full_scale):
                 raise BenchError("cmp_share: %s moves the trip point out of the bisection at %g V" % (name, modes[k]))
             shares.append(shift / step[name])
         table.append({"name": name, "vth_sigma": sigma[name], "step": step[name], "shares": shares})
-    sigmas = []
-    for k in range(len(modes)):
-        variance = 0.0
-        for d in table:
-            variance += (d["shares"][k] * d["vth_sigma"]) ** 2
-        sigmas.append(math.sqrt(variance))
+    sigmas = [model.root_sum_square([d["shares"][k] * d["vth_sigma"] for d in table]) for k in range(len(modes))]
 
     spectrum = os.path.join(corner.dir, "model_noise.txt")
     spice(corner, "model_cmp_noise", fill("cmp_noise.sp", header=corner.header, netlist=corner.netlist,
