@@ -1,8 +1,8 @@
-hold: hold-node droop and sampling pedestal of guimon_adc over a conversion, the source moved after sampling
+hold: hold-node droop and sampling pedestal of guimon_adc over eleven conversions
 * each level is switched in just after the previous flash has fired, and 2 ns after its
 * sampling edge the source steps to the far end of the range, so the open sampler holds the
-* whole range across it while the comparators fire. the first four judged frames make the droop
-* and all six the pedestal
+* whole range across it while the comparators fire. every judged frame makes the droop, and the
+* first six the pedestal
 .include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
@@ -16,13 +16,18 @@ rrst rsts rst_n 100
 vrng rngs 0 {vdd}
 rrng rngs range_hi 100
 
-* source, stepped away after each sampling edge
+* source
+* stepped away after each of the first six sampling edges, then still through two frames at
+* 0.74375 V, 0.06875 V, 0.00625 V and 0.79375 V: the first conversion after the window jumps
+* between the end segments
 vin vins 0 pwl(0 0.4 670n 0.4 671n 0.00625 887n 0.00625 888n 0.8
 + 1170n 0.8 1171n 0.79375 1387n 0.79375 1388n 0
 + 1670n 0 1671n 0.38125 1887n 0.38125 1888n 0
 + 2170n 0 2171n 0.38125 2387n 0.38125 2388n 0.8
 + 2670n 0.8 2671n 0.20625 2887n 0.20625 2888n 0.8
-+ 3170n 0.8 3171n 0.60625 3387n 0.60625 3388n 0)
++ 3170n 0.8 3171n 0.60625 3387n 0.60625 3388n 0
++ 3670n 0 3671n 0.74375 4670n 0.74375 4671n 0.06875
++ 5170n 0.06875 5171n 0.00625 5670n 0.00625 5671n 0.79375)
 rin vins vin 10k
 
 * dut and output loads
@@ -46,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.hold) v(xdut.smp) v(xdut.cclk) v(xdut.fclk)
-tran 0.5n 3700n 0 0.5n
+tran 0.5n 6200n 0 0.5n
 wrdata hold.txt v(xdut.hold) v(xdut.smp) v(xdut.cclk) v(xdut.fclk)
 .endc
 .end
