@@ -60,7 +60,7 @@ took 1,962 s on this 8-core machine with nothing else running and 11,770 CPU-sec
 | node_kick (the project's own): a 1 pF node behind the 10 kOhm at 0.05, 0.4 and 0.75 V | <= 7.8 mV | 4.50 / 4.42 / 4.66 mV | tt / ss_cold / ff_hot | met |
 | cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 1.38 mV | tt | met |
 | cmp_offset_low_cm, cmp_offset_high_cm (the project's own): the same at 0.03 V and 0.75 V | <= 2.5 mV | 1.65, 1.41 mV | tt | met |
-| cmp_offset_stretch | <= 1.5 mV | 1.38 mV | tt | met (stretch) |
+| cmp_offset_stretch | <= 1.5 mV | 1.38 mV | tt | not shown met: 1.38 mV from 30 samples, about 1.1 to 1.9 mV at 95 % |
 | cmp_decision: decision time at 1 mV, 0.8 V common mode | <= 5 ns | 4.17 ns | ss_cold | met |
 | flash_decision (the project's own, signoff/guimon_flash.toml): the bank alone, 1 mV | <= 5 ns | 2.32 / 4.26 / 2.11 ns | tt / ss_cold / ff_hot | met |
 | cmp_reset_cs (the project's own, signoff/guimon_flash.toml): cs when the input switches close | <= 0.1 V | 0.5 / 0.3 / 10.9 mV | tt / ss_cold / ff_hot | met |
@@ -93,6 +93,10 @@ device shares at five common modes (model benches, schematic comparator: 1.39 to
 ss_cold and 1.40 to 1.54 mV at tt, but 2.5 to 3.2 mV at ff_hot, where the model rows still meet
 0.95); its `.noise` estimate (0.112 mV rms, ss_cold); and the logic's slack at the kit's 100 C
 corners (setup 3.64 ns, hold 0.110 ns).
+
+The logic's part of power_typ and of these powers comes from guimon.logic_power, which simulates
+the kit's cell netlists of the synthesised logic. Those carry no junction areas or wiring, so the
+logic's figure and the total read low.
 
 Four planted faults are each a patch that signoff applies to a copy: top_switch_small (the top
 tap switch copied from the one below) is caught by taps_top, string_unit_short (one string unit

@@ -26,7 +26,9 @@ corner. Unless a row names another run, transistor figures come from the whole
 | range_q | out | the range that the code was converted in (1 is 0.8 V) |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-A frame changes range only at its end. A frame during which the pin moved is marked not valid.
+range_q gives the range of each code, and a frame changes range only at its end. A frame is
+marked not valid when the synchronised pin differs from the range it converts in. The pin passes
+two flops, so a move in the last two cycles of a frame marks the next frame instead.
 
 ## Conditions
 
@@ -94,7 +96,7 @@ every level as the transistors do (levels_off 0, max_diff_lsb 0) (agree bench, t
 
 | figure | value | source |
 |---|---|---|
-| offset sigma of a flash comparator, 30 samples, at 0.03 / 0.4 / 0.75 V common mode | 1.65 / 1.38 / 1.41 mV at tt | extracted |
+| offset sigma of a flash comparator, 30 samples, at 0.03 / 0.4 / 0.75 V common mode | 1.65 / 1.38 / 1.41 mV at tt; a sigma of 30 samples lies within about -20 % to +35 % of the true one at 95 % (1.31 to 2.22, 1.10 to 1.86 and 1.12 to 1.90 mV) | extracted |
 | offset sigma from the kit's matching constants and simulated device shares, 12.5 mV to 0.8 V common mode | 1.40 to 1.54 mV at tt, 1.39 to 1.82 mV at ss_cold, 2.49 to 3.23 mV at ff_hot | model bench, schematic comparator |
 | input noise, `.noise` at the decision point over the integration time | 0.112 mV rms (ss_cold), an estimate | model bench, schematic comparator |
 | decision time, 1 mV overdrive, 0.8 V common mode | 4.17 ns at ss_cold | extracted |
@@ -103,8 +105,8 @@ every level as the transistors do (levels_off 0, max_diff_lsb 0) (agree bench, t
 
 The offset holds over the whole input range. Near 0 V the input pair runs far above its
 threshold with little pre-gain, so the latch carries more of the offset there; lvt latch pfets of
-30 / 0.35 um take over from the pair early and keep the offset at 0.03 V within 0.3 mV of that at
-0.4 V. At 125 C the device shares give about 3 mV near 0 V (no Monte Carlo row is run there).
+30 / 0.35 um take over from the pair early, and the offset at 0.03 V reads 1.65 mV against 1.38 mV at 0.4 V
+(30 samples each). At 125 C the device shares give about 3 mV near 0 V (no Monte Carlo row is run there).
 
 ngspice has no periodic noise analysis, so the noise is the `.noise` of the comparator held at
 its decision point, integrated from 1 MHz to the inverse of twice the time that its outputs take
@@ -151,7 +153,9 @@ once its common source is back below 0.1 V, so no reset charge returns to the in
 | ff_hot | 362.2 uW (logic 22.7 uW) | extracted |
 
 The converter's testbenches run the logic as RTL behind kit-cell drivers, and its own power is a
-transistor run of the synthesised netlist with the same comparator outputs.
+transistor run of the synthesised netlist with the same comparator outputs. That run simulates
+the kit's cell netlists, which carry no junction areas or wiring, so the logic's figure and the
+total read low.
 
 ## Area and layout
 
