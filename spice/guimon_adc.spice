@@ -8,11 +8,13 @@ xmux vss t1 t2 t3 t4 t5 t6 t7 t8 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5
 xcc hold vlo cclk vdd cmp_c coarse_iso vdd vss guimon_cmp
 xfl hold vlo vhi fclk flash_ton flash_iso q1 q2 q3 q4 q5 q6 q7 vdd vss guimon_flash
 * the flash's tap-side capacitors
-* they follow the ladder while the sampler tracks, so every conversion starts with them on window
-* 4/5 and not on the previous frame's window. a jump from window 7 to window 0 would otherwise
-* pull hold 2 mV down through the seven comparators' in-to-ip coupling (docs/notes/tap_caps.md)
-xot fwin smp flash_ton vdd vss guimon_adc_or
-xoi coarse_iso smp flash_iso vdd vss guimon_adc_or
+* they also follow the ladder whenever the window is 4/5, from phase 5 to the end of phase 0, so
+* every conversion starts with them on window 4/5 and not on the previous frame's window. a jump
+* from window 7 to window 0 would otherwise pull hold 2 mV down through the seven comparators'
+* in-to-ip coupling. sel_lo4 and not smp, so that taps_on does not switch at the sampling edge
+* (docs/notes/tap_caps.md)
+xot fwin sel_lo4 flash_ton vdd vss guimon_adc_or
+xoi coarse_iso sel_lo4 flash_iso vdd vss guimon_adc_or
 xctl clk rst_n range_hi cmp_c q1 q2 q3 q4 q5 q6 q7 smp smp_b
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
 + sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_hi8 cclk fclk fwin range_sw
