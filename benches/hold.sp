@@ -1,8 +1,8 @@
 hold: hold-node droop and sampling pedestal of guimon_adc over eleven conversions
 * each level is switched in just after the previous flash has fired, and 2 ns after its
 * sampling edge the source steps to the far end of the range, so the open sampler holds the
-* whole range across it while the comparators fire. every judged frame makes the droop, and the
-* first six the pedestal
+* whole range across it while the comparators fire. frames 0 to 3, 8 and 10 make hold_droop, the
+* other five hold_droop_rest, and the first six the pedestal
 .include ../spice/guimon_ctrl_cosim.spice
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8

@@ -1,6 +1,6 @@
 """Hold-node droop over a conversion, from the hold bench's record.
 
-    python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--levels V,V,...] [--vdd V]
+    python3 -m guimon.droop --file PATH [--skip 1] [--frames 4] [--judged K,K,...] [--levels V,V,...] [--vdd V]
 """
 
 import argparse
@@ -38,11 +38,34 @@ def frame_droops(waves, vdd, skip, frames):
     return droops
 
 
+def parse_frames(text):
+    try:
+        frames = tuple(int(x) for x in text.split(",") if x.strip())
+    except ValueError:
+        raise argparse.ArgumentTypeError("frames must be indices separated by commas")
+    if not frames or min(frames) < 0 or len(set(frames)) != len(frames):
+        raise argparse.ArgumentTypeError("frames must be distinct indices from 0")
+    return frames
+
+
+def split_droops(droops, judged):
+    """(worst over the judged frames, worst over the rest or None)."""
+    if judged is None:
+        return max(droops), None
+    if max(judged) >= len(droops):
+        raise RecordError("frame %d judged, %d frames read" % (max(judged), len(droops)))
+    rest = [d for k, d in enumerate(droops) if k not in judged]
+    return max(droops[k] for k in judged), (max(rest) if rest else None)
+
+
 def build_parser():
     ap = argparse.ArgumentParser(prog="python3 -m guimon.droop", description=__doc__.split("\n\n")[0])
     ap.add_argument("--file", required=True, help="the hold bench's record")
     ap.add_argument("--skip", type=int, default=1, help="frames after reset not judged (default 1)")
-    ap.add_argument("--frames", type=int, default=4, help="frames judged (default 4)")
+    ap.add_argument("--frames", type=int, default=4, help="frames read (default 4)")
+    ap.add_argument("--judged", type=parse_frames,
+                    help="the frames, counted from 0, whose worst is droop_mv (default all); the worst of the "
+                         "others is droop_rest_mv")
     ap.add_argument("--levels", type=pedestal.parse_levels,
                     help="the source's level in each frame after the skipped ones, V, comma separated; "
                          "adds the pedestal figures")
@@ -55,13 +78,16 @@ def main(argv=None):
     try:
         waves = read_wrdata(args.file, NAMES, header="require")
         droops = frame_droops(waves, args.vdd, args.skip, args.frames)
+        worst, rest = split_droops(droops, args.judged)
         steps = []
         if args.levels:
             steps = pedestal.figures(pedestal.frame_errors(waves, args.vdd, args.levels, args.skip))
     except RecordError as e:
         print("droop: %s" % e, file=sys.stderr)
         return 1
-    print(figure_line("droop_mv", 1e3 * max(droops)))
+    print(figure_line("droop_mv", 1e3 * worst))
+    if rest is not None:
+        print(figure_line("droop_rest_mv", 1e3 * rest))
     for k, d in enumerate(droops):
         print(figure_line("droop_%d_mv" % k, 1e3 * d))
     for line in steps:

@@ -143,6 +143,27 @@ def test_droop_missing_edge_fails(tmp_path):
         droop.frame_droops(w, VDD, 1, 1)
 
 
+@pytest.mark.parametrize("judged_drop, other_drop", [(0.0004, 0.0017), (0.0017, 0.0004)])
+def test_droop_judged_and_rest_in_both_orders(tmp_path, capsys, judged_drop, other_drop):
+    p = droop_record(tmp_path, [(0.4, [0.4, 0.4 - judged_drop, 0.4, 0.4]), (0.6, [0.6, 0.6, 0.6, 0.6 + other_drop]),
+                                (0.2, [0.2, 0.2, 0.2001, 0.2])])
+    assert droop.main(["--file", p, "--frames", "3", "--judged", "0,2"]) == 0
+    fig = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(fig["droop_mv"]) == pytest.approx(1e3 * judged_drop, abs=0.01)
+    assert float(fig["droop_rest_mv"]) == pytest.approx(1e3 * other_drop, abs=0.01)
+    assert float(fig["droop_1_mv"]) == pytest.approx(1e3 * other_drop, abs=0.01)
+
+
+def test_droop_judged_frame_out_of_range_fails(tmp_path, capsys):
+    p = droop_record(tmp_path, [(0.4, [0.4, 0.4, 0.4, 0.401]), (0.6, [0.6, 0.6, 0.6, 0.6])])
+    assert droop.main(["--file", p, "--frames", "2", "--judged", "0,2"]) == 1
+    assert "droop_mv" not in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        droop.main(["--file", p, "--frames", "2", "--judged", "0,x"])
+    assert droop.main(["--file", p, "--frames", "2"]) == 0
+    assert "droop_rest_mv" not in capsys.readouterr().out
+
+
 def test_droop_cli_missing_and_garbled(tmp_path):
     assert droop.main(["--file", str(tmp_path / "none.txt")]) == 1
     assert droop.main(["--file", os.path.join(CASES, "hold_garbled.txt")]) == 1
