@@ -1,19 +1,20 @@
 rejoin: vlo held by the coarse comparator as the flash's capacitors rejoin a moved window, 0.5 V range
 * the logic is a scripted stand-in whose fwin leads every other output by 1 ns, as in skew. the
-* flash's capacitors leave the previous frame's final window (prev) at phase 5 and rejoin the
-* ladder at each coarse decision of the next frame, on windows first, second and third
+* flash's capacitors follow the ladder from the previous frame's final window (prev) to window 4
+* at phase 5 and rejoin it at each coarse decision of the next frame, on windows first, second
+* and third
 .include ../spice/guimon_adc.spice
 .param vdd=1.8 vref=0.8
 .param range_high=0
 .param prev=7 first=4 second=2 third=3
 
-* hold settles 4.4 mV above tap 2 at ss_cold, where the capacitors, still near window 4, pull vlo
+* hold settles 7.3 mV above tap 2 at ss_cold, where the capacitors, still near window 4, pull vlo
 * up after the two-segment move
 .param level=0.134
 
 * event times, each where fwin moves
-* phases 5 to 7 are cut to one cycle because the capacitors are off the ladder and the source is
-* held. t_join is the previous frame's phase 2 falling edge and t_off its phase 5
+* phases 5 to 7 are cut to one cycle because the source is held. t_join is the previous frame's
+* phase 2 falling edge and t_off its phase 5
 .param skew=1n edge=50p
 .param t_join=5n t_off=130n
 .param t_sample={t_off+62.5n}

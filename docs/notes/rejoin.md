@@ -1,9 +1,10 @@
 # The flash's capacitors rejoining the ladder at a coarse decision
 
 The seven flash comparators' tap-side capacitors are off the ladder whenever the SAR moves the
-window, and rejoin it in the low half of phases 0 to 2 and through phases 3 and 4. At that moment
-they still hold the previous window's taps and pull vlo by tens of millivolts for a few
-nanoseconds. guimon_flash closes its tap-side switches only when ton (fwin) and coarse_iso (the
+window, and rejoin it in the low half of phases 1 and 2 and through phases 3 and 4. At that
+moment they still hold the previous window's taps and pull vlo by tens of millivolts for a few
+nanoseconds. While the window is 4/5 (phase 5 to the end of phase 0) they follow the ladder
+(docs/notes/tap_caps.md). guimon_flash closes its tap-side switches only when ton (fwin) and coarse_iso (the
 coarse comparator's isolated output) are both high, so the coarse comparator has isolated vlo
 before the pull starts, whatever the skew between fwin and cclk. The planted fault
 coarse_iso_tied ties coarse_iso to vdd at guimon_flash, and the switches then follow fwin alone.
@@ -23,13 +24,14 @@ scripted, with fwin 1 ns ahead of every other output, the skew that skew_order u
 | range_sw | 100 Ohm to range_high x vdd (0: the 0.5 V range) |
 | code0..5, valid, range_q | 100 Ohm to vss |
 
-The capacitors first settle on window 7, the previous frame's final window, and leave it at
-phase 5 while the window moves to 4. The frame that follows rejoins them at phase 0 on window 4,
-at phase 1 after the two-segment move to window 2, and at phase 2 after the move to window 3. The
-source is held at 0.134 V through 10 kOhm, and hold settles 4.4 mV above tap 2 at ss_cold, so the
+The capacitors first settle on window 7, the previous frame's final window, and follow the
+ladder to window 4 at phase 5 (sel_lo4). The frame that follows rejoins them at phase 0 on
+window 4, at phase 1 after the two-segment move to window 2, and at phase 2 after the move to
+window 3. The
+source is held at 0.134 V through 10 kOhm, and hold settles 7.3 mV above tap 2 at ss_cold, so the
 phase 1 decision lies within reach of the capacitors' upward pull. Phases 5 to 7 are cut to one
-clock cycle because the capacitors are off the ladder and the source is held, and the transient
-is 380 ns long.
+clock cycle because the source is held, and the transient is 380 ns long. The capacitors then
+have one cycle on window 4 before phase 0 instead of three.
 
 At each decision, vlo and hold are read 0.5 ns before fwin rises, with the window settled for
 30 ns and the capacitors off. The coarse comparator's isolated inputs (xdut.xcc.in and
@@ -48,17 +50,17 @@ of the whole command on one ngspice thread, beside other simulations on the mach
 
 | corner | circuit | phase 0 (7 to 4) | phase 1 (4 to 2) | phase 2 (2 to 3) | vlo_err_mv | phase 1 decision | CPU time |
 |---|---|---|---|---|---|---|---|
-| ss_cold | as designed | 0.119 mV | 0.004 mV | 0.059 mV | 0.119 mV | right | 131 s |
-| ss_cold | coarse_iso_tied | 8.00 mV | 7.50 mV | 1.44 mV | 8.00 mV | wrong | 133 s |
-| tt | as designed | 0.127 mV | 0.010 mV | 0.059 mV | 0.127 mV | right | 119 s |
-| tt | coarse_iso_tied | 14.58 mV | 11.62 mV | 3.25 mV | 14.58 mV | wrong | 125 s |
-| ff_hot | as designed | 0.187 mV | 0.014 mV | 0.079 mV | 0.187 mV | right | 98 s |
-| ff_hot | coarse_iso_tied | 18.70 mV | 13.55 mV | 4.63 mV | 18.70 mV | wrong | 114 s |
+| ss_cold | as designed | 0.072 mV | 0.006 mV | 0.057 mV | 0.072 mV | right | 245 s |
+| ss_cold | coarse_iso_tied | 0.072 mV | 1.86 mV | 0.33 mV | 1.86 mV | right | 241 s |
 
-Hold sits 4.4, 3.1 and 1.5 mV above tap 2 at ss_cold, tt and ff_hot. As designed, the error
-grows with the distance between hold and the tap (4, 58 and 120 mV at phases 1, 2 and 0), as a
-mismatch of the two switches' charge would. The fault's pull is least at ss_cold, where the row
-is judged.
+Hold sits 7.3 mV above tap 2. As designed, the error grows with the distance between hold and the
+tap (7, 55 and 119 mV at phases 1, 2 and 0), as a mismatch of the two switches' charge would.
+With the fault the capacitors still rejoin window 2 before the coarse comparator has isolated
+vlo, and the pull at phase 1 is caught. It is smaller than the 7.50 mV that the same run read
+while the capacitors stayed on window 7 through phase 5 (then 8.00 / 14.58 / 18.70 mV at ss_cold /
+tt / ff_hot, worst at phase 0), because the capacitors now start phase 1 on window 4 and follow
+the start of each move until taps_on falls. Only ss_cold was rerun with them on window 4/5 in
+tracking; ss_cold is the row's corner.
 
 ## Choice of the moves
 
@@ -72,7 +74,8 @@ same with `--at third=7 --at level=0.435`).
 | 0, 4, 6, 5 | 5.5 mV below tap 6 | 11.90 mV | 5.66 mV | 1.36 mV |
 | 0, 4, 6, 7 | 4.3 mV below tap 7 | 11.95 mV | 5.70 mV | 2.14 mV |
 
-These figures are with coarse_iso_tied. As designed, the 0, 4, 6, 5 sequence reads 0.105, 0.015
+These figures are with coarse_iso_tied, from runs made while the capacitors stayed on the
+previous window through phase 5, and were not rerun. As designed, the 0, 4, 6, 5 sequence reads 0.105, 0.015
 and 0.047 mV. The move from window 0 to 4 at phase 0 pulls most, but the move from 4 down to 2 is
 the worst two-segment move, and the deck keeps it with its own three-segment move at phase 0.
 
