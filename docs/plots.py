@@ -72,18 +72,20 @@ def offset(run, out):
 
 
 def droop_plot(run, out):
-    fig, ax = plt.subplots(figsize=(5, 3.2))
+    names = ["0.00625\nto 0.8", "0.79375\nto 0", "0.38125\nto 0", "0.38125\nto 0.8", "0.20625\nto 0.8",
+             "0.60625\nto 0", "0.74375", "0.74375", "0.06875", "0.00625", "0.79375"]
+    fig, ax = plt.subplots(figsize=(7, 3.4))
     for k, corner in enumerate(("tt", "ss_cold", "ff_hot")):
         path = need(os.path.join(run, "spec", "hold", corner, "hold.txt"))
         w = read_wrdata(path, droop.NAMES, header="require")
-        d = droop.frame_droops(w, VDD[corner], 1, 4)
-        ax.bar(np.arange(4) + 0.25 * k, [1e3 * x for x in d], width=0.25, label=corner)
+        d = droop.frame_droops(w, VDD[corner], 1, len(names))
+        ax.bar(np.arange(len(names)) + 0.25 * k, [1e3 * x for x in d], width=0.25, label=corner)
     ax.axhline(1.95, color="r", lw=1, label="limit 1.95 mV")
-    ax.set_xticks(np.arange(4) + 0.25)
-    ax.set_xticklabels(["0.00625 V\nto 0.8", "0.79375 V\nto 0", "0.38125 V\nto 0", "0.38125 V\nto 0.8"], fontsize=7)
+    ax.set_xticks(np.arange(len(names)) + 0.25)
+    ax.set_xticklabels(names, fontsize=6)
+    ax.set_xlabel("level in each frame, V (the first six stepped after sampling, the last five still)", fontsize=7)
     ax.set_ylabel("droop, mV")
-    ax.set_yscale("log")
-    ax.set_title("hold droop before the comparator edges (flash extracted)", fontsize=8)
+    ax.set_title("hold droop before the comparator edges, frames in the bench's order (flash extracted)", fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

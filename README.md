@@ -14,7 +14,7 @@ comparator's offset.
                         smp  ═╧═ 0.2 pF    │ inp         │  before it fires)
                                       guimon_cmp    guimon_flash: 7 x guimon_cmp
                                        (coarse)      on guimon_ladder (8 x 8 kOhm)
-                                           │ isolated ──►│ coarse_iso      ▲ ton = fwin
+                                           │ isolated ──►│ coarse_iso      ▲ fwin, sel_lo4
                                            │ inn = vlo   │ inn_j = f_j
           10 Ohm  guimon_string            │             │
  vref ───/\/\──── Rs (4.8 k) ──┬── t8     vlo ◄─────────┤ vlo (ladder bottom)
@@ -31,7 +31,9 @@ the flash fires at phase 4's falling edge, 94 ns after the window's last move; t
 from phase 5 for 187.5 ns; the code comes out at phase 5 with `valid` and `range_q`. The coarse
 comparator stays isolated from phase 2's falling edge to phase 5, and the flash's tap-side
 switches close only once it has isolated vlo (coarse_iso), so no skew of the logic's edges
-reaches a coarse decision.
+reaches a coarse decision. While the window is 4/5, from phase 5 to the end of phase 0, the
+tap-side switches are closed as well, so every conversion starts with the flash's capacitors on
+window 4/5 whatever window the frame before ended on (sel_lo4 in guimon_adc).
 
 ## Results
 
@@ -103,7 +105,7 @@ tap switch copied from the one below) is caught by taps_top, string_unit_short (
 typed 5.74 um long for 7.54 um) by model08_linearity, fine_bits_swapped (the fine code's low bits
 swapped at the output register) by logic_bench, and ladder_tap_open (a routing loop that stops
 one tap short) by LVS in signoff/guimon_flash.toml. A fifth, coarse_iso_tied (the flash's
-tap-side switches on fwin alone), is caught by rejoin_vlo (docs/notes/rejoin.md). The datasheet
+tap-side switches on fwin and sel_lo4 alone), is caught by rejoin_vlo (docs/notes/rejoin.md). The datasheet
 ([docs/datasheet.md](docs/datasheet.md)) gives both ranges and the model's distributions; its
 plots are made by docs/plots.py from the same run (`make plots`).
 
