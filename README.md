@@ -41,12 +41,13 @@ The flash bank (its seven comparators and the ladder) is **extracted** from its 
 (capacitance, Magic), and every other block is **schematic**. The model rows are **model**
 figures: guimon/model.py with parameters that its own bench simulated at the row's corner from
 the same netlists. Every figure comes from the whole `signoff run` of each configuration that
-`.ci/run` made in a fresh clone with an empty HOME on this revision, one ngspice thread a run:
-signoff/guimon_flash.toml ended in SIGNOFF PASS, and signoff/guimon.toml in SIGNOFF OPEN, with
-pedestal_span its one failing row, which stands on the pending list. Corners: tt (1.8 V, 27 C),
+`.ci/run` made in a fresh clone with an empty HOME on the revision that these records follow
+(the same circuits, benches and limits), one ngspice thread a run: signoff/guimon_flash.toml
+ended in SIGNOFF PASS, and signoff/guimon.toml in SIGNOFF OPEN, with pedestal_span and
+hold_droop_rest its failing rows, which stand on the pending list. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, high R and C), ff_hot (ff, 1.9 V, 125 C, low R and C). That `.ci/run`
-took 1,962 s on this 8-core machine with nothing else running and 11,770 CPU-seconds
-(196.2 CPU-minutes), over the 30 minutes and 180 CPU-minutes set for it;
+took 4,057 s on this 8-core machine with nothing else running and 23,727 CPU-seconds
+(395.4 CPU-minutes), over the 30 minutes and 180 CPU-minutes set for it;
 [Time of the benches](#time-of-the-benches) gives each run.
 
 | row | limit | figure | corner | status |
@@ -56,10 +57,11 @@ took 1,962 s on this 8-core machine with nothing else running and 11,770 CPU-sec
 | conv05_levels: 0.5 V range, the same levels scaled | <= 1 LSB | 0 LSB | tt | met |
 | conv05_corners (the project's own): conv05 at every corner | <= 1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | met |
 | conv08_midcode, conv05_midcode (the project's own): the levels half an LSB into a code | 0 LSB | 0 / 0 / 0 LSB in each range | tt / ss_cold / ff_hot | met |
-| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 144.8 uW | tt | met |
-| hold_droop: hold before each comparator edge, source stepped to the far end | <= 1.95 mV | 1.11 / 1.55 / 1.37 mV | tt / ss_cold / ff_hot | met |
-| pedestal_span (the project's own): hold error at the first coarse and the flash decision, six frames from 0 to 0.8 V, largest minus smallest | <= 1 mV | 2.73 / 1.92 / 2.78 mV | tt / ss_cold / ff_hot | missed (pending) |
-| node_kick (the project's own): a 1 pF node behind the 10 kOhm at 0.05, 0.4 and 0.75 V | <= 7.8 mV | 4.50 / 4.42 / 4.66 mV | tt / ss_cold / ff_hot | met |
+| power_typ: mean power at 2 MS/s, vdd and vref, logic included | <= 300 uW | 144.7 uW | tt | met |
+| hold_droop: hold before each comparator edge, source stepped to the far end, and the first conversion after a jump between the end segments with the source still | <= 1.95 mV | 1.57 / 1.74 / 1.73 mV | tt / ss_cold / ff_hot | met |
+| hold_droop_rest (the project's own): the same over the hold bench's other five frames (0.20625 and 0.60625 V stepped, 0.74375 V twice and 0.00625 V still) | <= 1.95 mV | 1.55 / 2.74 / 1.68 mV | tt / ss_cold / ff_hot | missed (pending) |
+| pedestal_span (the project's own): hold error at the first coarse and the flash decision, six frames from 0 to 0.8 V, largest minus smallest | <= 1 mV | 2.17 / 1.43 / 2.19 mV | tt / ss_cold / ff_hot | missed (pending) |
+| node_kick (the project's own): a 1 pF node behind the 10 kOhm at 0.05, 0.4 and 0.75 V | <= 7.8 mV | 4.80 / 4.72 / 5.14 mV | tt / ss_cold / ff_hot | met |
 | cmp_offset: flash comparator offset, 0.4 V common mode, sigma of 30 | <= 2.5 mV | 1.38 mV | tt | met |
 | cmp_offset_low_cm, cmp_offset_high_cm (the project's own): the same at 0.03 V and 0.75 V | <= 2.5 mV | 1.65, 1.41 mV | tt | met |
 | cmp_offset_stretch | <= 1.5 mV | 1.38 mV | tt | not shown met: 1.38 mV from 30 samples, about 1.1 to 1.9 mV at 95 % |
@@ -68,13 +70,13 @@ took 1,962 s on this 8-core machine with nothing else running and 11,770 CPU-sec
 | cmp_reset_cs (the project's own, signoff/guimon_flash.toml): cs when the input switches close | <= 0.1 V | 0.5 / 0.3 / 10.9 mV | tt / ss_cold / ff_hot | met |
 | model08_linearity: 500 draws, no missing code and \|INL\| <= 1 LSB (model) | >= 0.95 | 1.000 | ss_cold | met |
 | model08_sndr: the same draws, SNDR >= 34 dB at 99.6 kHz (model) | >= 0.95 | 1.000 | ss_cold | met |
-| model08_linearity_corners, model08_sndr_corners (the project's own, model) | >= 0.95 | 1.000, 1.000 / 0.980, 0.992 | tt / ff_hot | met |
+| model08_linearity_corners, model08_sndr_corners (the project's own, model) | >= 0.95 | 1.000, 1.000 / 0.988, 0.992 | tt / ff_hot | met |
 | model05_linearity, model05_sndr (the project's own, model) | >= 0.95 | 0.996, 1.000 | ss_cold | met |
 | model05_missing_stretch: 0.5 V range, no missing code (model) | >= 0.90 | 0.996 | ss_cold | met (stretch) |
 | model_agreement, model_agreement_size: model against transistors on the twelve levels | <= 1 level, <= 1 LSB | 0 levels, 0 LSB | tt | met |
 | skew_order (the project's own): fwin 1 ns ahead of every other logic output | <= 1 LSB | 0 LSB | ss_cold | met |
-| rejoin_vlo (the project's own): 0.5 V range, fwin 1 ns ahead, vlo's error at the coarse decisions while the flash's capacitors rejoin a moved window | <= 0.5 mV | 0.117 mV | ss_cold | met |
-| tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.53 / 1.43 / 0.25 mV | tt / ss_cold / ff_hot | met |
+| rejoin_vlo (the project's own): 0.5 V range, fwin 1 ns ahead, vlo's error at the coarse decisions while the flash's capacitors rejoin a moved window | <= 0.5 mV | 0.072 mV | ss_cold | met |
+| tracking_settle (the project's own): conv08 settle_mv after each step of 0.4 V or more | <= 1.95 mV | 0.53 / 1.42 / 0.25 mV | tt / ss_cold / ff_hot | met |
 | taps_top (the project's own): worst fine tap of windows 0 and 7 | <= 2.0 mV | 1.54 / 1.84 / 1.63 mV | tt / ss_cold / ff_hot | met |
 | logic_bench, logic_bench_reach, logic_reset (Icarus) | 0 / >= 64 / 0 | 0 / 64 / 0 | one run | met |
 | flow_route, flow_setup, flow_hold (stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 3.38 ns / 0.093 ns | slow and fast | met |
@@ -83,13 +85,16 @@ Every level of both ranges converts exactly at every corner and in the three mis
 The comparator holds its offset over the whole common-mode range: lvt latch pfets of 30 / 0.35 um
 take over from the pair while it is still in saturation near 0 V (docs/notes/cmp_offset.md). The
 sampler's own pedestal is flat within 0.2 mV at the first coarse decision at tt
-(docs/notes/pedestal.md), but after each coarse decision hold settles by up to 1.9 mV, by level,
-while the coarse comparator is isolated; pedestal_span misses for that and stands on the pending
-list with its attempts. signoff's own tables label every converter figure "schematic" and every
+(docs/notes/pedestal.md). By the flash decision hold has moved with the flash's tap-side
+capacitors, which start each conversion on window 4/5 and swing to the final window, through each
+drawn comparator's in-to-ip coupling: from -1.35 mV at window 0 to +0.82 mV at window 7 at tt
+(docs/notes/tap_caps.md). pedestal_span misses for that and stands on the pending list with its
+attempts. hold_droop_rest misses at ss_cold in the frames at 0.74375 V with the source still,
+where hold is still settling from the sampling edge 1 ns after it. signoff's own tables label every converter figure "schematic" and every
 model figure too; the benches' netlists hold the flash bank as Magic extracted it.
 
-Recorded, not rows (same runs): power 123.4 uW at ss_cold and 362.2 uW at ff_hot (272.1 uW before
-the comparator's tail and latch grew); the pedestal's constant part, +0.09 / -1.08 / +1.41 mV at
+Recorded, not rows (same runs): power 123.1 uW at ss_cold and 365.1 uW at ff_hot (272.1 uW before
+the comparator's tail and latch grew); the pedestal's constant part, -0.13 / -1.27 / +1.18 mV at
 tt / ss_cold / ff_hot; the comparator's offset sigma from the kit's matching constants and simulated
 device shares at five common modes (model benches, schematic comparator: 1.39 to 1.82 mV at
 ss_cold and 1.40 to 1.54 mV at tt, but 2.5 to 3.2 mV at ff_hot, where the model rows still meet
@@ -171,18 +176,18 @@ CPU-seconds on one thread (1 h 20 min of wall time, beside another `.ci/run`).
 
 ## Time of the benches
 
-The `.ci/run` of this revision, alone on this 8-core machine in a fresh clone with an empty HOME,
-took **1,962 s** (32.7 minutes) and **11,770 CPU-seconds** (196.2 CPU-minutes, the user and system
-time that tests/run_all.sh prints at its end), against 30 minutes and 180 CPU-minutes: both are
-missed and stand on the pending list (ci_budget). The `.ci/run` of the revision before, with the
-same circuits, benches and figures, took 2,568 s and 264.9 CPU-minutes on the same machine an
-hour earlier, so its speed varies by about a third from run to run (docs/notes/numerics.md). The
-new rows (the offset at two more common modes, node_kick, the model at two more corners) and the
-larger comparator take it from the 143.8 CPU-minutes that the revision before them recorded to
-about 196. On 2 cores the same
-work needs at least 98 minutes. The sign-off runs up to eight simulations at once, one
-ngspice thread each; the conversions run at `reltol=1e-3` with KLU and the short decks at
-`reltol=1e-4` (docs/notes/numerics.md).
+The `.ci/run` of the revision that these records follow, alone on this 8-core machine in a fresh
+clone with an empty HOME, took **4,057 s** (67.6 minutes) and **23,727 CPU-seconds** (395.4
+CPU-minutes, the user and system time that tests/run_all.sh prints at its end), against
+30 minutes and 180 CPU-minutes: both are missed and stand on the pending list (ci_budget). This
+machine runs the same benches about half as fast as the one that recorded 1,962 s and
+196.2 CPU-minutes for the revision before: every bench whose deck and circuit did not change took
+1.9 to 2.5 times as long (cmp_offset's 30 samples at tt 1,812 s against 920 s, flash_delay 142 to
+176 s against 58 to 70 s, cmp_delay 271 s against 107 s). The hold bench now simulates eleven
+frames (6.2 us against 3.7 us) and takes 890 to 1,021 s a corner here. On 2 cores the same work
+would need about 200 minutes, over the 120 minutes that CI allows. The sign-off runs up to eight
+simulations at once, one ngspice thread each; the conversions run at `reltol=1e-3` with KLU and
+the short decks at `reltol=1e-4` (docs/notes/numerics.md).
 
 Wall time of each run of that `.ci/run`, from its run folder (the table is generated by
 `python3 -m guimon.run_times build/signoff/guimon build/signoff/guimon_flash`: a run lasts from
@@ -191,48 +196,48 @@ extraction leave no command file and are not listed: its report gives them 3 s e
 
 | configuration | bench | corner | runs | longest run (s) | sum of runs (s) |
 |---|---|---|---|---|---|
-| guimon | agree | tt | 1 | 664 | 664 |
-| guimon | cells/guimon_flash | - | 1 | 2 | 2 |
-| guimon | cmp_delay | ss_cold | 1 | 107 | 107 |
-| guimon | cmp_offset | tt | 30 | 35 | 920 |
-| guimon | cmp_offset | tt_cm_0.03_win_0 | 30 | 39 | 986 |
-| guimon | cmp_offset | tt_cm_0.75_win_7 | 30 | 44 | 1055 |
-| guimon | conv05 | ff_hot | 1 | 341 | 341 |
-| guimon | conv05 | ss_cold | 1 | 383 | 383 |
-| guimon | conv05 | tt | 1 | 346 | 346 |
-| guimon | conv08 | ff_hot | 1 | 403 | 403 |
-| guimon | conv08 | ss_cold | 1 | 423 | 423 |
-| guimon | conv08 | tt | 4 | 443 | 1744 |
-| guimon | faults/coarse_iso_tied | - | 1 | 84 | 84 |
-| guimon | faults/fine_bits_swapped | - | 1 | 1 | 1 |
-| guimon | faults/string_unit_short | - | 1 | 300 | 300 |
-| guimon | faults/top_switch_small | - | 1 | 1 | 1 |
-| guimon | flow | tt | 1 | 103 | 103 |
-| guimon | hold | ff_hot | 1 | 280 | 280 |
-| guimon | hold | ss_cold | 1 | 318 | 318 |
-| guimon | hold | tt | 1 | 290 | 290 |
+| guimon | agree | tt | 1 | 1273 | 1273 |
+| guimon | cells/guimon_flash | - | 1 | 4 | 4 |
+| guimon | cmp_delay | ss_cold | 1 | 271 | 271 |
+| guimon | cmp_offset | tt | 30 | 66 | 1812 |
+| guimon | cmp_offset | tt_cm_0.03_win_0 | 30 | 68 | 1673 |
+| guimon | cmp_offset | tt_cm_0.75_win_7 | 30 | 66 | 1723 |
+| guimon | conv05 | ff_hot | 1 | 594 | 594 |
+| guimon | conv05 | ss_cold | 1 | 674 | 674 |
+| guimon | conv05 | tt | 1 | 630 | 630 |
+| guimon | conv08 | ff_hot | 1 | 802 | 802 |
+| guimon | conv08 | ss_cold | 1 | 907 | 907 |
+| guimon | conv08 | tt | 4 | 886 | 3464 |
+| guimon | faults/coarse_iso_tied | - | 1 | 208 | 208 |
+| guimon | faults/fine_bits_swapped | - | 1 | 2 | 2 |
+| guimon | faults/string_unit_short | - | 1 | 682 | 682 |
+| guimon | faults/top_switch_small | - | 1 | 3 | 3 |
+| guimon | flow | tt | 1 | 218 | 218 |
+| guimon | hold | ff_hot | 1 | 890 | 890 |
+| guimon | hold | ss_cold | 1 | 1021 | 1021 |
+| guimon | hold | tt | 1 | 917 | 917 |
 | guimon | logic | tt | 1 | 1 | 1 |
-| guimon | model05 | ss_cold | 1 | 321 | 321 |
-| guimon | model08 | ff_hot | 1 | 272 | 272 |
-| guimon | model08 | ss_cold | 1 | 338 | 338 |
-| guimon | model08 | tt | 1 | 286 | 286 |
-| guimon | node_kick | ff_hot | 1 | 312 | 312 |
-| guimon | node_kick | ss_cold | 1 | 323 | 323 |
-| guimon | node_kick | tt | 1 | 313 | 313 |
-| guimon | rejoin | ss_cold | 1 | 100 | 100 |
-| guimon | skew | ss_cold | 1 | 367 | 367 |
-| guimon | taps | ff_hot | 1 | 0 | 0 |
+| guimon | model05 | ss_cold | 1 | 714 | 714 |
+| guimon | model08 | ff_hot | 1 | 554 | 554 |
+| guimon | model08 | ss_cold | 1 | 723 | 723 |
+| guimon | model08 | tt | 1 | 603 | 603 |
+| guimon | node_kick | ff_hot | 1 | 541 | 541 |
+| guimon | node_kick | ss_cold | 1 | 564 | 564 |
+| guimon | node_kick | tt | 1 | 562 | 562 |
+| guimon | rejoin | ss_cold | 1 | 187 | 187 |
+| guimon | skew | ss_cold | 1 | 716 | 716 |
+| guimon | taps | ff_hot | 1 | 1 | 1 |
 | guimon | taps | ss_cold | 1 | 0 | 0 |
-| guimon | taps | tt | 1 | 0 | 0 |
-| guimon_flash | cells/guimon_flash | - | 1 | 3 | 3 |
-| guimon_flash | cells/sky130_fd_sc_hd__inv_1 | - | 1 | 0 | 0 |
-| guimon_flash | drc | - | 1 | 5 | 5 |
-| guimon_flash | faults/ladder_tap_open | - | 1 | 3 | 3 |
-| guimon_flash | flash_delay | ff_hot | 1 | 58 | 58 |
-| guimon_flash | flash_delay | ss_cold | 1 | 70 | 70 |
-| guimon_flash | flash_delay | tt | 1 | 70 | 70 |
+| guimon | taps | tt | 1 | 1 | 1 |
+| guimon_flash | cells/guimon_flash | - | 1 | 6 | 6 |
+| guimon_flash | cells/sky130_fd_sc_hd__inv_1 | - | 1 | 1 | 1 |
+| guimon_flash | drc | - | 1 | 11 | 11 |
+| guimon_flash | faults/ladder_tap_open | - | 1 | 6 | 6 |
+| guimon_flash | flash_delay | ff_hot | 1 | 142 | 142 |
+| guimon_flash | flash_delay | ss_cold | 1 | 176 | 176 |
+| guimon_flash | flash_delay | tt | 1 | 161 | 161 |
 
-all: 130 runs, 11595 s of wall time summed over runs
+all: 130 runs, 23436 s of wall time summed over runs
 
 ## Layout of the repository
 

@@ -71,12 +71,12 @@ noise and the kT/C of the hold and isolation capacitors.
 
 | figure (model, 500 draws) | 0 to 0.8 V, tt | 0 to 0.8 V, ss_cold | 0 to 0.8 V, ff_hot | 0 to 0.5 V, ss_cold |
 |---|---|---|---|---|
-| no missing code and \|INL\| <= 1 LSB | 1.000 | 1.000 | 0.980 | 0.996 |
+| no missing code and \|INL\| <= 1 LSB | 1.000 | 1.000 | 0.988 | 0.996 |
 | SNDR >= 34 dB | 1.000 | 1.000 | 0.992 | 1.000 |
-| no missing code | 1.000 | 1.000 | 0.984 | 0.996 |
-| worst \|INL\|, 95th percentile | 0.45 LSB | 0.48 LSB | 0.83 LSB | 0.75 LSB |
+| no missing code | 1.000 | 1.000 | 0.988 | 0.996 |
+| worst \|INL\|, 95th percentile | 0.42 LSB | 0.48 LSB | 0.78 LSB | 0.75 LSB |
 | worst \|DNL\|, 95th percentile | 0.50 LSB | 0.56 LSB | 0.97 LSB | 0.88 LSB |
-| SNDR, 5th percentile | 36.6 dB | 36.4 dB | 34.5 dB | 35.0 dB |
+| SNDR, 5th percentile | 36.7 dB | 36.5 dB | 34.5 dB | 35.1 dB |
 
 The specification's rows judge the 0.8 V range at ss_cold (yield of at least 0.95 each) and, as a
 stretch, the missing codes of the 0.5 V range (at least 0.90); the project's own rows hold the
@@ -120,17 +120,25 @@ to leave the reset level. The model adds it to every decision.
 
 | figure | value | source |
 |---|---|---|
-| hold droop before each comparator edge, source stepped to the far end | 1.11 / 1.55 / 1.37 mV at tt / ss_cold / ff_hot | extracted |
-| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.53 / 1.43 / 0.25 mV at tt / ss_cold / ff_hot | extracted |
-| pedestal at the first coarse decision, 0 to 0.8 V | -0.10 to +0.11 mV at tt, -1.46 to -1.08 mV at ss_cold, +1.06 to +1.76 mV at ff_hot | extracted |
-| pedestal span over both decisions (pedestal_span) | 2.73 / 1.92 / 2.78 mV at tt / ss_cold / ff_hot, against 1 mV | extracted |
-| pedestal's constant part | +0.09 / -1.08 / +1.41 mV at tt / ss_cold / ff_hot | extracted |
+| hold droop before each comparator edge: 0.00625, 0.38125 and 0.79375 V with the source stepped to the far end, and the first conversion after a jump between the end segments with the source still | 1.57 / 1.74 / 1.73 mV at tt / ss_cold / ff_hot | extracted |
+| the same over the other frames of the hold bench (0.20625 and 0.60625 V stepped, 0.74375 V twice and 0.00625 V still) | 1.55 / 2.74 / 1.68 mV at tt / ss_cold / ff_hot, against 1.95 mV | extracted |
+| tracking residual after each step of at least 0.4 V, 0.8 V range | 0.53 / 1.42 / 0.25 mV at tt / ss_cold / ff_hot | extracted |
+| pedestal at the first coarse decision, 0 to 0.8 V | -0.10 to +0.11 mV at tt, -1.46 to -1.07 mV at ss_cold, +1.05 to +1.76 mV at ff_hot | extracted |
+| pedestal at the flash decision, 0 to 0.8 V | -1.35 to +0.82 mV at tt, -2.22 to -0.79 mV at ss_cold, -0.18 to +2.02 mV at ff_hot | extracted |
+| pedestal span over both decisions (pedestal_span) | 2.17 / 1.43 / 2.19 mV at tt / ss_cold / ff_hot, against 1 mV | extracted |
+| pedestal's constant part | -0.13 / -1.27 / +1.18 mV at tt / ss_cold / ff_hot | extracted |
 
 The sampler tracks for 187.5 ns through the source's 10 kOhm. Its dummies are the length of their
 switches and a 5.4 fF capacitor from hold to smp takes up their excess overlap, so the charge left
-on hold at the sampling edge is nearly the same at every level. After each coarse decision hold
-settles by up to 1.9 mV, by level, while the coarse comparator is isolated, so the error at the
-flash decision spans 1.9 to 2.8 mV over the range; pedestal_span stays open for it.
+on hold at the sampling edge is nearly the same at every level. The flash's tap-side capacitors
+follow the ladder while the window is 4/5, from phase 5 to the end of phase 0, so every conversion
+starts with them on window 4/5. They swing to the final window during the conversion, 0.4 V down
+for window 0 and 0.3 V up for window 7, and move hold by about 3 mV a volt through each drawn
+comparator's in-to-ip coupling. The error at the flash decision therefore follows the window and
+spans 1.4 to 2.2 mV over the range, and pedestal_span stays open for it. At ss_cold and 0.74375 V
+the sampler's charge is still spreading to the comparators' isolation capacitors 1 ns after the
+sampling edge, and hold moves a further -2.6 mV by 3 ns, which the other frames' droop row
+(hold_droop_rest) misses.
 
 ![pedestal](img/pedestal.png)
 
@@ -139,8 +147,8 @@ flash decision spans 1.9 to 2.8 mV over the range; pedestal_span stays open for 
 ## Input disturbance
 
 The converter draws charge from its input at each sampling edge and when tracking starts. A node
-of 1 pF behind the converter's 10 kOhm, held at its level through 1 MOhm, moves by at most 4.50 /
-4.42 / 4.66 mV at tt / ss_cold / ff_hot over a conversion (node_kick, levels 0.05, 0.4 and 0.75 V,
+of 1 pF behind the converter's 10 kOhm, held at its level through 1 MOhm, moves by at most 4.80 /
+4.72 / 5.14 mV at tt / ss_cold / ff_hot over a conversion (node_kick, levels 0.05, 0.4 and 0.75 V,
 extracted), against one LSB of the 0.5 V range. Each comparator closes its input switches only
 once its common source is back below 0.1 V, so no reset charge returns to the input.
 
@@ -148,9 +156,9 @@ once its common source is back below 0.1 V, so no reset charge returns to the in
 
 | corner | mean power at 2 MS/s, vdd and vref, logic included | source |
 |---|---|---|
-| tt | 144.8 uW (logic 16.6 uW) | extracted |
-| ss_cold | 123.4 uW (logic 13.1 uW) | extracted |
-| ff_hot | 362.2 uW (logic 22.7 uW) | extracted |
+| tt | 144.7 uW (logic 16.6 uW) | extracted |
+| ss_cold | 123.1 uW (logic 13.1 uW) | extracted |
+| ff_hot | 365.1 uW (logic 22.7 uW) | extracted |
 
 The converter's testbenches run the logic as RTL behind kit-cell drivers, and its own power is a
 transistor run of the synthesised netlist with the same comparator outputs. That run simulates

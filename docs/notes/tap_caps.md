@@ -78,7 +78,9 @@ it half way. The row stands in signoff/pending.
 
 ## Cost
 
-The hold bench now simulates 6.2 us instead of 3.7 us. On this machine each corner took 1,070
-to 1,250 s with five or six simulations side by side, against 280 to 318 s for the 3.7 us deck
-in the last recorded `.ci/run` on another machine; conv08 at tt took 842 s here against 443 s
-there, so this machine runs at about half that speed.
+The hold bench now simulates 6.2 us instead of 3.7 us. In the `.ci/run` of this change each
+corner took 890 to 1,021 s, on a machine that ran every unchanged bench 1.9 to 2.5 times slower
+than the one that recorded 280 to 318 s for the 3.7 us deck (README, Time of the benches). The
+circuit change itself costs no time: on the eleven-frame deck, six runs side by side, the kept
+circuit took 939 / 975 / 1,004 CPU-seconds at ff_hot / ss_cold / tt against 1,021 / 1,160 /
+1,083 for the circuit before, and conv08 at tt read the same codes and 144.7 uW.
