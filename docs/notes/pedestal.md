@@ -54,8 +54,11 @@ own edges, and the step depends on the level (tt, half-size dummies, frames in t
 -0.78, +1.74, -0.74, +0.09, -0.21, +1.05 mV). The two readings of one level then differ by up to
 1.7 mV, so no sampler that leaves the same charge at both decisions can bring the span under 1 mV.
 The movement is the same within about 0.2 mV for every set of dummies below, so it does not come
-from the sampler. It follows the comparators' clock edges, which points at their reset kick on hold (the coarse comparator's resets in phases 1 and
-2), which is being fixed in the comparator cell. The row stands in signoff/pending until then.
+from the sampler. It comes from the flash's tap-side capacitors, which swing to each new window
+while hold is held and move it through each drawn comparator's in-to-ip coupling. They now start
+every conversion on window 4/5, which leaves a spread of -1.35 to +0.82 mV at the flash decision
+at tt that follows the final window, and the row stands in signoff/pending
+(docs/notes/tap_caps.md).
 
 ## Cause of the old pedestal
 
