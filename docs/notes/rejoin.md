@@ -7,7 +7,7 @@ nanoseconds. While the window is 4/5 (phase 5 to the end of phase 0) they follow
 (docs/notes/tap_caps.md). guimon_flash closes its tap-side switches only when ton (fwin) and coarse_iso (the
 coarse comparator's isolated output) are both high, so the coarse comparator has isolated vlo
 before the pull starts, whatever the skew between fwin and cclk. The planted fault
-coarse_iso_tied ties coarse_iso to vdd at guimon_flash, and the switches then follow fwin alone.
+coarse_iso_tied ties coarse_iso to vdd at guimon_flash, and the switches then follow fwin and sel_lo4 alone.
 
 ## Testbench
 
