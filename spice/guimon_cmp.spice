@@ -20,7 +20,8 @@ xg2 rstb rst vdd vss guimon_cmp_drv
 * both sides go through the same three-input NAND so that they open together. the inn side also
 * needs ton, which keeps the tap-side capacitors off the ladder while the SAR moves the window
 * (docs/notes/vlo_settling.md). the flash makes ton from fwin and the coarse comparator's isolated
-* output, so the capacitors rejoin only once vlo is isolated (docs/notes/fwin_order.md)
+* output, so the capacitors rejoin a moved window only once vlo is isolated (docs/notes/fwin_order.md),
+* and guimon_adc also holds both high while the window rests on 4/5 (docs/notes/tap_caps.md)
 xg3 clk ckd vdd isob vdd vss guimon_cmp_nand3
 xg4 isob iso vdd vss guimon_cmp_inv
 xg7 clk ckd ton isotb vdd vss guimon_cmp_nand3
