@@ -43,7 +43,7 @@ cw18 flash_ton vss 10f
 cw19 flash_iso vss 10f
 .ends guimon_adc
 
-* drives the flash's taps_on gate and a wire across the bank
+* drives one input of the flash's taps_on gate and a wire to the bank
 .subckt guimon_adc_or a b y vdd vss
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ two in series: 3x the nfet
 xp2 yb b m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xp1
