@@ -158,7 +158,10 @@ signoff/guimon_flash.toml checks the bank alone: DRC in the kit's KLayout deck a
 LVS in netgen (491 devices, 15 ports), the capacitance extraction that every converter bench
 then simulates (the `layout` key in signoff/guimon.toml), and the row flash_decision (its
 decision time alone, benches/flash_delay.sp). Its planted fault ladder_tap_open, a routing loop
-that stops one tap short, is caught by LVS. The coarse comparator is not drawn: it simulates as
+that stops one tap short, is caught by LVS. That DRC does not show the implant rules psd.5a and
+nsd.5a (psdm or nsdm encloses diffusion and tap by 0.125 um) on this layout, so
+tests/test_layout_implants.py checks them on the same GDS under `make test`, with no fault found
+(docs/notes/implant_enclosure.md). The coarse comparator is not drawn: it simulates as
 its schematic, with 5 fF of estimated wire on each input in guimon_adc. The first drawing decided
 in 7.8 ns and coupled each comparator's inputs by 5.2 fF, which moved hold by up to 10 mV; the
 pair at L = 1 um and the shielded gate lines mended both (docs/notes/flash_layout.md).
