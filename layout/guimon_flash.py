@@ -121,10 +121,13 @@ def diffusion(frame, x0, y0, x1, y1, lvt=False):
         frame.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
 
-# the implant and the rail run to the cell's edges, where a neighbour's join them; the tap
-# stops 0.2 um short of each edge, so that the implant encloses it by more than 0.125 um at the
-# ends of a row too
-def tie(frame, kind, x0, x1, y, edges):
+TIE_INSET = 0.2   # tap end to cell edge: the implant's 0.125 um enclosure, at a row's ends too
+
+
+# the implant and the rail run to the cell's edges, where a neighbour's join them; the tap stops
+# TIE_INSET short of each edge
+def tie(frame, kind, y, edges):
+    x0, x1 = edges[0] + TIE_INSET, edges[1] - TIE_INSET
     frame.rect("tap", x0, y - 0.145, x1, y + 0.145)
     frame.rect("psdm" if kind == "p" else "nsdm", edges[0], y - 0.27, edges[1], y + 0.27)
     frame.rect("li", x0, y - 0.145, x1, y + 0.145)
@@ -382,7 +385,7 @@ def latch_row(frame):
     track = {"dp": p_tracks[0], "dn": p_tracks[0], "on": p_tracks[2], "op": p_tracks[3],
              "local": n_tracks[0], "q": n_tracks[1], "qb": n_tracks[2]}
     shields = (p_tracks[1], p_tracks[4])
-    tie(frame, "n", 0.2, WIDTH - 0.2, row.vdd, edges=(0.0, WIDTH))
+    tie(frame, "n", row.vdd, edges=(0.0, WIDTH))
     row.wells(0.0, WIDTH)
 
     def latch_stub(x, y, name):
@@ -502,7 +505,7 @@ def latch_row(frame):
 def logic_row(frame):
     row = Row(frame, 1.26, 1.26)
     n_tracks, p_tracks = row.n_tracks, row.p_tracks
-    tie(frame, "p", 0.2, WIDTH - 0.2, 0.0, edges=(0.0, WIDTH))
+    tie(frame, "p", 0.0, edges=(0.0, WIDTH))
     row.wells(0.0, WIDTH)
 
     # straps: hold with a vss shield beside it, ton, clk
@@ -705,8 +708,8 @@ def guimon_flash_and():
     frame = Frame(cell, 0.27)
     row = Row(frame, 1.26, 2.52)
     width = 3.4
-    tie(frame, "p", 0.2, width - 0.2, 0.0, edges=(0.0, width))
-    tie(frame, "n", 0.2, width - 0.2, row.vdd, edges=(0.0, width))
+    tie(frame, "p", 0.0, edges=(0.0, width))
+    tie(frame, "n", row.vdd, edges=(0.0, width))
     row.wells(0.0, width)
 
     # the nand's series nfets put b next to vss, as the schematic does

@@ -172,8 +172,8 @@ plan's 6,000 um2. Its seven comparators abut in one row at a 26.0 um pitch, each
 common-centroid array of two rows with dummy fingers at both ends, and the ladder's eight units
 lie side by side with a dummy at each end. DRC (Magic and the kit's KLayout deck) and LVS
 (netgen) are clean in signoff/guimon_flash.toml; that DRC does not show the implant enclosure
-rules psd.5a and nsd.5a, which the project's own test of the GDS finds met. The string, tap multiplexer, sampler, coarse
-comparator and logic are not drawn.
+rules psd.5a and nsd.5a, which the project's own test of the GDS finds met. The string, tap
+multiplexer, sampler, coarse comparator and logic are not drawn.
 
 ![flash bank](img/guimon_flash_layout.png)
 
